@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import re
 import sys
 
 import numpy as np
@@ -175,6 +176,43 @@ def sndr_db(codes, fin, fs):
     return float(10 * np.log10(signal / noise))
 
 
+def worst_signed(values):
+    """The value farthest from zero, with its sign."""
+    array = _finite_array(values, "values")
+    return float(array[np.argmax(np.abs(array))])
+
+
+def read_tap_figures(path, figure):
+    """Values of 'FIGURE_tN_mv = number' lines in a bench log, by tap N."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    pattern = re.compile(rf"^{re.escape(figure)}_t(\d+)_mv\s*=\s*(\S*)\s*$")
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.startswith(f"{figure}_t"):
+            continue
+        match = pattern.match(line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: unreadable line: {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: NaN or infinite value")
+        tap = int(match.group(1))
+        if tap in values:
+            raise MeasureError(f"{path}:{number}: tap {tap} given twice for {figure}")
+        values[tap] = value
+    if not values:
+        raise MeasureError(f"{path}: no {figure}_tN_mv line")
+    return values
+
+
 def read_columns(path, n_columns):
     """Whitespace-separated numbers, n_columns per line. Blank lines and text
     after '#' are ignored."""
@@ -254,6 +292,16 @@ def run_sndr(args):
     _print_figures([("sndr_db", sndr_db(codes, args.fin, args.fs))])
 
 
+def run_worst(args):
+    figures = []
+    for figure in args.figure:
+        values = read_tap_figures(args.file, figure)
+        if args.taps and sorted(values) != sorted(args.taps):
+            raise MeasureError(f"{args.file}: {figure} has taps {sorted(values)}, not {sorted(args.taps)}")
+        figures.append((f"{figure}_mv", worst_signed(list(values.values()))))
+    _print_figures(figures)
+
+
 def build_parser():
     parser = argparse.ArgumentParser(
         prog="measure.py",
@@ -292,6 +340,17 @@ def build_parser():
     sndr.add_argument("--fin", type=float, required=True, help="input frequency (Hz)")
     sndr.add_argument("--fs", type=float, required=True, help="sample rate (Hz)")
     sndr.set_defaults(run=run_sndr)
+
+    worst = commands.add_parser(
+        "worst",
+        help="worst signed value over taps",
+        description="FILE is a bench log with 'FIGURE_tN_mv = number' lines; "
+        "prints FIGURE_mv as the value of largest magnitude.",
+    )
+    worst.add_argument("file", metavar="FILE")
+    worst.add_argument("--figure", action="append", required=True, help="figure name without _tN_mv")
+    worst.add_argument("--taps", type=int, nargs="+", help="taps that must all be present")
+    worst.set_defaults(run=run_worst)
 
     return parser
 

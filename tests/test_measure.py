@@ -313,3 +313,47 @@ def test_script_runs_from_the_shell(tmp_path):
     assert bad.returncode != 0
     assert bad.stdout == ""
     assert "cannot read" in bad.stderr
+
+
+def test_worst_signed_keeps_sign_in_both_orders():
+    assert measure.worst_signed([1.0, -3.0, 2.0]) == -3.0
+    assert measure.worst_signed([-3.0, 1.0, 2.0]) == -3.0
+    assert measure.worst_signed([3.0, -2.0]) == 3.0
+    assert measure.worst_signed([-2.0, 3.0]) == 3.0
+
+
+def test_worst_signed_rejects_empty_and_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_signed([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_signed([1.0, math.nan])
+
+
+def test_worst_over_taps_from_log():
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "worst", str(CASES / "measure_taps_log.txt"),
+         "--figure", "offset_after", "--figure", "offset_cold", "--taps", "1", "8", "15"],
+        capture_output=True, text=True, check=True,
+    )
+    assert figures(result.stdout) == {"offset_after_mv": -3.25, "offset_cold_mv": 7.0}
+
+
+def test_worst_fails_on_garbled_or_missing_taps():
+    garbled = subprocess.run(
+        [sys.executable, str(SCRIPT), "worst", str(CASES / "measure_taps_garbled.txt"),
+         "--figure", "offset_after"],
+        capture_output=True, text=True,
+    )
+    assert garbled.returncode != 0
+    missing = subprocess.run(
+        [sys.executable, str(SCRIPT), "worst", str(CASES / "measure_taps_log.txt"),
+         "--figure", "offset_after", "--taps", "1", "5", "8", "15"],
+        capture_output=True, text=True,
+    )
+    assert missing.returncode != 0
+    absent = subprocess.run(
+        [sys.executable, str(SCRIPT), "worst", str(CASES / "measure_taps_log.txt"),
+         "--figure", "offset_hot"],
+        capture_output=True, text=True,
+    )
+    assert absent.returncode != 0
