@@ -4,12 +4,12 @@ akacat trim: offset, start-up search at 27 C, residual, and the held code at -40
 .param lsb={(vrefp-vrefn)/16}
 .param r_seg_l=21.3u
 
-vsup vdd 0 {vdd}
+vsup avdd 0 {vdd}
 
 * clock through a kit buffer and the clock driver, loaded as in the core
 vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p 2.45n 5n)
-xbuf clk_buf clk_src vdd 0 sg13g2_buf_4
-xdrv clk_buf clk_cmp vdd 0 clock_driver
+xbuf clk_buf clk_src avdd 0 sg13g2_buf_4
+xdrv clk_buf clk_cmp avdd 0 clock_driver
 cw_clk clk_cmp 0 0.3p
 vcal cal 0 dc 0
 
@@ -22,8 +22,8 @@ xct1 tap1 0 cap_cmim w=70u l=70u m=1
 vv1 vs1 0 pwl(0 {vrefn+1*lsb} 1u {vrefn+1*lsb})
 rv1 vs1 vin1 1.5k
 cv1 vin1 0 20f
-xc1 vin1 tap1 clk_cmp cal e1_in0 e1_in1 e1_in2 e1_ref0 e1_ref1 e1_ref2 q1 vdd 0 comparator wu=0.3u
-xl1 ql1 q1 vdd 0 sg13g2_inv_1
+xc1 vin1 tap1 clk_cmp cal e1_in0 e1_in1 e1_in2 e1_ref0 e1_ref1 e1_ref2 q1 avdd 0 comparator wu=0.3u
+xl1 ql1 q1 avdd 0 sg13g2_inv_1
 ve1_in0 e1_in0 0 dc 0
 ve1_in1 e1_in1 0 dc 0
 ve1_in2 e1_in2 0 dc 0
@@ -37,8 +37,8 @@ xct5 tap5 0 cap_cmim w=70u l=70u m=1
 vv5 vs5 0 pwl(0 {vrefn+5*lsb} 1u {vrefn+5*lsb})
 rv5 vs5 vin5 1.5k
 cv5 vin5 0 20f
-xc5 vin5 tap5 clk_cmp cal e5_in0 e5_in1 e5_in2 e5_ref0 e5_ref1 e5_ref2 q5 vdd 0 comparator wu=0.3u
-xl5 ql5 q5 vdd 0 sg13g2_inv_1
+xc5 vin5 tap5 clk_cmp cal e5_in0 e5_in1 e5_in2 e5_ref0 e5_ref1 e5_ref2 q5 avdd 0 comparator wu=0.3u
+xl5 ql5 q5 avdd 0 sg13g2_inv_1
 ve5_in0 e5_in0 0 dc 0
 ve5_in1 e5_in1 0 dc 0
 ve5_in2 e5_in2 0 dc 0
@@ -52,8 +52,8 @@ xct6 tap6 0 cap_cmim w=70u l=70u m=1
 vv6 vs6 0 pwl(0 {vrefn+6*lsb} 1u {vrefn+6*lsb})
 rv6 vs6 vin6 1.5k
 cv6 vin6 0 20f
-xc6 vin6 tap6 clk_cmp cal e6_in0 e6_in1 e6_in2 e6_ref0 e6_ref1 e6_ref2 q6 vdd 0 comparator wu=0.25u
-xl6 ql6 q6 vdd 0 sg13g2_inv_1
+xc6 vin6 tap6 clk_cmp cal e6_in0 e6_in1 e6_in2 e6_ref0 e6_ref1 e6_ref2 q6 avdd 0 comparator wu=0.25u
+xl6 ql6 q6 avdd 0 sg13g2_inv_1
 ve6_in0 e6_in0 0 dc 0
 ve6_in1 e6_in1 0 dc 0
 ve6_in2 e6_in2 0 dc 0
@@ -67,8 +67,8 @@ xct8 tap8 0 cap_cmim w=70u l=70u m=1
 vv8 vs8 0 pwl(0 {vrefn+8*lsb} 1u {vrefn+8*lsb})
 rv8 vs8 vin8 1.5k
 cv8 vin8 0 20f
-xc8 vin8 tap8 clk_cmp cal e8_in0 e8_in1 e8_in2 e8_ref0 e8_ref1 e8_ref2 q8 vdd 0 comparator wu=0.25u
-xl8 ql8 q8 vdd 0 sg13g2_inv_1
+xc8 vin8 tap8 clk_cmp cal e8_in0 e8_in1 e8_in2 e8_ref0 e8_ref1 e8_ref2 q8 avdd 0 comparator wu=0.25u
+xl8 ql8 q8 avdd 0 sg13g2_inv_1
 ve8_in0 e8_in0 0 dc 0
 ve8_in1 e8_in1 0 dc 0
 ve8_in2 e8_in2 0 dc 0
@@ -82,8 +82,8 @@ xct10 tap10 0 cap_cmim w=70u l=70u m=1
 vv10 vs10 0 pwl(0 {vrefn+10*lsb} 1u {vrefn+10*lsb})
 rv10 vs10 vin10 1.5k
 cv10 vin10 0 20f
-xc10 vin10 tap10 clk_cmp cal e10_in0 e10_in1 e10_in2 e10_ref0 e10_ref1 e10_ref2 q10 vdd 0 comparator wu=0.25u
-xl10 ql10 q10 vdd 0 sg13g2_inv_1
+xc10 vin10 tap10 clk_cmp cal e10_in0 e10_in1 e10_in2 e10_ref0 e10_ref1 e10_ref2 q10 avdd 0 comparator wu=0.25u
+xl10 ql10 q10 avdd 0 sg13g2_inv_1
 ve10_in0 e10_in0 0 dc 0
 ve10_in1 e10_in1 0 dc 0
 ve10_in2 e10_in2 0 dc 0
@@ -97,8 +97,8 @@ xct11 tap11 0 cap_cmim w=70u l=70u m=1
 vv11 vs11 0 pwl(0 {vrefn+11*lsb} 1u {vrefn+11*lsb})
 rv11 vs11 vin11 1.5k
 cv11 vin11 0 20f
-xc11 vin11 tap11 clk_cmp cal e11_in0 e11_in1 e11_in2 e11_ref0 e11_ref1 e11_ref2 q11 vdd 0 comparator wu=0.2u
-xl11 ql11 q11 vdd 0 sg13g2_inv_1
+xc11 vin11 tap11 clk_cmp cal e11_in0 e11_in1 e11_in2 e11_ref0 e11_ref1 e11_ref2 q11 avdd 0 comparator wu=0.2u
+xl11 ql11 q11 avdd 0 sg13g2_inv_1
 ve11_in0 e11_in0 0 dc 0
 ve11_in1 e11_in1 0 dc 0
 ve11_in2 e11_in2 0 dc 0
@@ -112,8 +112,8 @@ xct15 tap15 0 cap_cmim w=70u l=70u m=1
 vv15 vs15 0 pwl(0 {vrefn+15*lsb} 1u {vrefn+15*lsb})
 rv15 vs15 vin15 1.5k
 cv15 vin15 0 20f
-xc15 vin15 tap15 clk_cmp cal e15_in0 e15_in1 e15_in2 e15_ref0 e15_ref1 e15_ref2 q15 vdd 0 comparator wu=0.2u
-xl15 ql15 q15 vdd 0 sg13g2_inv_1
+xc15 vin15 tap15 clk_cmp cal e15_in0 e15_in1 e15_in2 e15_ref0 e15_ref1 e15_ref2 q15 avdd 0 comparator wu=0.2u
+xl15 ql15 q15 avdd 0 sg13g2_inv_1
 ve15_in0 e15_in0 0 dc 0
 ve15_in1 e15_in1 0 dc 0
 ve15_in2 e15_in2 0 dc 0

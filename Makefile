@@ -1,0 +1,20 @@
+CORNER ?= tt_1v20_27
+CONFIG := signoff/akacat.toml
+
+.PHONY: all typ cal budget test clean
+all: netlist cosim
+
+include xschem/netlist.mk
+include rtl/cosim.mk
+
+typ: all
+	signoff sim $(CONFIG) sine --corner tt_1v20_27
+
+cal: all
+	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0
+
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build
