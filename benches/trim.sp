@@ -19,7 +19,7 @@ vcal cal 0 dc 0
 vt1 ts1 0 {vrefn+1*lsb}
 xrt1 ts1 tap1 0 rsil w=1u l={7.5*r_seg_l} m=1 b=0
 xct1 tap1 0 cap_cmim w=70u l=70u m=1
-vv1 vs1 0 pwl(0 {vrefn+1*lsb} 1u {vrefn+1*lsb})
+vv1 vs1 0 dc {vrefn+1*lsb}
 rv1 vs1 vin1 1.5k
 cv1 vin1 0 20f
 xc1 vin1 tap1 clk_cmp cal e1_in0 e1_in1 e1_in2 e1_ref0 e1_ref1 e1_ref2 q1 avdd 0 comparator wu=0.3u
@@ -34,7 +34,7 @@ ve1_ref2 e1_ref2 0 dc 0
 vt5 ts5 0 {vrefn+5*lsb}
 xrt5 ts5 tap5 0 rsil w=1u l={27.5*r_seg_l} m=1 b=0
 xct5 tap5 0 cap_cmim w=70u l=70u m=1
-vv5 vs5 0 pwl(0 {vrefn+5*lsb} 1u {vrefn+5*lsb})
+vv5 vs5 0 dc {vrefn+5*lsb}
 rv5 vs5 vin5 1.5k
 cv5 vin5 0 20f
 xc5 vin5 tap5 clk_cmp cal e5_in0 e5_in1 e5_in2 e5_ref0 e5_ref1 e5_ref2 q5 avdd 0 comparator wu=0.3u
@@ -49,7 +49,7 @@ ve5_ref2 e5_ref2 0 dc 0
 vt6 ts6 0 {vrefn+6*lsb}
 xrt6 ts6 tap6 0 rsil w=1u l={30*r_seg_l} m=1 b=0
 xct6 tap6 0 cap_cmim w=70u l=70u m=1
-vv6 vs6 0 pwl(0 {vrefn+6*lsb} 1u {vrefn+6*lsb})
+vv6 vs6 0 dc {vrefn+6*lsb}
 rv6 vs6 vin6 1.5k
 cv6 vin6 0 20f
 xc6 vin6 tap6 clk_cmp cal e6_in0 e6_in1 e6_in2 e6_ref0 e6_ref1 e6_ref2 q6 avdd 0 comparator wu=0.25u
@@ -64,7 +64,7 @@ ve6_ref2 e6_ref2 0 dc 0
 vt8 ts8 0 {vrefn+8*lsb}
 xrt8 ts8 tap8 0 rsil w=1u l={32*r_seg_l} m=1 b=0
 xct8 tap8 0 cap_cmim w=70u l=70u m=1
-vv8 vs8 0 pwl(0 {vrefn+8*lsb} 1u {vrefn+8*lsb})
+vv8 vs8 0 dc {vrefn+8*lsb}
 rv8 vs8 vin8 1.5k
 cv8 vin8 0 20f
 xc8 vin8 tap8 clk_cmp cal e8_in0 e8_in1 e8_in2 e8_ref0 e8_ref1 e8_ref2 q8 avdd 0 comparator wu=0.25u
@@ -79,7 +79,7 @@ ve8_ref2 e8_ref2 0 dc 0
 vt10 ts10 0 {vrefn+10*lsb}
 xrt10 ts10 tap10 0 rsil w=1u l={30*r_seg_l} m=1 b=0
 xct10 tap10 0 cap_cmim w=70u l=70u m=1
-vv10 vs10 0 pwl(0 {vrefn+10*lsb} 1u {vrefn+10*lsb})
+vv10 vs10 0 dc {vrefn+10*lsb}
 rv10 vs10 vin10 1.5k
 cv10 vin10 0 20f
 xc10 vin10 tap10 clk_cmp cal e10_in0 e10_in1 e10_in2 e10_ref0 e10_ref1 e10_ref2 q10 avdd 0 comparator wu=0.25u
@@ -94,7 +94,7 @@ ve10_ref2 e10_ref2 0 dc 0
 vt11 ts11 0 {vrefn+11*lsb}
 xrt11 ts11 tap11 0 rsil w=1u l={27.5*r_seg_l} m=1 b=0
 xct11 tap11 0 cap_cmim w=70u l=70u m=1
-vv11 vs11 0 pwl(0 {vrefn+11*lsb} 1u {vrefn+11*lsb})
+vv11 vs11 0 dc {vrefn+11*lsb}
 rv11 vs11 vin11 1.5k
 cv11 vin11 0 20f
 xc11 vin11 tap11 clk_cmp cal e11_in0 e11_in1 e11_in2 e11_ref0 e11_ref1 e11_ref2 q11 avdd 0 comparator wu=0.2u
@@ -109,7 +109,7 @@ ve11_ref2 e11_ref2 0 dc 0
 vt15 ts15 0 {vrefn+15*lsb}
 xrt15 ts15 tap15 0 rsil w=1u l={7.5*r_seg_l} m=1 b=0
 xct15 tap15 0 cap_cmim w=70u l=70u m=1
-vv15 vs15 0 pwl(0 {vrefn+15*lsb} 1u {vrefn+15*lsb})
+vv15 vs15 0 dc {vrefn+15*lsb}
 rv15 vs15 vin15 1.5k
 cv15 vin15 0 20f
 xc15 vin15 tap15 clk_cmp cal e15_in0 e15_in1 e15_in2 e15_ref0 e15_ref1 e15_ref2 q15 avdd 0 comparator wu=0.2u
@@ -120,6 +120,9 @@ ve15_in2 e15_in2 0 dc 0
 ve15_ref0 e15_ref0 0 dc 0
 ve15_ref1 e15_ref1 0 dc 0
 ve15_ref2 e15_ref2 0 dc 0
+
+* every trial starts from the operating point with the latch low, as after a low decision
+.ic v(q1)=0 v(q5)=0 v(q6)=0 v(q8)=0 v(q10)=0 v(q11)=0 v(q15)=0
 
 .options reltol=1e-4 method=gear
 .control
@@ -150,14 +153,13 @@ let hot = 0 * tap
 let final = 0 * tap
 let bit = 0
 let x = 0
-let p = 0
 let t = 0
 let qv = 0
 
 * phases: 0 offset at code 0, 1 search in calibration, 2 residual, 3 at -40 C, 4 at 125 C
 let phase = 0
 let step = 0
-let steps = 8
+let steps = 7
 while phase lt 5
 
   * slice enables from the signed codes, and vin for the trial
@@ -182,19 +184,16 @@ while phase lt 5
     alter ve{$n}_ref1 dc = $&x
     let x = neg[i] * b2[i]
     alter ve{$n}_ref2 dc = $&x
-    * the first cycle, 40 mV below the trial, clears the latch state of the
-    * operating point and makes the previous decision a low one
-    let p = vt[i] - 0.04
     let t = vt[i]
-    alter @vv{$n}[pwl] = [ 0 $&p 3.2e-9 $&p 3.3e-9 $&t ]
+    alter vv{$n} dc = $&t
     let i = i + 1
   end
 
-  * one trial, read near the end of the second evaluation
-  tran 20p 7.6n
+  * one evaluation, read near its end
+  tran 20p 2.62n
   let i = 0
   foreach n $taps
-    meas tran q_now find v(q{$n}) at=7.55n
+    meas tran q_now find v(q{$n}) at=2.6n
     let const.qv = q_now
     let const.above[i] = q_now gt vh / 2
     let i = i + 1
@@ -229,7 +228,7 @@ while phase lt 5
       let before = (lo + hi) / 2 - tap
     end
     if phase = 1
-      let final = code
+      let final = code + 0
     end
     if phase = 2
       let after = (lo + hi) / 2 - tap
@@ -243,7 +242,7 @@ while phase lt 5
 
     let phase = phase + 1
     let step = 0
-    let steps = 7
+    let steps = 6
     let lo = tap - 0.016
     let hi = tap + 0.016
     if phase = 1

@@ -12,16 +12,18 @@ akacat budget: threshold at taps 1 and 15 in the full core at code 0, at -40, 27
 .include comparator.spice
 .include akacat_core.spice
 
-.param vdd=1.2 vrefp=1.05 vrefn=0.65
+* the supply parameter must not be called vdd: with .param vdd, ngspice 45 renames the
+* core's own vdd node to {vdd}, which leaves the clock driver and comparators unpowered
+.param supply=1.2 vrefp=1.05 vrefn=0.65
 .temp 27
 
-vsup vdd 0 {vdd}
+vsup vdd 0 {supply}
 vp vrefp 0 {vrefp}
 vn vrefn 0 {vrefn}
 vcal cal 0 dc 0
 
 * clock through a kit buffer as in the trim bench; the core has its own driver
-vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p 2.45n 5n)
+vclk clk_src 0 pulse(0 {supply} 0.2n 50p 50p 2.45n 5n)
 xbuf clk clk_src vdd 0 sg13g2_buf_4
 
 * vin from the 100 ohm line, every trim code at 0

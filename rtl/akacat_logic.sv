@@ -1,35 +1,3 @@
-// Akacat digital back end: thermometer capture, bubble correction,
-// thermometer-to-binary encoding and the start-up offset trim search for
-// the 15 comparators of the 4-bit flash ADC.
-//
-// Clocks
-//   clk      rising edge runs everything except the thermometer capture.
-//   clk_cmp  clk delayed by a few hundred ps; the comparators decide after
-//            its rising edge and the thermometer is captured on its falling
-//            edge, so each decision is seen by the next rising clk edge.
-//
-// Conversion latency: the decision started just after rising clk edge n is
-// captured in cycle n, bubble corrected at edge n+1 and on dout after
-// edge n+2.
-//
-// Trim search: rising clk edges after reset release are numbered 1, 2, ...
-// Evaluation n is the decision started just after edge n; it reaches the
-// rising-edge logic at edge n+1.  Evaluations 1 and 2 are discarded, then
-// four windows of nine evaluations follow (one discarded while a new code
-// settles, eight counted):
-//   window  counted  decided at edge  decision
-//   sign    3..10    11               sign, trial bit 2
-//   bit 2   12..19   20               keep bit 2, trial bit 1
-//   bit 1   21..28   29               keep bit 1, trial bit 0
-//   bit 0   30..37   38               keep bit 0, cal falls
-// Evaluation 38 is discarded and cal_done rises at edge 39.
-//
-// Trim code of comparator k (1..15): sign and 3-bit magnitude.  A positive
-// code (sign 0) drives en_in[3k-1:3k-3] and lowers the threshold; a
-// negative code (sign 1) drives en_ref[3k-1:3k-3] and raises it.  Bit 3k-3
-// has weight 1, bit 3k-1 weight 4.  thermo[k-1] is comparator k, 1 when
-// the input is above the threshold.
-
 module akacat_logic (
     input  logic        clk,
     input  logic        clk_cmp,
@@ -44,7 +12,7 @@ module akacat_logic (
 
     localparam int N = 15;
 
-    // Thermometer capture on the falling clk_cmp edge.
+    // captured on the falling clk_cmp edge, when every sr latch holds
     logic [N-1:0] thermo_q;
 
     always_ff @(negedge clk_cmp or negedge rst_n) begin
@@ -52,12 +20,7 @@ module akacat_logic (
         else        thermo_q <= thermo;
     end
 
-    // ---------------------------------------------------------------
-    // Conversion path
-    // ---------------------------------------------------------------
-
-    // Majority-of-three bubble correction, with a 1 below the bottom
-    // comparator and a 0 above the top one.
+    // bubble correction, majority of three with 1 below and 0 above
     logic [N+1:0] t_ext;
     logic [N-1:0] t_fix;
 
@@ -73,8 +36,7 @@ module akacat_logic (
     logic [N-1:0] t_fix_q;
     logic [3:0]   ones_fix;
 
-    // After correction the word is a clean thermometer code, so the count
-    // of ones is the binary output.
+    // ones count of the corrected word
     always_comb begin
         ones_fix = '0;
         for (int i = 0; i < N; i++) ones_fix = ones_fix + 4'(t_fix_q[i]);
@@ -90,15 +52,9 @@ module akacat_logic (
         end
     end
 
-    // ---------------------------------------------------------------
-    // Trim search sequencer, shared by all comparators
-    // ---------------------------------------------------------------
-
-    // step: 0 initial settling, 1 sign, 2..4 magnitude bits 2..0,
-    //       5 final settling, 6 done.
-    // slot: position in a nine-edge window; 0 discards, 1..8 count and 8
-    //       also decides.  Reset loads 7 so that step 0 spans edges 1 and 2
-    //       and the sign window starts at edge 3.
+    // trim sequencer: step 0 settles, 1 sign, 2 to 4 bits 2 to 0, 5 waits.
+    // A window has nine edges, slot 0 discards the settling evaluation and
+    // slot 8 decides. Reset loads slot 7 so that step 0 covers edges 1 and 2.
     localparam logic [2:0] STEP_SIGN = 3'd1;
     localparam logic [2:0] STEP_BIT0 = 3'd4;
     localparam logic [2:0] STEP_WAIT = 3'd5;
@@ -106,9 +62,9 @@ module akacat_logic (
 
     logic [2:0] step;
     logic [3:0] slot;
-    logic       search;   // a counting window is running
-    logic       count;    // this edge sees a counted evaluation
-    logic       decide;   // this edge closes a counting window
+    logic       search;
+    logic       count;
+    logic       decide;
 
     assign search = (step >= STEP_SIGN) && (step <= STEP_BIT0);
     assign count  = search && (slot != 4'd0);
@@ -131,8 +87,7 @@ module akacat_logic (
         end
     end
 
-    // Magnitude bit decided in the current window (bit 2 in step 2 and so
-    // on); the sign window sets the first trial bit only.
+    // bit under trial and the next one
     logic [2:0] bit_now;
     logic [2:0] bit_next;
 
@@ -148,10 +103,7 @@ module akacat_logic (
         endcase
     end
 
-    // ---------------------------------------------------------------
-    // Per-comparator trim state
-    // ---------------------------------------------------------------
-
+    // trim code of each comparator, sign and magnitude
     for (genvar k = 0; k < N; k++) begin : g_trim
         logic       sign;
         logic [2:0] mag;
@@ -170,7 +122,7 @@ module akacat_logic (
             end else if (decide) begin
                 ones <= '0;
                 if (step == STEP_SIGN) sign <= high;
-                // Clear the bit under trial if the majority has turned.
+                // a turned majority clears the bit under trial
                 mag <= (mag & ~(bit_now & {3{high != sign}})) | bit_next;
             end else if (count) begin
                 ones <= total;

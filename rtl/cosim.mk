@@ -1,11 +1,3 @@
-# Shared library of the digital back end for the ngspice XSPICE d_cosim
-# model, compiled by Verilator through the ngspice vlnggen script.
-#
-#   make cosim     builds build/cosim/akacat_cosim.so
-#
-# Included by the top Makefile; also usable alone with
-# `make -f rtl/cosim.mk cosim` from the repository root.
-
 COSIM_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 COSIM_DIR  := $(COSIM_ROOT)/build/cosim
 COSIM_WORK := $(COSIM_DIR)/work
@@ -15,7 +7,7 @@ COSIM_SRC  := $(COSIM_ROOT)/rtl/akacat_logic.sv \
 COSIM_JOBS ?= 2
 NGSPICE    ?= ngspice
 
-# Port layout that rtl/akacat_cosim.sv documents and the decks rely on.
+# port order that the decks rely on
 COSIM_INPUTS  := VL_DATA(,in_bits,17,0)
 COSIM_OUT_HI  := VL_DATA(,out_3,23,0)VL_DATA(,out_2,23,0)
 COSIM_OUT_LO  := VL_DATA(,out_1,23,0)VL_DATA(,out_0,23,0)
@@ -25,9 +17,8 @@ COSIM_OUTPUTS := $(COSIM_OUT_HI)$(COSIM_OUT_LO)
 
 cosim: $(COSIM_SO)
 
-# vlnggen names its output after the first .v argument, so with .sv
-# sources the library name is not fixed: take the one library it leaves
-# in an empty work folder.  vlnggen exits 0 on errors, hence the checks.
+# vlnggen exits 0 on errors, and its library name follows the first source,
+# so the log is checked and the one library left in a fresh folder is taken
 $(COSIM_SO): $(COSIM_SRC) $(lastword $(MAKEFILE_LIST))
 	rm -rf $(COSIM_WORK)
 	mkdir -p $(COSIM_WORK)
