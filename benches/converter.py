@@ -158,15 +158,17 @@ def deck(stimulus, corner):
     vdd = corner.vdd
     core_ports = ["vin", "vrefp", "vrefn", "clk", "clk_cmp", "cal"]
     core_ports += [f"en_in{i}" for i in range(TRIM_BITS)] + [f"en_ref{i}" for i in range(TRIM_BITS)]
-    core_ports += [f"thermo{i}" for i in range(COMPARATORS)] + ["vdd", "0"]
+    core_ports += [f"thermo{i}" for i in range(COMPARATORS)] + ["vdd_core", "0"]
 
     lines = [f"akacat {stimulus.mode} bench at {corner.name}", ""]
     lines += [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
     lines += [f'.include "{path}"' for path in SPICE_FILES]
     lines += [".options reltol=1e-4 method=gear", ""]
 
+    # ngspice 45 garbles a node past about the hundredth port of an instance when the node
+    # shares its name with a .param, so the core supply is not called vdd
     lines += ["* supplies and references",
-              f"vcore vdd 0 {vdd}",
+              f"vcore vdd_core 0 {vdd}",
               f"vlogic vdd_logic 0 {vdd}",
               f"vrefp_source vrefp_source 0 {corner.vrefp}",
               "rrefp vrefp_source vrefp 10",

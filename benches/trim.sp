@@ -15,13 +15,14 @@ vcal cal 0 dc 0
 
 * taps: first and last of each tap group, and tap 8, with the group's unit slice.
 * Each tap sees r n (16 - n) / 2 of rsil for the fifteen simultaneous kicks, with its
-* decoupling capacitor, and vin sees its 1.5 kohm share of the 100 ohm line.
+* decoupling capacitor, and vin sees its 1.5 kohm share of the 100 ohm line and its
+* 3 fF share of the line wire.
 vt1 ts1 0 {vrefn+1*lsb}
 xrt1 ts1 tap1 0 rsil w=1u l={7.5*r_seg_l} m=1 b=0
 xct1 tap1 0 cap_cmim w=70u l=70u m=1
 vv1 vs1 0 dc {vrefn+1*lsb}
 rv1 vs1 vin1 1.5k
-cv1 vin1 0 20f
+cv1 vin1 0 3f
 xc1 vin1 tap1 clk_cmp cal e1_in0 e1_in1 e1_in2 e1_ref0 e1_ref1 e1_ref2 q1 avdd 0 comparator wu=0.3u
 xl1 ql1 q1 avdd 0 sg13g2_inv_1
 ve1_in0 e1_in0 0 dc 0
@@ -36,7 +37,7 @@ xrt5 ts5 tap5 0 rsil w=1u l={27.5*r_seg_l} m=1 b=0
 xct5 tap5 0 cap_cmim w=70u l=70u m=1
 vv5 vs5 0 dc {vrefn+5*lsb}
 rv5 vs5 vin5 1.5k
-cv5 vin5 0 20f
+cv5 vin5 0 3f
 xc5 vin5 tap5 clk_cmp cal e5_in0 e5_in1 e5_in2 e5_ref0 e5_ref1 e5_ref2 q5 avdd 0 comparator wu=0.3u
 xl5 ql5 q5 avdd 0 sg13g2_inv_1
 ve5_in0 e5_in0 0 dc 0
@@ -51,7 +52,7 @@ xrt6 ts6 tap6 0 rsil w=1u l={30*r_seg_l} m=1 b=0
 xct6 tap6 0 cap_cmim w=70u l=70u m=1
 vv6 vs6 0 dc {vrefn+6*lsb}
 rv6 vs6 vin6 1.5k
-cv6 vin6 0 20f
+cv6 vin6 0 3f
 xc6 vin6 tap6 clk_cmp cal e6_in0 e6_in1 e6_in2 e6_ref0 e6_ref1 e6_ref2 q6 avdd 0 comparator wu=0.25u
 xl6 ql6 q6 avdd 0 sg13g2_inv_1
 ve6_in0 e6_in0 0 dc 0
@@ -66,7 +67,7 @@ xrt8 ts8 tap8 0 rsil w=1u l={32*r_seg_l} m=1 b=0
 xct8 tap8 0 cap_cmim w=70u l=70u m=1
 vv8 vs8 0 dc {vrefn+8*lsb}
 rv8 vs8 vin8 1.5k
-cv8 vin8 0 20f
+cv8 vin8 0 3f
 xc8 vin8 tap8 clk_cmp cal e8_in0 e8_in1 e8_in2 e8_ref0 e8_ref1 e8_ref2 q8 avdd 0 comparator wu=0.25u
 xl8 ql8 q8 avdd 0 sg13g2_inv_1
 ve8_in0 e8_in0 0 dc 0
@@ -81,7 +82,7 @@ xrt10 ts10 tap10 0 rsil w=1u l={30*r_seg_l} m=1 b=0
 xct10 tap10 0 cap_cmim w=70u l=70u m=1
 vv10 vs10 0 dc {vrefn+10*lsb}
 rv10 vs10 vin10 1.5k
-cv10 vin10 0 20f
+cv10 vin10 0 3f
 xc10 vin10 tap10 clk_cmp cal e10_in0 e10_in1 e10_in2 e10_ref0 e10_ref1 e10_ref2 q10 avdd 0 comparator wu=0.25u
 xl10 ql10 q10 avdd 0 sg13g2_inv_1
 ve10_in0 e10_in0 0 dc 0
@@ -96,7 +97,7 @@ xrt11 ts11 tap11 0 rsil w=1u l={27.5*r_seg_l} m=1 b=0
 xct11 tap11 0 cap_cmim w=70u l=70u m=1
 vv11 vs11 0 dc {vrefn+11*lsb}
 rv11 vs11 vin11 1.5k
-cv11 vin11 0 20f
+cv11 vin11 0 3f
 xc11 vin11 tap11 clk_cmp cal e11_in0 e11_in1 e11_in2 e11_ref0 e11_ref1 e11_ref2 q11 avdd 0 comparator wu=0.2u
 xl11 ql11 q11 avdd 0 sg13g2_inv_1
 ve11_in0 e11_in0 0 dc 0
@@ -111,7 +112,7 @@ xrt15 ts15 tap15 0 rsil w=1u l={7.5*r_seg_l} m=1 b=0
 xct15 tap15 0 cap_cmim w=70u l=70u m=1
 vv15 vs15 0 dc {vrefn+15*lsb}
 rv15 vs15 vin15 1.5k
-cv15 vin15 0 20f
+cv15 vin15 0 3f
 xc15 vin15 tap15 clk_cmp cal e15_in0 e15_in1 e15_in2 e15_ref0 e15_ref1 e15_ref2 q15 avdd 0 comparator wu=0.2u
 xl15 ql15 q15 avdd 0 sg13g2_inv_1
 ve15_in0 e15_in0 0 dc 0

@@ -1,0 +1,34 @@
+Design notes
+============
+
+Each entry is a failure met while the circuit and its benches were built, with its cause and its fix.
+
+Gate kick from a strong tail
+----------------------------
+
+With a tail switch of 8 um the source node of the pair fell by about 0.5 V at the clock edge, and the gates followed it through their series switches. The trim steps measured on that circuit were erratic. The tail was cut to 0.5 um by 0.5 um (about 25 uA on average), which keeps the source swing small and the steps uniform. The comparator still decides in 1.0 ns at typical and 1.65 ns at ss_1v08_m40 (decision bench, schematic, no mismatch).
+
+Hysteresis from the NAND latch
+------------------------------
+
+The first comparator drove the NAND SR latch straight from the StrongARM outputs. The threshold measured after a low decision was about +3 mV and after a high one about -6 mV, a hysteresis of 8 to 11 mV over the three taps. The input load of a NAND gate depends on the state of its other input, so the latch state unbalanced the StrongARM outputs. With two equal inverter loads in place of the latch the two thresholds agreed to 0.2 mV. The sr_latch now buffers both inputs through two inverters before the NAND gates, so the StrongARM sees the same load in every cycle.
+
+Slice steps lost in the gate kick
+---------------------------------
+
+With the main device at 8.4 um by 0.3 um, 0.15 um slices, 1 um and 2 um mux switches and the 1.5 kohm matching resistors, four units moved the threshold by under 1 mV, and at tap 15 a tap-side slice moved it the wrong way. Each enabled slice adds gate charge that the series resistance must supply while the source node falls, so with a high resistance the slice lowers its own gate by about as much as it adds current. The main device became 4.2 um by 0.6 um (the same 2.5 um2), the slices moved to 0.6 um length for a larger width ratio, and the mux and always-on switches grew to 4 um and 8 um. Four units of 0.3 um then gave 10 to 14 mV with the right sign at every tap.
+
+Unequal gate loads
+------------------
+
+The vin-side gate carries two mux switches, one of them off, while the tap-side gate carried only the always-on switch. An off switch of the same size was added on the tap side, so both gates see the same junction and overlap load in both modes.
+
+Supply node replaced by a parameter
+-----------------------------------
+
+In the ladder bench every node of the core that should have been at vdd sat at 0.45 V in the operating point, the calibration switches conducted, and the references seemed to deliver 255 uA instead of 160 uA. On the long subcircuit call of akacat_core, ngspice substituted the parameter vdd, which signoff defines, for the node of the same name, so the core's supply pins were left floating. The benches now name the supply node avdd.
+
+Control language traps
+----------------------
+
+In an ngspice control block, '>' in a let statement is output redirection, so a comparison wrote a file and returned its left side, and the bisection never moved. The benches use gt and lt. Destroying all plots after a trial also removed the vectors of the search, which live in the constant plot, so only the trial's own plot is destroyed.
