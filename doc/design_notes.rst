@@ -32,3 +32,8 @@ Control language traps
 ----------------------
 
 In an ngspice control block, '>' in a let statement is output redirection, so a comparison wrote a file and returned its left side, and the bisection never moved. The benches use gt and lt. Destroying all plots after a trial also removed the vectors of the search, which live in the constant plot, so only the trial's own plot is destroyed.
+
+Calibration and operation disagree
+----------------------------------
+
+The first 30-sample trim run at tt_1v20_27 left a residual whose mean was -1 to -3.3 mV across the taps, with 18 of 30 samples beyond 4 mV at one tap or another. The vin side of the trim bench carried 20 fF at the end of its 1.5 kohm share, which steadied the vin gate against the kick in operation while both gates sat behind bare resistors in calibration. The share of the line's capacitance is its wire, 3 fF a comparator, since each comparator's own mux junctions are already inside it. With 3 fF the threshold at code 0 in operation came within 0.25 mV of zero at every tap.
