@@ -38,6 +38,8 @@ SINE_AMPLITUDE = 0.2
 SINE_SAMPLES = 64
 SINE_CYCLES = 31
 
+# a full-scale marker ahead of the record and a zero marker after it make a dout that is one
+# edge off fail the alignment check
 HIGH_MARKER = 1.15
 LOW_MARKER = 0.6
 SINE_LOW_OFFSET = -0.5
@@ -219,6 +221,7 @@ def deck(stimulus, corner):
                         "[", "cal_logic", *[f"en_in_logic{i}" for i in reversed(range(TRIM_BITS))],
                         *[f"en_ref_logic{i}" for i in reversed(range(TRIM_BITS))],
                         "cal_done", *[f"dout{i}" for i in reversed(range(4))], "]", "from_logic"])
+    # dac_bridge has no delay parameter, so the output delay of the logic is the d_cosim delay
     lines.append(f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
                  f"input_load=1f t_rise={LOGIC_EDGE:.3e} t_fall={LOGIC_EDGE:.3e})")
     lines.append("")
@@ -427,9 +430,11 @@ def measure(*arguments):
 
 def analyse(stimulus, corner, supply, logic):
     record = read_record(logic, corner.vdd)
-    figures = [f"trim_cycles = {record.trim_cycles()}"]
+    figures = []
+    if stimulus.mode == "converter":
+        figures.append(f"trim_cycles = {record.trim_cycles()}")
     if record.trim_cycles() != TRIM_EDGES:
-        print(figures[0])
+        print("\n".join(figures))
         raise BenchError(f"cal_done rose at edge {record.trim_cycles()}, and the input schedule assumes {TRIM_EDGES}")
     check_clock(record, stimulus)
     check_settled(record, stimulus)

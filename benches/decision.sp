@@ -21,7 +21,7 @@ xct1 tap1 0 cap_cmim w=70u l=70u m=1
 vv1 vs1 0 pwl(0 {vrefn+1*lsb} 1u {vrefn+1*lsb})
 rv1 vs1 vin1 1.5k
 cv1 vin1 0 3f
-xc1 vin1 tap1 clk_cmp cal en_off en_off en_off en_off en_off en_off q1 avdd 0 comparator wu=0.3u
+xc1 vin1 tap1 clk_cmp cal en_off en_off en_off en_off en_off en_off q1 avdd 0 comparator wu=0.45u
 xl1 ql1 q1 avdd 0 sg13g2_inv_1
 
 vt15 ts15 0 {vrefn+15*lsb}
@@ -30,7 +30,7 @@ xct15 tap15 0 cap_cmim w=70u l=70u m=1
 vv15 vs15 0 pwl(0 {vrefn+15*lsb} 1u {vrefn+15*lsb})
 rv15 vs15 vin15 1.5k
 cv15 vin15 0 3f
-xc15 vin15 tap15 clk_cmp cal en_off en_off en_off en_off en_off en_off q15 avdd 0 comparator wu=0.2u
+xc15 vin15 tap15 clk_cmp cal en_off en_off en_off en_off en_off en_off q15 avdd 0 comparator wu=0.28u
 xl15 ql15 q15 avdd 0 sg13g2_inv_1
 .options reltol=1e-4 method=gear
 .control

@@ -23,7 +23,7 @@ xct1 tap1 0 cap_cmim w=70u l=70u m=1
 vv1 vs1 0 dc {vrefn+1*lsb}
 rv1 vs1 vin1 1.5k
 cv1 vin1 0 3f
-xc1 vin1 tap1 clk_cmp cal e1_in0 e1_in1 e1_in2 e1_ref0 e1_ref1 e1_ref2 q1 avdd 0 comparator wu=0.3u
+xc1 vin1 tap1 clk_cmp cal e1_in0 e1_in1 e1_in2 e1_ref0 e1_ref1 e1_ref2 q1 avdd 0 comparator wu=0.45u
 xl1 ql1 q1 avdd 0 sg13g2_inv_1
 ve1_in0 e1_in0 0 dc 0
 ve1_in1 e1_in1 0 dc 0
@@ -38,7 +38,7 @@ xct5 tap5 0 cap_cmim w=70u l=70u m=1
 vv5 vs5 0 dc {vrefn+5*lsb}
 rv5 vs5 vin5 1.5k
 cv5 vin5 0 3f
-xc5 vin5 tap5 clk_cmp cal e5_in0 e5_in1 e5_in2 e5_ref0 e5_ref1 e5_ref2 q5 avdd 0 comparator wu=0.3u
+xc5 vin5 tap5 clk_cmp cal e5_in0 e5_in1 e5_in2 e5_ref0 e5_ref1 e5_ref2 q5 avdd 0 comparator wu=0.45u
 xl5 ql5 q5 avdd 0 sg13g2_inv_1
 ve5_in0 e5_in0 0 dc 0
 ve5_in1 e5_in1 0 dc 0
@@ -53,7 +53,7 @@ xct6 tap6 0 cap_cmim w=70u l=70u m=1
 vv6 vs6 0 dc {vrefn+6*lsb}
 rv6 vs6 vin6 1.5k
 cv6 vin6 0 3f
-xc6 vin6 tap6 clk_cmp cal e6_in0 e6_in1 e6_in2 e6_ref0 e6_ref1 e6_ref2 q6 avdd 0 comparator wu=0.25u
+xc6 vin6 tap6 clk_cmp cal e6_in0 e6_in1 e6_in2 e6_ref0 e6_ref1 e6_ref2 q6 avdd 0 comparator wu=0.35u
 xl6 ql6 q6 avdd 0 sg13g2_inv_1
 ve6_in0 e6_in0 0 dc 0
 ve6_in1 e6_in1 0 dc 0
@@ -68,7 +68,7 @@ xct8 tap8 0 cap_cmim w=70u l=70u m=1
 vv8 vs8 0 dc {vrefn+8*lsb}
 rv8 vs8 vin8 1.5k
 cv8 vin8 0 3f
-xc8 vin8 tap8 clk_cmp cal e8_in0 e8_in1 e8_in2 e8_ref0 e8_ref1 e8_ref2 q8 avdd 0 comparator wu=0.25u
+xc8 vin8 tap8 clk_cmp cal e8_in0 e8_in1 e8_in2 e8_ref0 e8_ref1 e8_ref2 q8 avdd 0 comparator wu=0.35u
 xl8 ql8 q8 avdd 0 sg13g2_inv_1
 ve8_in0 e8_in0 0 dc 0
 ve8_in1 e8_in1 0 dc 0
@@ -83,7 +83,7 @@ xct10 tap10 0 cap_cmim w=70u l=70u m=1
 vv10 vs10 0 dc {vrefn+10*lsb}
 rv10 vs10 vin10 1.5k
 cv10 vin10 0 3f
-xc10 vin10 tap10 clk_cmp cal e10_in0 e10_in1 e10_in2 e10_ref0 e10_ref1 e10_ref2 q10 avdd 0 comparator wu=0.25u
+xc10 vin10 tap10 clk_cmp cal e10_in0 e10_in1 e10_in2 e10_ref0 e10_ref1 e10_ref2 q10 avdd 0 comparator wu=0.35u
 xl10 ql10 q10 avdd 0 sg13g2_inv_1
 ve10_in0 e10_in0 0 dc 0
 ve10_in1 e10_in1 0 dc 0
@@ -98,7 +98,7 @@ xct11 tap11 0 cap_cmim w=70u l=70u m=1
 vv11 vs11 0 dc {vrefn+11*lsb}
 rv11 vs11 vin11 1.5k
 cv11 vin11 0 3f
-xc11 vin11 tap11 clk_cmp cal e11_in0 e11_in1 e11_in2 e11_ref0 e11_ref1 e11_ref2 q11 avdd 0 comparator wu=0.2u
+xc11 vin11 tap11 clk_cmp cal e11_in0 e11_in1 e11_in2 e11_ref0 e11_ref1 e11_ref2 q11 avdd 0 comparator wu=0.28u
 xl11 ql11 q11 avdd 0 sg13g2_inv_1
 ve11_in0 e11_in0 0 dc 0
 ve11_in1 e11_in1 0 dc 0
@@ -113,7 +113,7 @@ xct15 tap15 0 cap_cmim w=70u l=70u m=1
 vv15 vs15 0 dc {vrefn+15*lsb}
 rv15 vs15 vin15 1.5k
 cv15 vin15 0 3f
-xc15 vin15 tap15 clk_cmp cal e15_in0 e15_in1 e15_in2 e15_ref0 e15_ref1 e15_ref2 q15 avdd 0 comparator wu=0.2u
+xc15 vin15 tap15 clk_cmp cal e15_in0 e15_in1 e15_in2 e15_ref0 e15_ref1 e15_ref2 q15 avdd 0 comparator wu=0.28u
 xl15 ql15 q15 avdd 0 sg13g2_inv_1
 ve15_in0 e15_in0 0 dc 0
 ve15_in1 e15_in1 0 dc 0
@@ -122,7 +122,7 @@ ve15_ref0 e15_ref0 0 dc 0
 ve15_ref1 e15_ref1 0 dc 0
 ve15_ref2 e15_ref2 0 dc 0
 
-* every trial starts from the operating point with the latch low, as after a low decision
+* the latch starts low, not at its metastable operating point
 .ic v(q1)=0 v(q5)=0 v(q6)=0 v(q8)=0 v(q10)=0 v(q11)=0 v(q15)=0
 
 .options reltol=1e-4 method=gear
@@ -190,11 +190,12 @@ while phase lt 5
     let i = i + 1
   end
 
-  * one evaluation, read near its end
-  tran 20p 2.62n
+  * two evaluations at the trial input, read near the end of the second; the source
+  * node of the pair floats in reset, so the first one only brings it to its cycle
+  tran 20p 7.62n
   let i = 0
   foreach n $taps
-    meas tran q_now find v(q{$n}) at=2.6n
+    meas tran q_now find v(q{$n}) at=7.6n
     let const.qv = q_now
     let const.above[i] = q_now gt vh / 2
     let i = i + 1

@@ -27,7 +27,7 @@ vclk clk_src 0 pulse(0 {supply} 0.2n 50p 50p 2.45n 5n)
 xbuf clk clk_src vdd 0 sg13g2_buf_4
 
 * vin from the 100 ohm line, every trim code at 0
-vv vs 0 pwl(0 0.635 3.2n 0.635 3.3n 0.675)
+vv vs 0 dc 0.675
 rv vs vin 100
 xcore vin vrefp vrefn clk clk_cmp cal
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -50,6 +50,9 @@ xl12 ql12 q12 vdd 0 sg13g2_inv_1
 xl13 ql13 q13 vdd 0 sg13g2_inv_1
 xl14 ql14 q14 vdd 0 sg13g2_inv_1
 xl15 ql15 q15 vdd 0 sg13g2_inv_1
+
+* every trial starts from the operating point with the latch low, as in the trim bench
+.ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
 
 .options reltol=1e-4 method=gear
 .control
@@ -82,10 +85,9 @@ foreach tname m40 27 125
     let step = 0
     while step lt steps
       let vt = (lo + hi) / 2
-      let p = vt - 0.04
-      alter @vv[pwl] = [ 0 $&p 3.2e-9 $&p 3.3e-9 $&vt ]
-      tran 20p 7.6n
-      meas tran q_now find v(q{$n}) at=7.55n
+      alter vv dc = $&vt
+      tran 20p 2.62n
+      meas tran q_now find v(q{$n}) at=2.6n
       let const.above = q_now gt vh / 2
       set trial_plot = $curplot
       setplot const

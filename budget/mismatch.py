@@ -3,12 +3,14 @@ import argparse
 import math
 import re
 import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
 TAPS = (1, 5, 6, 8, 10, 11, 15)
 FIGURES = ("trim_code", "offset_before", "offset_after", "offset_cold", "offset_hot")
-COLUMNS = ("sample", "tap", "trim_code", "offset_before_mv", "offset_after_mv",
-           "offset_cold_mv", "offset_hot_mv")
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from study import MISMATCH_COLUMNS, StudyError, deck_slices
 
 
 class RunError(ValueError):
@@ -67,18 +69,36 @@ def read_run(spec_dir, corner, samples, taps=TAPS):
     numbers = sorted(int(path.name.rsplit("_", 1)[1]) for path in found)
     if numbers != list(range(1, samples + 1)):
         raise RunError(f"{spec_dir}: samples {numbers} at {corner}, not 1..{samples}")
-    return {number: read_log(spec_dir / "trim" / f"{corner}_temp_27_sample_{number}" / "run.log", taps)
-            for number in numbers}
+    run = {}
+    for number in numbers:
+        folder = spec_dir / "trim" / f"{corner}_temp_27_sample_{number}"
+        run[number] = read_log(folder / "run.log", taps)
+        for tap, unit in read_slices(folder / "run.sp", taps).items():
+            run[number][tap]["unit"] = unit
+    return run
 
 
-def write_csv(path, run, source, corner):
+def read_slices(path, taps=TAPS):
+    """Unit slice of each tap's comparator in the deck the sample ran."""
+    try:
+        slices = deck_slices(Path(path).read_text(encoding="utf-8", errors="replace"))
+    except OSError as error:
+        raise RunError(f"{path}: cannot read ({error.strerror})") from None
+    except StudyError as error:
+        raise RunError(f"{path}: {error}") from None
+    if sorted(slices) != sorted(taps):
+        raise RunError(f"{path}: comparators at taps {sorted(slices)}, not {sorted(taps)}")
+    return slices
+
+
+def write_csv(path, run, source, corner, finished):
     lines = [f"# written by budget/mismatch.py from {source} "
-             f"(trim bench, {corner}, {len(run)} samples)",
-             ",".join(COLUMNS)]
+             f"(trim bench, {corner}, {len(run)} samples, finished {finished})",
+             ",".join(MISMATCH_COLUMNS)]
     for sample in sorted(run):
         for tap in sorted(run[sample]):
             row = run[sample][tap]
-            lines.append(",".join([str(sample), str(tap), str(int(row["trim_code"]))]
+            lines.append(",".join([str(sample), str(tap), f"{row['unit']:g}", str(int(row["trim_code"]))]
                                   + [f"{row[figure]:g}" for figure in FIGURES[1:]]))
     Path(path).write_text("\n".join(lines) + "\n", encoding="utf-8")
 
@@ -97,7 +117,9 @@ def main(argv=None):
     except RunError as error:
         print(f"mismatch.py: error: {error}", file=sys.stderr)
         return 1
-    write_csv(args.output, run, args.spec_dir.rstrip("/"), args.corner)
+    stamp = (Path(args.spec_dir) / "values.csv").stat().st_mtime
+    finished = datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    write_csv(args.output, run, args.spec_dir.rstrip("/"), args.corner, finished)
     return 0
 
 

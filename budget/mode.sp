@@ -31,38 +31,41 @@ vcal cal 0 dc {vdd}
 vt1 ts1 0 {vrefn+1*lsb}
 xrt1 ts1 tap1 0 rsil w=1u l={7.5*r_seg_l} m=1 b=0
 xct1 tap1 0 cap_cmim w=70u l=70u m=1
-vv1 vs1 0 pwl(0 {vrefn+1*lsb} 1u {vrefn+1*lsb})
+vv1 vs1 0 dc {vrefn+1*lsb}
 rv1 vs1 vin1 1.5k
-cv1 vin1 0 20f
+cv1 vin1 0 3f
 xc1 vin1 tap1 clk_cmp normal 0 0 0 0 0 0 q1 vdd 0 comparator wu=0.3u
 xl1 ql1 q1 vdd 0 sg13g2_inv_1
 
 vt2 ts2 0 {vrefn+1*lsb}
 xrt2 ts2 tap2 0 rsil w=1u l={7.5*r_seg_l} m=1 b=0
 xct2 tap2 0 cap_cmim w=70u l=70u m=1
-vv2 vs2 0 pwl(0 {vrefn+1*lsb} 1u {vrefn+1*lsb})
+vv2 vs2 0 dc {vrefn+1*lsb}
 rv2 vs2 vin2 1.5k
-cv2 vin2 0 20f
+cv2 vin2 0 3f
 xc2 vin2 tap2 clk_cmp cal 0 0 0 0 0 0 q2 vdd 0 comparator wu=0.3u
 xl2 ql2 q2 vdd 0 sg13g2_inv_1
 
 vt3 ts3 0 {vrefn+15*lsb}
 xrt3 ts3 tap3 0 rsil w=1u l={7.5*r_seg_l} m=1 b=0
 xct3 tap3 0 cap_cmim w=70u l=70u m=1
-vv3 vs3 0 pwl(0 {vrefn+15*lsb} 1u {vrefn+15*lsb})
+vv3 vs3 0 dc {vrefn+15*lsb}
 rv3 vs3 vin3 1.5k
-cv3 vin3 0 20f
+cv3 vin3 0 3f
 xc3 vin3 tap3 clk_cmp normal 0 0 0 0 0 0 q3 vdd 0 comparator wu=0.2u
 xl3 ql3 q3 vdd 0 sg13g2_inv_1
 
 vt4 ts4 0 {vrefn+15*lsb}
 xrt4 ts4 tap4 0 rsil w=1u l={7.5*r_seg_l} m=1 b=0
 xct4 tap4 0 cap_cmim w=70u l=70u m=1
-vv4 vs4 0 pwl(0 {vrefn+15*lsb} 1u {vrefn+15*lsb})
+vv4 vs4 0 dc {vrefn+15*lsb}
 rv4 vs4 vin4 1.5k
-cv4 vin4 0 20f
+cv4 vin4 0 3f
 xc4 vin4 tap4 clk_cmp cal 0 0 0 0 0 0 q4 vdd 0 comparator wu=0.2u
 xl4 ql4 q4 vdd 0 sg13g2_inv_1
+
+* every trial starts from the operating point with the latch low, as in the trim bench
+.ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0
 
 .options reltol=1e-4 method=gear
 .control
@@ -94,15 +97,14 @@ while step lt steps
   foreach n 1 2 3 4
     let x = shift[i]
     alter @n.xc{$n}.xpair.xm_in.nsg13_lv_nmos[delvto] = $&x
-    let p = tap[i] - 0.04
     let t = tap[i]
-    alter @vv{$n}[pwl] = [ 0 $&p 3.2e-9 $&p 3.3e-9 $&t ]
+    alter vv{$n} dc = $&t
     let i = i + 1
   end
-  tran 20p 7.6n
+  tran 20p 2.62n
   let i = 0
   foreach n 1 2 3 4
-    meas tran q_now find v(q{$n}) at=7.55n
+    meas tran q_now find v(q{$n}) at=2.6n
     let const.above[i] = q_now gt vh / 2
     let i = i + 1
   end

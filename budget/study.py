@@ -39,7 +39,7 @@ SHARES = (
     ("metastability", 0.25, 1.0),
 )
 
-MISMATCH_COLUMNS = ("sample", "tap", "trim_code", "offset_before_mv", "offset_after_mv",
+MISMATCH_COLUMNS = ("sample", "tap", "unit_um", "trim_code", "offset_before_mv", "offset_after_mv",
                     "offset_cold_mv", "offset_hot_mv")
 
 
@@ -148,7 +148,27 @@ def read_mismatch(path, samples=SAMPLES, taps=BENCH_TAPS):
     codes = data["trim_code"]
     if not np.all((codes == np.round(codes)) & (np.abs(codes) <= CODE_MAX)):
         raise StudyError(f"{path}: trim codes must be whole numbers in -7..7")
+    for tap in taps:
+        units = set(data["unit_um"][data["tap"] == tap])
+        if len(units) != 1 or not min(units) > 0:
+            raise StudyError(f"{path}: tap {tap} needs one positive unit slice, not {sorted(units)}")
     return data
+
+
+def deck_slices(text):
+    """Unit slice (um) by tap in a comparator deck where vtN sets the tap of comparator xcN."""
+    taps = {int(n): int(tap) for n, tap in re.findall(r"^vt(\d+) ts\d+ 0 \{vrefn\+(\d+)\*lsb\}", text, re.M)}
+    slices = {}
+    for n, unit in re.findall(r"^xc(\d+) .* comparator wu=([0-9.]+)u\s*$", text, re.M):
+        if int(n) not in taps:
+            raise StudyError(f"comparator xc{n} has no tap source vt{n}")
+        slices.setdefault(taps[int(n)], set()).add(float(unit))
+    if not slices:
+        raise StudyError("no comparator with a unit slice")
+    for tap, units in slices.items():
+        if len(units) != 1:
+            raise StudyError(f"tap {tap} has comparators with unit slices {sorted(units)}")
+    return {tap: units.pop() for tap, units in slices.items()}
 
 
 def read_design_slices(path):
@@ -252,25 +272,76 @@ def draw_slices(rng, count, unit):
     return factor, threshold
 
 
-def code_shift(code, step, unit, factor=None, threshold=None):
-    """Pair threshold shift (mV) for signed codes. A slice adds its step, scaled by its
-    own current factor, and its threshold error weighted by its width share of the side."""
+class SliceModel:
+    """Threshold shift of the trim slices at one tap: each slice alone moves the threshold by
+    its own measured shift, slices enabled together compress one another by gamma, the vin
+    side moves by ratio times the tap side, and scale (one factor a code magnitude) carries
+    the shift to another temperature."""
+
+    def __init__(self, unit, shifts, exponent=1.0, gamma=0.0, ratio=1.0, scale=None):
+        self.unit = unit
+        self.widths = unit * WEIGHTS
+        self.shifts = np.asarray(shifts, dtype=float)
+        self.exponent = exponent
+        self.gamma = gamma
+        self.ratio = ratio
+        self.scale = np.ones(CODE_MAX) if scale is None else np.asarray(scale, dtype=float)
+
+    def at(self, scale):
+        return SliceModel(self.unit, self.shifts, self.exponent, self.gamma, self.ratio, scale)
+
+    def table(self):
+        """Tap-side shift for magnitudes 1..7."""
+        return code_shift(-np.arange(1, CODE_MAX + 1), self)
+
+
+def fit_power(widths, shifts):
+    """Scale and exponent of shift = scale * width ** exponent, least squares in logs."""
+    widths = np.asarray(widths, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if np.any(widths <= 0) or np.any(shifts <= 0):
+        raise StudyError("single-slice shifts must be positive to fit a power law")
+    exponent, log_scale = np.polyfit(np.log(widths), np.log(shifts), 1)
+    return float(math.exp(log_scale)), float(exponent)
+
+
+def fit_gamma(model, table, grid=np.linspace(-1, 5, 6001)):
+    """Compression of slices enabled together, fitted to the tap-side table of magnitudes 1..7."""
+    table = np.asarray(table, dtype=float)
+    errors = []
+    for gamma in grid:
+        trial = SliceModel(model.unit, model.shifts, model.exponent, gamma, model.ratio)
+        errors.append(np.sum((trial.table() - table) ** 2))
+    best = float(grid[int(np.argmin(errors))])
+    if best in (grid[0], grid[-1]):
+        raise StudyError("the compression fit ran to the end of its range")
+    return best
+
+
+def code_shift(code, model, factor=None, threshold=None):
+    """Pair threshold shift (mV) for signed codes. An enabled slice adds its own shift,
+    scaled by its current factor error and compressed by the other enabled slices, and its
+    threshold error weighted by its width share of the side."""
     code = np.asarray(code)
-    bits = (np.abs(code)[..., None] >> np.arange(3)) & 1
-    count = code.size
+    flat = code.reshape(-1)
+    count = flat.size
+    bits = (np.abs(flat)[:, None] >> np.arange(3)) & 1
     if factor is None:
         factor = np.zeros((2, count, 3))
     if threshold is None:
         threshold = np.zeros((2, count, 3))
-    vin_side = code > 0
+    vin_side = flat > 0
     side = np.where(vin_side, 0, 1)
     index = np.arange(count)
     own_factor = factor[side, index]
     own_threshold = threshold[side, index]
-    width = unit * WEIGHTS * bits
-    nominal = np.sum(bits * WEIGHTS * (1 + own_factor), axis=-1) * step
-    share = np.sum(own_threshold * width, axis=-1) / (W_MAIN + width.sum(axis=-1))
-    return np.where(vin_side, share - nominal, nominal - share).reshape(code.shape)
+    width_on = np.sum(bits * model.widths, axis=1)
+    compression = 1 / (1 + model.gamma * (width_on[:, None] - model.widths) / W_MAIN)
+    nominal = np.sum(bits * model.shifts * (1 + model.exponent * own_factor) * compression, axis=1)
+    nominal = nominal * model.scale[np.maximum(np.abs(flat), 1) - 1]
+    share = np.sum(bits * own_threshold * model.widths, axis=1) / (W_MAIN + width_on)
+    shift = np.where(vin_side, share - model.ratio * nominal, nominal - share)
+    return shift.reshape(code.shape)
 
 
 def normal_cdf(x):
@@ -312,22 +383,21 @@ def held_offset(residual, correction, k, drift=0.0):
     return residual + drift + correction * (1 - k)
 
 
-def comparator_draws(rng, count, mean, sigma, step, unit, mode_shift, k_cold, k_hot,
+def comparator_draws(rng, count, mean, sigma, model, mode_shift, cold, hot,
                      drift_cold, drift_hot, noise=0.0):
-    """Residual at 27 C and held offsets at -40 and 125 C for `count` drawn comparators."""
+    """Residual at 27 C and held offsets at -40 and 125 C for `count` drawn comparators;
+    cold and hot are the slice models at those temperatures."""
     offset = mean + sigma * rng.standard_normal(count)
-    factor, threshold = draw_slices(rng, count, unit)
+    factor, threshold = draw_slices(rng, count, model.unit)
 
-    def shift(code):
-        return code_shift(code, step, unit, factor, threshold)
+    def shift(code, model=model):
+        return code_shift(code, model, factor, threshold)
 
     code = trim_search(offset + mode_shift, shift, noise, rng)
-    residual = offset + shift(code)
-    correction = offset - residual
     return {"code": code,
-            "residual": residual,
-            "cold": held_offset(residual, correction, k_cold, drift_cold),
-            "hot": held_offset(residual, correction, k_hot, drift_hot)}
+            "residual": offset + shift(code),
+            "cold": offset + drift_cold + shift(code, cold),
+            "hot": offset + drift_hot + shift(code, hot)}
 
 
 def failure_chances(draws):
@@ -348,15 +418,40 @@ def margin_use(draws, quantile=0.999):
 # study
 
 class Measured:
-    def __init__(self, build, mismatch, core_netlist):
+    def __init__(self, build, mismatch, core_netlist, decks="budget"):
         build = Path(build)
         self.design = read_design_slices(core_netlist)
         self.mismatch = read_mismatch(mismatch)
+        self._slices(Path(decks))
         self._steps(build / "step" / "run.log")
+        self._curve(build / "curve" / "run.log")
         self._pair(build / "pair")
         self._mode(build / "mode" / "run.log")
         self._ladder(build / "ladder" / "run.log")
         self._core(build / "core" / "run.log")
+        self._fit()
+
+    def _slices(self, decks):
+        """Unit slices the decks measure, and those the trim run used, by tap."""
+        self.measured_slices = {}
+        for name in ("step.sp", "curve.sp", "mode.sp"):
+            path = decks / name
+            try:
+                slices = deck_slices(path.read_text(encoding="utf-8"))
+            except OSError as error:
+                raise StudyError(f"{path}: cannot read ({error.strerror})") from None
+            except StudyError as error:
+                raise StudyError(f"{path}: {error}") from None
+            for tap in END_TAPS:
+                if slices.get(tap) != self.measured_slices.setdefault(tap, slices.get(tap)):
+                    raise StudyError(f"{path}: unit slice at tap {tap} differs from the other decks")
+        self.run_slices = {}
+        for group, taps in GROUPS.items():
+            units = {float(self.mismatch["unit_um"][self.mismatch["tap"] == t][0]) for t in taps if t in BENCH_TAPS}
+            if len(units) != 1:
+                raise StudyError(f"the trim run has unit slices {sorted(units)} in group {group}")
+            unit = units.pop()
+            self.run_slices.update({t: unit for t in taps})
 
     def _steps(self, path):
         names = ["window_mv", "steps"]
@@ -367,12 +462,11 @@ class Measured:
                 names.append(f"integration_t{tap}_{tname}_ns")
             names.append(f"clock_high_{tname}_ns")
         figures = read_figures(path, names)
-        resolution = 2 * figures["window_mv"] / 2 ** figures["steps"]
-        for name, value in figures.items():
-            if name.startswith("threshold") and abs(value) > figures["window_mv"] - resolution:
-                raise StudyError(f"{path}: {name} = {value:g} mV sits at the edge of the search window")
-            if name.endswith("_ns") and not value > 0:
-                raise StudyError(f"{path}: {name} = {value:g}, a measurement failed")
+        check_window(path, figures, [name for name in names if name.startswith("threshold")])
+        for name in names:
+            if name.endswith("_ns") and not figures[name] > 0:
+                raise StudyError(f"{path}: {name} = {figures[name]:g}, a measurement failed")
+        self.threshold = {}
         self.step = {}
         self.zero = {}
         self.tau = {}
@@ -380,19 +474,35 @@ class Measured:
         self.integration = {}
         for tname in TEMPS:
             for tap in END_TAPS:
-                get = lambda code: figures[f"threshold_t{tap}_c{code}_{tname}_mv"]
-                self.step[tap, tname] = unit_step(get("m4"), get("p4"))
-                self.zero[tap, tname] = get("0")
+                for code in ("m4", "0", "p4"):
+                    self.threshold[tap, code, tname] = figures[f"threshold_t{tap}_c{code}_{tname}_mv"]
+                self.step[tap, tname] = unit_step(self.threshold[tap, "m4", tname],
+                                                  self.threshold[tap, "p4", tname])
+                self.zero[tap, tname] = self.threshold[tap, "0", tname]
                 small = figures[f"decision_t{tap}_od1_{tname}_ns"]
                 large = figures[f"decision_t{tap}_od10_{tname}_ns"]
                 self.tau[tap, tname] = regeneration_tau(small, large, 1.0, 10.0)
                 self.band[tap, tname] = metastable_band(
                     1.0, small, self.tau[tap, tname], figures[f"clock_high_{tname}_ns"])
                 self.integration[tap, tname] = figures[f"integration_t{tap}_{tname}_ns"]
+
         for tap in END_TAPS:
             if not self.step[tap, "27"] > 0:
-                raise StudyError(f"{path}: the step at tap {tap} is not positive")
-        self.clock_high = {tname: figures[f"clock_high_{tname}_ns"] for tname in TEMPS}
+                raise StudyError(f"{path}: the step at tap {tap} and 27 C is not positive")
+
+    def _curve(self, path):
+        codes = ("m1", "m2", "m3", "m5", "m6", "m7")
+        names = [f"threshold_t{tap}_c{code}_{tname}_mv" for tap in END_TAPS for code in codes
+                 for tname in TEMPS]
+        figures = read_figures(path, names + ["window_mv", "steps"])
+        check_window(path, figures, names)
+        self.table = {}
+        for tap in END_TAPS:
+            for tname in TEMPS:
+                values = {code: figures[f"threshold_t{tap}_c{code}_{tname}_mv"] for code in codes}
+                values["m4"] = self.threshold[tap, "m4", tname]
+                self.table[tap, tname] = (np.array([values[f"m{m}"] for m in range(1, CODE_MAX + 1)])
+                                          - self.zero[tap, tname])
 
     def _pair(self, folder):
         names = [f"idgm_t{tap}_{tname}_mv" for tap in TAPS for tname in TEMPS]
@@ -407,10 +517,7 @@ class Measured:
     def _mode(self, path):
         names = [f"offset_{mode}_t{tap}_mv" for mode in ("normal", "cal") for tap in END_TAPS]
         figures = read_figures(path, names + ["window_mv", "steps"])
-        resolution = 2 * figures["window_mv"] / 2 ** figures["steps"]
-        for name in names:
-            if abs(figures[name]) > figures["window_mv"] - resolution:
-                raise StudyError(f"{path}: {name} sits at the edge of the search window")
+        check_window(path, figures, names)
         self.offset_normal = {tap: figures[f"offset_normal_t{tap}_mv"] for tap in END_TAPS}
         self.mode_shift = {tap: figures[f"offset_cal_t{tap}_mv"] - figures[f"offset_normal_t{tap}_mv"]
                            for tap in END_TAPS}
@@ -427,21 +534,44 @@ class Measured:
     def _core(self, path):
         names = [f"core_threshold_t{tap}_{tname}_mv" for tap in END_TAPS for tname in TEMPS]
         figures = read_figures(path, names + ["window_mv", "steps"])
-        resolution = 2 * figures["window_mv"] / 2 ** figures["steps"]
-        for name in names:
-            if abs(figures[name]) > figures["window_mv"] - resolution:
-                raise StudyError(f"{path}: {name} sits at the edge of the search window")
+        check_window(path, figures, names)
         self.kickback = {(tap, tname): figures[f"core_threshold_t{tap}_{tname}_mv"] - self.zero[tap, tname]
                          for tap in END_TAPS for tname in TEMPS}
 
+    def _fit(self):
+        self.fitted = {}
+        for tap in END_TAPS:
+            unit = self.measured_slices[tap]
+            scale, exponent = fit_power(unit * WEIGHTS, self.table[tap, "27"][WEIGHTS - 1])
+            ratio = ((self.zero[tap, "27"] - self.threshold[tap, "p4", "27"])
+                     / (self.threshold[tap, "m4", "27"] - self.zero[tap, "27"]))
+            single = SliceModel(unit, scale * (unit * WEIGHTS) ** exponent, exponent, 0.0, ratio)
+            self.fitted[tap] = {"log_scale": math.log(scale), "exponent": exponent,
+                                "gamma": fit_gamma(single, self.table[tap, "27"]), "ratio": ratio}
+
     # per-tap model inputs
 
-    def step_per_um(self, tname="27"):
-        low = self.step[1, tname] / self.design[1]
-        high = self.step[15, tname] / self.design[15]
-        return dict(zip(TAPS, along_taps(low, high)))
+    def model(self, tap, unit=None, tname="27"):
+        unit = self.run_slices[tap] if unit is None else unit
+        value = {name: float(along_taps(self.fitted[1][name], self.fitted[15][name], [tap])[0])
+                 for name in self.fitted[1]}
+        widths = unit * WEIGHTS
+        return SliceModel(unit, math.exp(value["log_scale"]) * widths ** value["exponent"],
+                          value["exponent"], value["gamma"], value["ratio"],
+                          self.temperature_scale(tap, tname))
+
+    def temperature_scale(self, tap, tname):
+        """Shift at tname over the shift at 27 C, a factor a code magnitude."""
+        low = self.table[1, tname] / self.table[1, "27"]
+        high = self.table[15, tname] / self.table[15, "27"]
+        return low + (high - low) * (tap - 1) / 14
 
     def k(self, tap, tname):
+        low = self.step[1, tname] / self.step[1, "27"]
+        high = self.step[15, tname] / self.step[15, "27"]
+        return float(along_taps(low, high, [tap])[0])
+
+    def k_idgm(self, tap, tname):
         return self.idgm[tap, tname] / self.idgm[tap, "27"]
 
     def drift(self, tap, tname):
@@ -461,67 +591,97 @@ class Measured:
         return float(values.mean()), float(values.std(ddof=1)), int(values.size)
 
 
+def check_window(path, figures, names):
+    resolution = 2 * figures["window_mv"] / 2 ** figures["steps"]
+    for name in names:
+        if abs(figures[name]) > figures["window_mv"] - resolution:
+            raise StudyError(f"{path}: {name} = {figures[name]:g} mV sits at the edge of the search window")
+
+
 def group_of(tap):
     return next(group for group, taps in GROUPS.items() if tap in taps)
 
 
-def simulate(measured, tap, unit, count, seed, noise=0.0):
-    group_taps = [t for t in BENCH_TAPS if t in GROUPS[group_of(tap)]]
-    mean, sigma, _ = measured.offset_stats(group_taps)
+def bench_taps_of(tap):
+    return [t for t in BENCH_TAPS if t in GROUPS[group_of(tap)]]
+
+
+def simulate(measured, tap, unit, count, seed, noise=0.0, k=None):
+    """Draws for one tap and unit slice. The held offsets use the per-magnitude temperature
+    scale, or one factor k(tap, tname) for every code when k is given."""
+    mean, sigma, _ = measured.offset_stats(bench_taps_of(tap))
     rng = np.random.default_rng([seed, tap, int(round(unit * 1000))])
-    return comparator_draws(
-        rng, count, mean, sigma, measured.step_per_um()[tap] * unit, unit,
-        measured.shift_at(tap), measured.k(tap, "m40"), measured.k(tap, "125"),
-        measured.drift(tap, "m40"), measured.drift(tap, "125"), noise)
+    model = measured.model(tap, unit)
+    if k is None:
+        cold, hot = measured.model(tap, unit, "m40"), measured.model(tap, unit, "125")
+    else:
+        cold, hot = (model.at(np.full(CODE_MAX, k(tap, tname))) for tname in ("m40", "125"))
+    return comparator_draws(rng, count, mean, sigma, model, measured.shift_at(tap), cold, hot,
+                            measured.drift(tap, "m40"), measured.drift(tap, "125"), noise)
 
 
 def model_check(measured):
     """The search model with nominal slices against the trim bench's own codes."""
     data = measured.mismatch
-    steps = measured.step_per_um()
-    agree = {}
+    agree = {False: 0, True: 0}
     difference = []
-    for with_shift in (False, True):
-        matches = 0
-        for tap in BENCH_TAPS:
-            select = data["tap"] == tap
-            before = data["offset_before_mv"][select]
-            step = steps[tap] * measured.design[tap]
-            shift = (lambda code, step=step: code_shift(code, step, measured.design[tap]))
+    for tap in BENCH_TAPS:
+        select = data["tap"] == tap
+        before = data["offset_before_mv"][select]
+        model = measured.model(tap)
+        shift = (lambda code, model=model: code_shift(code, model))
+        for with_shift in (False, True):
             offset_cal = before + (measured.shift_at(tap) if with_shift else 0.0)
-            code = trim_search(offset_cal, shift)
-            matches += int(np.sum(code == data["trim_code"][select]))
-            if with_shift:
-                predicted = before + shift(data["trim_code"][select].astype(int))
-                difference.append(data["offset_after_mv"][select] - predicted)
-        agree[with_shift] = matches
+            agree[with_shift] += int(np.sum(trim_search(offset_cal, shift) == data["trim_code"][select]))
+        predicted = before + shift(data["trim_code"][select].astype(int))
+        difference.append(data["offset_after_mv"][select] - predicted)
     difference = np.concatenate(difference)
     return agree, float(difference.mean()), float(difference.std(ddof=1)), difference.size
 
 
 def print_inputs(measured):
-    print("Measured at tt, nominal devices")
+    print("## Measured at tt, nominal devices")
     print()
-    print("| tap | T (C) | step (mV) | step / step(27) | I_D/g_m (mV) | k | code-0 offset (mV) |")
-    print("|---|---|---|---|---|---|---|")
+    print("| tap | T (C) | step from codes -4 and +4 (mV) | step / step at 27 C | I_D/g_m (mV) | "
+          "I_D/g_m / I_D/g_m at 27 C | code-0 offset (mV) | core minus bench at code 0 (mV) |")
+    print("|---|---|---|---|---|---|---|---|")
     for tap in END_TAPS:
         for tname, temp in TEMPS.items():
-            print(f"| {tap} | {temp} | {measured.step[tap, tname]:.3f} | "
-                  f"{measured.step[tap, tname] / measured.step[tap, '27']:.3f} | "
-                  f"{measured.idgm[tap, tname]:.1f} | {measured.k(tap, tname):.3f} | "
-                  f"{measured.zero[tap, tname]:+.3f} |")
+            print(f"| {tap} | {temp} | {measured.step[tap, tname]:.3f} | {measured.k(tap, tname):.3f} | "
+                  f"{measured.idgm[tap, tname]:.1f} | {measured.k_idgm(tap, tname):.3f} | "
+                  f"{measured.zero[tap, tname]:+.3f} | {measured.kickback[tap, tname]:+.2f} |")
+    print()
+    print("Tap-side shift by code magnitude (mV), measured, and at 27 C as modelled:")
+    print()
+    print("| tap | T (C) | " + " | ".join(str(m) for m in range(1, CODE_MAX + 1))
+          + " | model rms error | exponent | compression |")
+    print("|---|---|" + "---|" * CODE_MAX + "---|---|---|")
+    for tap in END_TAPS:
+        model = measured.model(tap)
+        for tname, temp in TEMPS.items():
+            print(f"| {tap} | {temp} | " + " | ".join(f"{v:.2f}" for v in measured.table[tap, tname])
+                  + " | | | |")
+        error = float(np.sqrt(np.mean((model.table() - measured.table[tap, "27"]) ** 2)))
+        print(f"| {tap} | model, 27 | " + " | ".join(f"{v:.2f}" for v in model.table())
+              + f" | {error:.2f} | {model.exponent:.2f} | {model.gamma:.2f} |")
     print()
     for tap in END_TAPS:
-        print(f"tap {tap}: calibration offset minus conversion offset at code 0 "
-              f"{measured.mode_shift[tap]:+.3f} mV, unit slice {measured.design[tap]:g} um")
+        table = measured.table[tap, "27"]
+        falls = [m for m in range(2, CODE_MAX + 1) if table[m - 1] <= table[m - 2]]
+        if falls:
+            print(f"At tap {tap} ({measured.measured_slices[tap]:g} um) the shift falls from code "
+                  + ", ".join(f"{m - 1} to {m}" for m in falls) + ", so the trim is not monotonic there.")
+    print()
+    for tap in END_TAPS:
+        print(f"Tap {tap}: calibration offset minus conversion offset at code 0 is "
+              f"{measured.mode_shift[tap]:+.3f} mV.")
     print()
 
 
 def print_mismatch(measured):
-    data = measured.mismatch
-    print(f"Untrimmed offset over the mismatch run ({SAMPLES} samples)")
+    print(f"## Untrimmed offset over the mismatch run ({SAMPLES} samples)")
     print()
-    print("| taps | values | mean (mV) | sigma (mV) | sigma, 95 % upper (mV) |")
+    print("| taps | values | mean (mV) | sigma (mV) | sigma, 95 % upper bound (mV) |")
     print("|---|---|---|---|---|")
     for group, taps in GROUPS.items():
         bench = [t for t in BENCH_TAPS if t in taps]
@@ -530,52 +690,111 @@ def print_mismatch(measured):
               f"{upper_sigma(sigma, count):.2f} |")
     print()
     agree, mean, sd, count = model_check(measured)
-    print(f"search model against the bench codes: {agree[True]} of {count} agree with the "
-          f"calibration offset shift, {agree[False]} without it")
-    print(f"bench residual minus model residual for the bench code: mean {mean:+.2f} mV, "
-          f"sd {sd:.2f} mV")
+    print(f"The search model picks the bench's own code for {agree[True]} of {count} comparators "
+          f"with the calibration offset shift, and for {agree[False]} without it. The bench "
+          f"residual differs from the model's for the bench code by {mean:+.2f} mV on average "
+          f"(sd {sd:.2f} mV).")
+    print()
+    print("Held offsets predicted from each comparator's own bench figures, against the bench:")
+    print()
+    print("| T (C) | bench: 1 - k fitted | rms error, k by code magnitude (mV) | "
+          "rms error, k from codes -4 and +4 (mV) | rms error, k from I_D/g_m (mV) |")
+    print("|---|---|---|---|---|")
+    slopes = held_slopes(measured)
+    for tname, column in (("m40", "offset_cold_mv"), ("125", "offset_hot_mv")):
+        errors = [held_error(measured, tname, column, choice) for choice in ("code", "step", "idgm")]
+        print(f"| {TEMPS[tname]} | {slopes[tname][1]:+.3f} | " + " | ".join(f"{e:.2f}" for e in errors) + " |")
+    print()
+    print("The model carries each code to -40 and 125 C with its own measured factor.")
+    print()
+
+
+def held_error(measured, tname, column, choice):
+    """RMS difference between the bench's held offsets and residual + correction x (1 - k)."""
+    data = measured.mismatch
+    errors = []
+    for tap in BENCH_TAPS:
+        select = data["tap"] == tap
+        after = data["offset_after_mv"][select]
+        correction = data["offset_before_mv"][select] - after
+        magnitude = np.abs(data["trim_code"][select]).astype(int)
+        if choice == "code":
+            k = measured.temperature_scale(tap, tname)[np.maximum(magnitude, 1) - 1]
+        elif choice == "step":
+            k = measured.k(tap, tname)
+        else:
+            k = measured.k_idgm(tap, tname)
+        predicted = held_offset(after, correction, k, measured.drift(tap, tname))
+        errors.append(data[column][select] - predicted)
+    return float(np.sqrt(np.mean(np.concatenate(errors) ** 2)))
+
+
+def held_slopes(measured):
+    """Least-squares change of the held offset against the correction, per temperature."""
+    data = measured.mismatch
     correction = data["offset_before_mv"] - data["offset_after_mv"]
+    design = np.column_stack([np.ones_like(correction), correction])
+    slopes = {}
     for tname, column in (("m40", "offset_cold_mv"), ("125", "offset_hot_mv")):
         change = data[column] - data["offset_after_mv"]
-        design = np.column_stack([np.ones_like(correction), correction])
-        (intercept, slope), *_ = np.linalg.lstsq(design, change, rcond=None)
-        k_model = np.mean([measured.k(tap, tname) for tap in BENCH_TAPS])
-        print(f"bench held drift at {TEMPS[tname]} C: {intercept:+.2f} mV + correction x "
-              f"{slope:+.3f}, where 1 - k averages {1 - k_model:+.3f}")
-    print()
+        slopes[tname] = np.linalg.lstsq(design, change, rcond=None)[0]
+    return slopes
 
 
 def print_failures(measured, count, seed):
-    print(f"Chance that a {SAMPLES}-sample run of the trim bench fails, "
-          f"{count} drawn comparators a tap, noiseless search as in the bench")
+    print(f"## Chance that a {SAMPLES}-sample trim run fails")
     print()
-    chances = {tap: failure_chances(simulate(measured, tap, measured.design[tap], count, seed))
+    print(f"Unit slices of the trim run, {count} drawn comparators a tap, noiseless search as in "
+          "the bench. The last two columns carry every code to temperature with one k, the ratio "
+          "of I_D/g_m.")
+    print()
+    chances = {tap: failure_chances(simulate(measured, tap, measured.run_slices[tap], count, seed))
+               for tap in BENCH_TAPS}
+    by_idgm = {tap: failure_chances(simulate(measured, tap, measured.run_slices[tap], count, seed,
+                                             k=measured.k_idgm))
                for tap in BENCH_TAPS}
     rows = [(f"group {group}", [t for t in BENCH_TAPS if t in taps]) for group, taps in GROUPS.items()]
     rows += [(f"tap {tap}", [tap]) for tap in END_TAPS]
-    rows.append(("all seven taps", list(BENCH_TAPS)))
-    print("| taps | residual, 27 C | held, -40 C | held, 125 C | any row |")
-    print("|---|---|---|---|---|")
+    rows.append(("all seven", list(BENCH_TAPS)))
+    print("| bench taps | residual, 27 C | held, -40 C | held, 125 C | any row | "
+          "held, -40 C (I_D/g_m) | held, 125 C (I_D/g_m) |")
+    print("|---|---|---|---|---|---|---|")
     for label, taps in rows:
         cells = [run_failure([chances[t][row] for t in taps]) for row in ("residual", "cold", "hot", "any")]
-        print(f"| {label} | " + " | ".join(f"{100 * cell:.1f} %" for cell in cells) + " |")
+        cells += [run_failure([by_idgm[t][row] for t in taps]) for row in ("cold", "hot")]
+        print(f"| {label} | " + " | ".join(format_chance(cell) for cell in cells) + " |")
     print()
+    data = measured.mismatch
+    failed = {"residual": np.abs(data["offset_after_mv"]) > RESIDUAL_LIMIT_MV,
+              "cold": np.abs(data["offset_cold_mv"]) > HELD_LIMIT_MV,
+              "hot": np.abs(data["offset_hot_mv"]) > HELD_LIMIT_MV}
+    print("The mismatch run itself has " + ", ".join(
+        f"{int(np.sum(value))} of {value.size} comparators outside the {name} row"
+        for name, value in failed.items()) + ".")
+    print()
+
+
+def format_chance(chance):
+    return f"{100 * chance:.1f} %" if chance >= 0.001 else f"{100 * chance:.2f} %"
 
 
 def print_range(measured):
-    print(f"Range check, {CODE_MAX} steps against {RANGE_SIGMAS} sigma of the untrimmed offset")
+    print(f"## Range against {RANGE_SIGMAS} sigma of the untrimmed offset")
     print()
-    print("| taps | smallest step (mV) | 7 steps (mV) | 3.3 sigma (mV) | covered |")
-    print("|---|---|---|---|---|")
-    steps = measured.step_per_um()
+    print("| taps | smallest step (mV) | 7 steps (mV) | smallest shift at code 7 (mV) | "
+          "3.3 sigma (mV) | 7 steps cover | code 7 covers |")
+    print("|---|---|---|---|---|---|---|")
     rows = [(f"group {group}", taps) for group, taps in GROUPS.items()]
     rows += [(f"tap {tap}", (tap,)) for tap in END_TAPS]
     for label, taps in rows:
-        group_taps = [t for t in BENCH_TAPS if t in GROUPS[group_of(taps[0])]]
-        _, sigma, _ = measured.offset_stats(group_taps)
-        step = min(steps[t] * measured.design[t] for t in taps)
-        print(f"| {label} | {step:.2f} | {CODE_MAX * step:.1f} | {RANGE_SIGMAS * sigma:.1f} | "
-              f"{'yes' if range_covers(step, sigma) else 'no'} |")
+        _, sigma, _ = measured.offset_stats(bench_taps_of(taps[0]))
+        per_um = along_taps(measured.step[1, "27"] / measured.measured_slices[1],
+                            measured.step[15, "27"] / measured.measured_slices[15], taps)
+        step = float(min(per_um * np.array([measured.run_slices[t] for t in taps])))
+        reach = min(float(measured.model(t).table()[-1]) for t in taps)
+        print(f"| {label} | {step:.2f} | {CODE_MAX * step:.1f} | {reach:.1f} | {RANGE_SIGMAS * sigma:.1f} | "
+              f"{'yes' if range_covers(step, sigma) else 'no'} | "
+              f"{'yes' if reach >= RANGE_SIGMAS * sigma else 'no'} |")
     print()
 
 
@@ -583,48 +802,45 @@ def print_budget(measured, count, seed):
     residual_27 = {}
     residual_temp = {}
     for tap in TAPS:
-        draws = simulate(measured, tap, measured.design[tap], count, seed + 1, measured.noise_at(tap))
+        draws = simulate(measured, tap, measured.run_slices[tap], count, seed + 1, measured.noise_at(tap))
         residual_27[tap] = float(np.quantile(np.abs(draws["residual"]), THREE_SIGMA))
         residual_temp[tap] = float(max(np.quantile(np.abs(draws["cold"]), THREE_SIGMA),
                                        np.quantile(np.abs(draws["hot"]), THREE_SIGMA)))
-    ladder_27 = 3 * float(measured.ladder_sigma["27"].max())
-    ladder_temp = 3 * float(max(sigma.max() for sigma in measured.ladder_sigma.values()))
-    kick_27 = max(abs(measured.kickback[tap, "27"]) for tap in END_TAPS)
-    kick_temp = max(abs(value) for value in measured.kickback.values())
-    meta_27 = max(measured.band[tap, "27"] for tap in END_TAPS)
-    meta_temp = max(measured.band.values())
     figures = {
         "residual offset": (worst(residual_27)[1], worst(residual_temp)[1]),
-        "ladder mismatch": (ladder_27, ladder_temp),
-        "kickback beyond the trim bench": (kick_27, kick_temp),
-        "metastability": (meta_27, meta_temp),
+        "ladder mismatch": (3 * float(measured.ladder_sigma["27"].max()),
+                            3 * float(max(sigma.max() for sigma in measured.ladder_sigma.values()))),
+        "kickback beyond the trim bench": (max(abs(measured.kickback[tap, "27"]) for tap in END_TAPS),
+                                           max(abs(value) for value in measured.kickback.values())),
+        "metastability": (max(measured.band[tap, "27"] for tap in END_TAPS), max(measured.band.values())),
     }
-    print("Error budget (mV): allocation and figure, 3 sigma where statistical, worst tap")
+    print("## Error budget")
     print()
-    print("| share | 27 C allocation | 27 C figure | across temperature allocation | "
-          "across temperature figure |")
+    print("| share | 27 C allocation (mV) | 27 C figure (mV) | across temperature allocation (mV) | "
+          "across temperature figure (mV) |")
     print("|---|---|---|---|---|")
-    total = [0.0, 0.0, 0.0, 0.0]
+    total = np.zeros(4)
     for name, at_27, across in SHARES:
         figure_27, figure_temp = figures[name]
-        total = [total[0] + at_27, total[1] + figure_27, total[2] + across, total[3] + figure_temp]
+        total += [at_27, figure_27, across, figure_temp]
         print(f"| {name} | {at_27:.2f} | {format_mv(figure_27)} | {across:.2f} | {format_mv(figure_temp)} |")
     print(f"| total | {total[0]:.2f} | {format_mv(total[1])} | {total[2]:.2f} | {format_mv(total[3])} |")
     print()
-    print(f"residual offset: search with noise, majority of {VOTES}, worst at tap "
-          f"{worst(residual_27)[0]} (27 C) and tap {worst(residual_temp)[0]} (across temperature)")
-    print(f"ladder mismatch: {measured.ladders} ladders drawn from the kit's rsil mismatch")
-    print("kickback beyond the trim bench: full core against the trim bench's tap and vin "
-          "networks, code 0, taps 1 and 15")
-    taus = ", ".join(f"{1e3 * measured.tau[tap, '27']:.0f} ps" for tap in END_TAPS)
-    print(f"metastability: band unresolved at the clock's falling edge, "
-          f"regeneration time constant {taus} at taps 1 and 15 (27 C)")
+    print(f"Residual offset is the 3-sigma |offset| after the search with noise and a majority of "
+          f"{VOTES}, at the worst tap ({worst(residual_27)[0]} at 27 C, {worst(residual_temp)[0]} "
+          f"across temperature). Ladder mismatch is 3 sigma of the worst tap over {measured.ladders} "
+          "ladders drawn from the kit's rsil mismatch. Kickback beyond the trim bench is the "
+          "threshold in the full core less the threshold on the trim bench's tap and vin networks, "
+          "at code 0 and the worse of taps 1 and 15. Metastability is the input band still "
+          "unresolved at the falling clock edge, with a regeneration time constant of "
+          + " and ".join(f"{1e3 * measured.tau[tap, '27']:.0f} ps" for tap in END_TAPS)
+          + " at taps 1 and 15 (27 C).")
     print()
-    print("Input-referred noise of the comparator, an estimate from a .noise run of the input "
-          "pair at the start of evaluation, since ngspice devices are silent in transient:")
-    for tap in END_TAPS:
-        print(f"tap {tap}: {measured.noise[tap]:.2f} mV rms over an integration time of "
-              f"{1e3 * measured.integration[tap, '27']:.0f} ps")
+    print("The comparator's input-referred noise is an estimate from a .noise run of the input "
+          "pair at the start of evaluation, since ngspice devices are silent in transient: "
+          + " and ".join(f"{measured.noise[tap]:.2f} mV rms at tap {tap}" for tap in END_TAPS)
+          + ", over integration times of "
+          + " and ".join(f"{1e3 * measured.integration[tap, '27']:.0f} ps" for tap in END_TAPS) + ".")
     print()
 
 
@@ -633,13 +849,19 @@ def format_mv(value):
 
 
 def print_choice(measured, count, seed):
-    print(f"Unit slice by tap group, worst tap of the group, {count} draws a tap and candidate")
+    candidates = sorted(set(CANDIDATES) | set(measured.design.values()) | set(measured.run_slices.values()))
+    print("## Unit slice by tap group")
     print()
-    print("| group | " + " | ".join(f"{c:g} um" for c in CANDIDATES) + " | chosen | core netlist |")
-    print("|---|" + "---|" * len(CANDIDATES) + "---|---|")
+    print(f"Each cell is the chance that {SAMPLES} samples of the group's worst tap fail any row "
+          f"({count} draws a tap and candidate). Equal chances go to the candidate with the "
+          "smaller 99.9 % error over its limit. Candidates are scaled from the slices measured "
+          f"at taps 1 and 15 ({measured.measured_slices[1]:g} and {measured.measured_slices[15]:g} um).")
+    print()
+    print("| group | " + " | ".join(f"{c:g} um" for c in candidates) + " | chosen | trim run | core netlist |")
+    print("|---|" + "---|" * len(candidates) + "---|---|---|")
     for group, taps in GROUPS.items():
         results = {}
-        for unit in CANDIDATES:
+        for unit in candidates:
             per_tap = {}
             margins = {}
             for tap in taps:
@@ -649,13 +871,10 @@ def print_choice(measured, count, seed):
             results[unit] = (worst(per_tap)[1], worst(margins)[1])
         chosen = choose_slice(results)
         design = sorted({measured.design[t] for t in taps})
-        design_text = ", ".join(f"{d:g} um" for d in design)
-        cells = " | ".join(f"{100 * results[c][0]:.1f} %" for c in CANDIDATES)
         verdict = "matches" if design == [chosen] else "differs"
-        print(f"| {group} | {cells} | {chosen:g} um | {design_text}, {verdict} |")
-    print()
-    print(f"a cell is the chance that {SAMPLES} samples of the group's worst tap fail any row; "
-          "equal chances go to the smaller 99.9 % error over its limit")
+        cells = " | ".join(format_chance(results[c][0]) for c in candidates)
+        print(f"| {group} | {cells} | {chosen:g} um | {measured.run_slices[taps[0]]:g} um | "
+              f"{', '.join(f'{d:g} um' for d in design)}, {verdict} |")
     print()
 
 
@@ -664,11 +883,12 @@ def main(argv=None):
     parser.add_argument("--build", default="build/budget", help="folder of the budget decks' runs")
     parser.add_argument("--mismatch", default="budget/mismatch_tt.csv")
     parser.add_argument("--core", default="spice/akacat_core.spice")
+    parser.add_argument("--decks", default="budget", help="folder of the budget decks")
     parser.add_argument("--draws", type=int, default=400_000)
     parser.add_argument("--seed", type=int, default=2024)
     args = parser.parse_args(argv)
     try:
-        measured = Measured(args.build, args.mismatch, args.core)
+        measured = Measured(args.build, args.mismatch, args.core, args.decks)
         print_inputs(measured)
         print_mismatch(measured)
         print_failures(measured, args.draws, args.seed)

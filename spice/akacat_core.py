@@ -6,10 +6,10 @@ COMPARATORS = range(1, 16)
 
 def unit_slice(k):
     if k <= 5:
-        return "0.3u"
+        return "0.45u"
     if k <= 10:
-        return "0.25u"
-    return "0.2u"
+        return "0.35u"
+    return "0.28u"
 
 
 def wrap(tokens, width=100):

@@ -20,7 +20,8 @@ mismatch = load("mismatch", ROOT / "budget" / "mismatch.py")
 
 
 def linear(step, unit=0.3):
-    return lambda code: study.code_shift(code, step, unit)
+    model = study.SliceModel(unit, step * np.array([1, 2, 4]))
+    return lambda code: study.code_shift(code, model)
 
 
 # step, time constants and noise
@@ -107,14 +108,43 @@ def test_code_shift_slice_errors():
     threshold = np.zeros((2, 2, 3))
     factor[0, 0, 0] = 0.1
     threshold[1, 1, 0] = 5.0
-    shift = study.code_shift(np.array([1, -1]), 2.0, 0.3, factor, threshold)
+    model = study.SliceModel(0.3, [2.0, 4.0, 8.0])
+    shift = study.code_shift(np.array([1, -1]), model, factor, threshold)
     share = 5.0 * 0.3 / (4.2 + 0.3)
     assert shift == pytest.approx([-2.2, 2.0 - share])
 
     threshold[0, 0, 2] = 6.0
-    shift = study.code_shift(np.array([5, 0]), 2.0, 0.3, factor, threshold)
+    shift = study.code_shift(np.array([5, 0]), model, factor, threshold)
     assert shift[0] == pytest.approx(6.0 * 1.2 / (4.2 + 1.5) - 2.0 * (1.1 + 4))
     assert shift[1] == 0.0
+
+
+def test_code_shift_compression_exponent_and_vin_ratio():
+    model = study.SliceModel(0.3, [3.0, 4.0, 6.0], exponent=0.5, gamma=0.42, ratio=1.1)
+    three = 3.0 / (1 + 0.42 * 0.6 / 4.2) + 4.0 / (1 + 0.42 * 0.3 / 4.2)
+    assert study.code_shift(np.array([-3, 3, -4]), model) == pytest.approx([three, -1.1 * three, 6.0])
+    factor = np.zeros((2, 1, 3))
+    factor[1, 0, 2] = 0.1
+    assert study.code_shift(np.array([-4]), model, factor) == pytest.approx([6.0 * 1.05])
+
+
+def test_slice_model_table():
+    model = study.SliceModel(0.2, [1.0, 2.0, 4.0])
+    assert model.table() == pytest.approx([1, 2, 3, 4, 5, 6, 7])
+
+
+def test_fit_power():
+    widths = 0.3 * np.array([1, 2, 4])
+    scale, exponent = study.fit_power(widths, 5.0 * widths ** 0.5)
+    assert (scale, exponent) == (pytest.approx(5.0), pytest.approx(0.5))
+    with pytest.raises(study.StudyError):
+        study.fit_power(widths, [1.0, -1.0, 2.0])
+
+
+def test_fit_gamma_recovers_the_compression():
+    truth = study.SliceModel(0.3, [2.7, 3.9, 5.4], exponent=0.5, gamma=0.42)
+    start = study.SliceModel(0.3, [2.7, 3.9, 5.4], exponent=0.5)
+    assert study.fit_gamma(start, truth.table()) == pytest.approx(0.42, abs=0.002)
 
 
 def test_trim_search_known_codes():
@@ -150,18 +180,33 @@ def test_held_offset():
     assert study.held_offset(1.0, 10.0, 0.9, drift=-0.5) == pytest.approx(1.5)
 
 
-def test_comparator_draws_hold_the_correction():
-    rng = np.random.default_rng(4)
-    draws = study.comparator_draws(rng, 1000, 5.0, 0.0, 2.0, 0.3, 0.0, 0.9, 1.2, 0.0, 0.0)
-    assert np.all(draws["code"] > 0)
-    correction = 5.0 - draws["residual"]
-    assert draws["cold"] == pytest.approx(draws["residual"] + 0.1 * correction)
-    assert draws["hot"] == pytest.approx(draws["residual"] - 0.2 * correction)
+def test_comparator_draws_carry_the_code_to_temperature(monkeypatch):
+    monkeypatch.setattr(study, "draw_slices",
+                        lambda rng, count, unit: (np.zeros((2, count, 3)), np.zeros((2, count, 3))))
+    model = study.SliceModel(0.3, [2.0, 4.0, 8.0])
+    draws = study.comparator_draws(np.random.default_rng(4), 3, 5.0, 0.0, model, 0.0,
+                                   model.at(np.full(7, 0.9)), model.at(np.full(7, 1.2)), -0.5, 0.25)
+    assert draws["code"] == pytest.approx([2, 2, 2])
+    assert draws["residual"] == pytest.approx([1.0] * 3)
+    assert draws["cold"] == pytest.approx([5.0 - 0.5 - 0.9 * 4.0] * 3)
+    assert draws["hot"] == pytest.approx([5.0 + 0.25 - 1.2 * 4.0] * 3)
+
+
+def test_temperature_scale_leaves_the_threshold_share():
+    threshold = np.zeros((2, 1, 3))
+    threshold[1, 0, 0] = 4.5
+    model = study.SliceModel(0.3, [2.0, 4.0, 8.0])
+    share = 4.5 * 0.3 / 4.5
+    assert study.code_shift(np.array([-1]), model.at(np.full(7, 0.5)), None, threshold) == \
+        pytest.approx([1.0 - share])
+    scale = np.arange(1, 8) / 10
+    assert study.code_shift(np.array([-3, 5]), model.at(scale)) == pytest.approx([0.3 * 6.0, -0.5 * 10.0])
 
 
 def test_mode_shift_moves_the_code():
     rng = np.random.default_rng(5)
-    draws = study.comparator_draws(rng, 1, -0.5, 0.0, 2.0, 0.3, 3.0, 1.0, 1.0, 0.0, 0.0)
+    model = study.SliceModel(0.3, [2.0, 4.0, 8.0])
+    draws = study.comparator_draws(rng, 1, -0.5, 0.0, model, 3.0, model, model, 0.0, 0.0)
     assert abs(draws["code"][0]) >= 1
 
 
@@ -315,6 +360,15 @@ def write_build(folder, core_text):
     (folder / "step").mkdir()
     (folder / "step" / "run.log").write_text("\n".join(step) + "\n")
 
+    curve = ["window_mv = 48", "steps = 10"]
+    for tname, scale in zip(temps, (0.9, 1.0, 1.2)):
+        zero = {"m40": -1.0, "27": -0.5, "125": 0.5}[tname]
+        for tap, unit_step in ((1, 2.0), (15, 3.0)):
+            curve += [f"threshold_t{tap}_cm{m}_{tname}_mv = {zero + m * unit_step * scale}"
+                      for m in (1, 2, 3, 5, 6, 7)]
+    (folder / "curve").mkdir()
+    (folder / "curve" / "run.log").write_text("\n".join(curve) + "\n")
+
     (folder / "pair").mkdir()
     pair = [f"idgm_t{tap}_{tname}_mv = {100 * scale}" for tap in range(1, 16)
             for tname, scale in zip(temps, (0.9, 1.0, 1.2))]
@@ -355,9 +409,18 @@ def test_measured_reads_and_combines_the_deck_logs(tmp_path):
 
     assert measured.step[1, "27"] == pytest.approx(2.0)
     assert measured.step[15, "125"] == pytest.approx(3.6)
-    assert measured.step_per_um()[1] == pytest.approx(2.0 / 0.3)
-    assert measured.step_per_um()[15] == pytest.approx(3.0 / 0.2)
+    assert measured.table[15, "27"] == pytest.approx(3.0 * np.arange(1, 8))
+    assert measured.table[15, "125"] == pytest.approx(3.6 * np.arange(1, 8))
+    assert measured.temperature_scale(8, "m40") == pytest.approx(np.full(7, 0.9))
+    assert measured.model(8, 0.4, "125").table() == pytest.approx(1.2 * 4.0 * np.arange(1, 8))
+    assert measured.model(1).shifts == pytest.approx([2.0, 4.0, 8.0])
+    assert measured.model(15).shifts == pytest.approx([3.0, 6.0, 12.0])
+    assert measured.model(8).shifts == pytest.approx([2.5, 5.0, 10.0])
+    assert measured.model(8, 0.4).shifts == pytest.approx([4.0, 8.0, 16.0])
+    assert measured.model(1).gamma == pytest.approx(0.0, abs=0.002)
     assert measured.k(8, "m40") == pytest.approx(0.9)
+    assert measured.k(8, "125") == pytest.approx(1.2)
+    assert measured.k_idgm(8, "125") == pytest.approx(1.2)
     assert measured.drift(8, "125") == pytest.approx(1.0)
     assert measured.mode_shift == {1: pytest.approx(1.0), 15: pytest.approx(3.0)}
     assert measured.shift_at(8) == pytest.approx(2.0)
@@ -376,3 +439,15 @@ def test_measured_refuses_a_pinned_threshold(tmp_path):
     path.write_text(path.read_text().replace("core_threshold_t1_27_mv = 1.0", "core_threshold_t1_27_mv = 15.9375"))
     with pytest.raises(study.StudyError, match="edge"):
         study.Measured(tmp_path, good_csv(tmp_path / "run"), netlist)
+
+
+def test_held_slopes_fit_the_bench_drift():
+    from types import SimpleNamespace
+    before = np.linspace(-10, 10, 21)
+    after = np.full(21, -1.0)
+    data = {"offset_before_mv": before, "offset_after_mv": after,
+            "offset_cold_mv": after + 0.2 + 0.3 * (before - after),
+            "offset_hot_mv": after - 0.1 - 0.4 * (before - after)}
+    slopes = study.held_slopes(SimpleNamespace(mismatch=data))
+    assert slopes["m40"] == pytest.approx([0.2, 0.3])
+    assert slopes["125"] == pytest.approx([-0.1, -0.4])
