@@ -32,7 +32,7 @@ rv15 vs15 vin15 1.5k
 cv15 vin15 0 3f
 xc15 vin15 tap15 clk_cmp cal en_off en_off en_off en_off en_off en_off q15 avdd 0 comparator wu=0.28u
 xl15 ql15 q15 avdd 0 sg13g2_inv_1
-.options reltol=1e-4 method=gear
+.options reltol=1e-3 method=gear
 .control
 set num_threads=1
 set taps = ( 1 15 )

@@ -125,7 +125,7 @@ ve15_ref2 e15_ref2 0 dc 0
 * the latch starts low, not at its metastable operating point
 .ic v(q1)=0 v(q5)=0 v(q6)=0 v(q8)=0 v(q10)=0 v(q11)=0 v(q15)=0
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-3 method=gear
 .control
 set num_threads=1
 set taps = ( 1 5 6 8 10 11 15 )
@@ -160,7 +160,7 @@ let qv = 0
 * phases: 0 offset at code 0, 1 search in calibration, 2 residual, 3 at -40 C, 4 at 125 C
 let phase = 0
 let step = 0
-let steps = 7
+let steps = 6
 while phase lt 5
 
   * slice enables from the signed codes, and vin for the trial
@@ -244,7 +244,7 @@ while phase lt 5
 
     let phase = phase + 1
     let step = 0
-    let steps = 6
+    let steps = 5
     let lo = tap - 0.016
     let hi = tap + 0.016
     if phase = 1
@@ -252,6 +252,8 @@ while phase lt 5
       alter vcal dc = $&vh
     end
     if phase = 2
+      let lo = tap - 0.008
+      let hi = tap + 0.008
       alter vcal dc = 0
     end
     if phase = 3

@@ -12,9 +12,9 @@ budget: $(budget_logs) budget/mismatch_tt.csv
 	python3 budget/study.py --build $(budget_dir) --mismatch budget/mismatch_tt.csv \
 	  --core spice/akacat_core.spice
 
-# each deck runs in its own folder with the kit's .spiceinit; the netlists are
-# found through the source path. ngspice exits 0 on most deck errors, so the
-# study checks every figure it reads
+# Each deck runs in its own folder with the kit's .spiceinit and finds the
+# netlists through the source path. ngspice exits 0 on most deck errors, so the
+# study checks every figure it reads.
 $(budget_dir)/%/run.log: budget/%.sp $(netlist_files) spice/comparator.spice budget/budget.mk
 	rm -rf $(@D)
 	mkdir -p $(@D)
@@ -25,7 +25,7 @@ $(budget_dir)/%/run.log: budget/%.sp $(netlist_files) spice/comparator.spice bud
 
 $(budget_dir)/core/run.log: spice/akacat_core.spice
 
-# regenerated when the mismatch run is newer; without the run and without the
-# committed file this fails, as it must
+# Written again when the mismatch run is newer. With neither the run nor the
+# committed file, mismatch.py fails and so does the study.
 budget/mismatch_tt.csv: $(wildcard $(budget_run)/values.csv)
 	python3 budget/mismatch.py $(budget_run) $@ --corner tt_1v20_27 --samples 30

@@ -12,8 +12,8 @@ akacat budget: threshold at taps 1 and 15 in the full core at code 0, at -40, 27
 .include comparator.spice
 .include akacat_core.spice
 
-* the supply parameter must not be called vdd: with .param vdd, ngspice 45 renames the
-* core's own vdd node to {vdd}, which leaves the clock driver and comparators unpowered
+* The supply parameter is not called vdd, because with .param vdd ngspice 45 renames the
+* core's own vdd node to {vdd} and leaves the clock driver and comparators unpowered.
 .param supply=1.2 vrefp=1.05 vrefn=0.65
 .temp 27
 
@@ -22,7 +22,7 @@ vp vrefp 0 {vrefp}
 vn vrefn 0 {vrefn}
 vcal cal 0 dc 0
 
-* clock through a kit buffer as in the trim bench; the core has its own driver
+* clock through a kit buffer as in the trim bench, into the core's own driver
 vclk clk_src 0 pulse(0 {supply} 0.2n 50p 50p 2.45n 5n)
 xbuf clk clk_src vdd 0 sg13g2_buf_4
 

@@ -17,7 +17,7 @@ akacat budget: threshold against tap-side code at taps 1 and 15, at -40, 27 and 
 
 vsup vdd 0 {vdd}
 
-* clock as in the trim bench; codes 0 and -4 are in step.sp
+* clock as in the trim bench, with codes 0 and -4 measured in step.sp
 vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p 2.45n 5n)
 xbuf clk_buf clk_src vdd 0 sg13g2_buf_4
 xdrv clk_buf clk_cmp vdd 0 clock_driver

@@ -25,9 +25,9 @@ cw_clk clk_cmp 0 0.3p
 vnormal normal 0 dc 0
 vcal cal 0 dc {vdd}
 
-* the offset is found by moving the threshold voltage of the main vin-side device, so
-* that both modes are measured alike; comparators 1 and 3 convert, 2 and 4 sit in
-* calibration with both gates on the tap
+* The offset is found by moving the threshold voltage of the main vin-side device, so
+* that both modes are measured alike. Comparators 1 and 3 convert, and 2 and 4 sit in
+* calibration with both gates on the tap.
 vt1 ts1 0 {vrefn+1*lsb}
 xrt1 ts1 tap1 0 rsil w=1u l={7.5*r_seg_l} m=1 b=0
 xct1 tap1 0 cap_cmim w=70u l=70u m=1

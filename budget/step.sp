@@ -157,7 +157,8 @@ foreach tname m40 27 125
   end
 
   * decision time at code 0 for two overdrives, and the integration time and the
-  * clock high time from the smaller one; a failed meas leaves the -1 in place
+  * clock high time from the smaller one. Integration is taken to end where d_in has
+  * fallen 0.4 V, about the latch nmos threshold. A failed meas leaves the -1 in place.
   let k = 0
   foreach od 1 10
     let i = 0

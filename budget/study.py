@@ -243,8 +243,8 @@ def range_covers(step, sigma, units=CODE_MAX, sigmas=RANGE_SIGMAS):
 
 
 def choose_slice(results):
-    """Candidate with the lowest run failure chance; equal chances go to the lower
-    margin use. results maps a candidate to (chance, margin)."""
+    """Candidate with the lowest run failure chance, where results maps a candidate to
+    (chance, margin). Equal chances go to the lower margin use."""
     if not results:
         raise StudyError("no candidate to choose from")
     return min(results, key=lambda candidate: (results[candidate][0], results[candidate][1]))
@@ -355,7 +355,7 @@ def normal_cdf(x):
 
 
 def decide(offset, noise, rng, votes=VOTES):
-    """Majority of `votes` calibration decisions; True means most were ones, that is the
+    """Majority of `votes` calibration decisions. True means most were ones, so the
     threshold lies below the tap."""
     offset = np.asarray(offset, dtype=float)
     if noise == 0:
@@ -378,14 +378,14 @@ def trim_search(offset_cal, shift, noise=0.0, rng=None):
 
 
 def held_offset(residual, correction, k, drift=0.0):
-    """Offset at another temperature with the 27 C code held: the correction scales with
-    I_D/g_m, the untrimmed offset moves by the nominal drift."""
+    """Offset at another temperature with the 27 C code held: the correction scales by k and
+    the untrimmed offset moves by the nominal drift."""
     return residual + drift + correction * (1 - k)
 
 
 def comparator_draws(rng, count, mean, sigma, model, mode_shift, cold, hot,
                      drift_cold, drift_hot, noise=0.0):
-    """Residual at 27 C and held offsets at -40 and 125 C for `count` drawn comparators;
+    """Residual at 27 C and held offsets at -40 and 125 C for `count` drawn comparators.
     cold and hot are the slice models at those temperatures."""
     offset = mean + sigma * rng.standard_normal(count)
     factor, threshold = draw_slices(rng, count, model.unit)
@@ -764,13 +764,20 @@ def print_failures(measured, count, seed):
         cells += [run_failure([by_idgm[t][row] for t in taps]) for row in ("cold", "hot")]
         print(f"| {label} | " + " | ".join(format_chance(cell) for cell in cells) + " |")
     print()
+    print("Per comparator, the model's chance against the mismatch run's count of 30:")
+    print()
+    print("| tap | residual, model | residual, run | held -40 C, model | held -40 C, run | "
+          "held 125 C, model | held 125 C, run |")
+    print("|---|---|---|---|---|---|---|")
     data = measured.mismatch
-    failed = {"residual": np.abs(data["offset_after_mv"]) > RESIDUAL_LIMIT_MV,
-              "cold": np.abs(data["offset_cold_mv"]) > HELD_LIMIT_MV,
-              "hot": np.abs(data["offset_hot_mv"]) > HELD_LIMIT_MV}
-    print("The mismatch run itself has " + ", ".join(
-        f"{int(np.sum(value))} of {value.size} comparators outside the {name} row"
-        for name, value in failed.items()) + ".")
+    limits = (("residual", "offset_after_mv", RESIDUAL_LIMIT_MV), ("cold", "offset_cold_mv", HELD_LIMIT_MV),
+              ("hot", "offset_hot_mv", HELD_LIMIT_MV))
+    for tap in BENCH_TAPS:
+        select = data["tap"] == tap
+        cells = []
+        for row, column, limit in limits:
+            cells += [format_chance(chances[tap][row]), str(int(np.sum(np.abs(data[column][select]) > limit)))]
+        print(f"| {tap} | " + " | ".join(cells) + " |")
     print()
 
 
@@ -873,7 +880,8 @@ def print_choice(measured, count, seed):
         design = sorted({measured.design[t] for t in taps})
         verdict = "matches" if design == [chosen] else "differs"
         cells = " | ".join(format_chance(results[c][0]) for c in candidates)
-        print(f"| {group} | {cells} | {chosen:g} um | {measured.run_slices[taps[0]]:g} um | "
+        note = "" if results[chosen][0] < 0.5 else ", none passes"
+        print(f"| {group} | {cells} | {chosen:g} um{note} | {measured.run_slices[taps[0]]:g} um | "
               f"{', '.join(f'{d:g} um' for d in design)}, {verdict} |")
     print()
 

@@ -229,7 +229,7 @@ def test_slice_spread_follows_the_kit_coefficients():
 
 # input files
 
-def write_run(folder, samples=30, broken=None):
+def write_run(folder, samples=30, broken=None, units=(0.3, 0.25, 0.2)):
     spec = folder / "spec"
     (spec / "trim").mkdir(parents=True)
     (spec / "values.csv").write_text("name,value\n")
@@ -246,7 +246,17 @@ def write_run(folder, samples=30, broken=None):
         if broken == sample:
             lines[3] = "offset_before_t1_mv = oops"
         (run / "run.log").write_text("\n".join(lines) + "\n")
+        (run / "run.sp").write_text(deck(mismatch.TAPS, units))
     return spec
+
+
+def deck(taps, units):
+    rows = ["akacat trim"]
+    for tap in taps:
+        unit = units[(tap - 1) // 5]
+        rows += [f"vt{tap} ts{tap} 0 {{vrefn+{tap}*lsb}}",
+                 f"xc{tap} vin{tap} tap{tap} clk_cmp cal a b c d e f q{tap} avdd 0 comparator wu={unit}u"]
+    return "\n".join(rows) + "\n"
 
 
 def test_mismatch_csv_round_trip(tmp_path):
@@ -256,6 +266,7 @@ def test_mismatch_csv_round_trip(tmp_path):
     assert output.read_text().startswith("# written by budget/mismatch.py from ")
     data = study.read_mismatch(output)
     assert data["offset_before_mv"].size == 210
+    assert set(data["unit_um"][data["tap"] == 8]) == {0.25}
     assert data["offset_before_mv"][data["sample"] == 2] == pytest.approx(np.full(7, -3.5))
 
 
@@ -278,6 +289,22 @@ def test_mismatch_refuses_a_missing_sample(tmp_path):
         mismatch.read_run(write_run(tmp_path, samples=29), "tt_1v20_27", 30)
 
 
+def test_mismatch_refuses_a_deck_without_slices(tmp_path):
+    spec = write_run(tmp_path)
+    (spec / "trim" / "tt_1v20_27_temp_27_sample_3" / "run.sp").write_text("akacat trim\n")
+    with pytest.raises(mismatch.RunError):
+        mismatch.read_run(spec, "tt_1v20_27", 30)
+
+
+def test_deck_slices():
+    assert study.deck_slices(deck([1, 8, 15], (0.3, 0.25, 0.2))) == {1: 0.3, 8: 0.25, 15: 0.2}
+    text = deck([1], (0.3,)) + "vt2 ts2 0 {vrefn+1*lsb}\nxc2 v t c cal a b c d e f q avdd 0 comparator wu=0.2u\n"
+    with pytest.raises(study.StudyError):
+        study.deck_slices(text)
+    with pytest.raises(study.StudyError):
+        study.deck_slices("xc3 v t c cal a b c d e f q avdd 0 comparator wu=0.2u\n")
+
+
 def test_mismatch_refuses_a_garbled_log(tmp_path):
     with pytest.raises(mismatch.RunError, match="not a number"):
         mismatch.read_run(write_run(tmp_path, broken=7), "tt_1v20_27", 30)
@@ -293,8 +320,9 @@ def good_csv(tmp_path):
 @pytest.mark.parametrize("edit", [
     lambda lines: lines[1:],
     lambda lines: [lines[0], "sample,tap,code"] + lines[2:],
-    lambda lines: lines[:5] + ["3,8,-1,x,-1.375,-1.625,-0.875"] + lines[6:],
-    lambda lines: lines[:5] + ["3,8,-1,nan,-1.375,-1.625,-0.875"] + lines[6:],
+    lambda lines: lines[:5] + ["3,8,0.25,-1,x,-1.375,-1.625,-0.875"] + lines[6:],
+    lambda lines: lines[:5] + ["3,8,0.25,-1,nan,-1.375,-1.625,-0.875"] + lines[6:],
+    lambda lines: lines[:2] + [lines[2].replace(",0.3,", ",0.35,", 1)] + lines[3:],
     lambda lines: lines[:-1],
     lambda lines: lines + [lines[-1]],
     lambda lines: lines[:5] + [lines[5].replace(",-1,", ",0.5,", 1)] + lines[6:],
@@ -396,6 +424,10 @@ def write_build(folder, core_text):
              for tname in temps]
     (folder / "core" / "run.log").write_text("\n".join(core) + "\n")
 
+    (folder / "decks").mkdir()
+    for name in ("step.sp", "curve.sp", "mode.sp"):
+        (folder / "decks" / name).write_text(deck([1, 15], (0.3, 0.25, 0.2)))
+
     netlist = folder / "core.spice"
     netlist.write_text(core_text)
     return netlist
@@ -405,7 +437,7 @@ def test_measured_reads_and_combines_the_deck_logs(tmp_path):
     rows = [f"xcmp{k} v t c cal a b c d e f q vdd vss comparator "
             f"wu={0.3 if k <= 5 else 0.25 if k <= 10 else 0.2}u" for k in range(1, 16)]
     netlist = write_build(tmp_path, "\n".join(rows) + "\n")
-    measured = study.Measured(tmp_path, good_csv(tmp_path / "run"), netlist)
+    measured = study.Measured(tmp_path, good_csv(tmp_path / "run"), netlist, tmp_path / "decks")
 
     assert measured.step[1, "27"] == pytest.approx(2.0)
     assert measured.step[15, "125"] == pytest.approx(3.6)
@@ -438,7 +470,7 @@ def test_measured_refuses_a_pinned_threshold(tmp_path):
     path = tmp_path / "core" / "run.log"
     path.write_text(path.read_text().replace("core_threshold_t1_27_mv = 1.0", "core_threshold_t1_27_mv = 15.9375"))
     with pytest.raises(study.StudyError, match="edge"):
-        study.Measured(tmp_path, good_csv(tmp_path / "run"), netlist)
+        study.Measured(tmp_path, good_csv(tmp_path / "run"), netlist, tmp_path / "decks")
 
 
 def test_held_slopes_fit_the_bench_drift():

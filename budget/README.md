@@ -26,9 +26,11 @@ mismatch_tt.csv is kept in the repository. It is written again whenever the trim
 
 The untrimmed offset of a group is drawn from the mean and spread of the run's bench taps in that group. Each trim slice gets its own threshold error (3.9 mV um / sqrt(W L)), current factor error (0.5 % um / sqrt(W L)) and width and length errors (4 nm and 2 nm). Its threshold error moves the pair's threshold by the slice's width share of the side.
 
-The shift of each slice alone follows a power law of its width, fitted to codes 1, 2 and 4. Slices enabled together compress one another by one fitted factor. The vin side is scaled from the tap side by the ratio of the shifts at codes +4 and -4. Parameters at other taps are interpolated linearly between taps 1 and 15, and candidate slices are scaled from the same fits.
+The shift of each slice alone follows a power law of its width, fitted to codes 1, 2 and 4 at 27 C. Slices enabled together compress one another by one fitted factor. The vin side is scaled from the tap side by the ratio of the shifts at codes +4 and -4. Parameters at other taps are interpolated linearly between taps 1 and 15, and candidate slices are scaled from the same fits.
 
-The search takes the sign and then bits 4, 2 and 1 from the calibration offset, which is the conversion offset plus the measured calibration shift. The bench's search is noiseless, so the failure chances are too. The budget's residual share uses a majority of eight decisions with the noise estimate. Held offsets carry each code to -40 and 125 C with the measured ratio of its own shift, and the untrimmed offset moves by the nominal drift at code 0.
+The decks measure the unit slices in their own comparator lines. The failure chances and the budget use the slices of the trim run, which mismatch.py reads from each sample's deck, and the candidates are compared with the slices in spice/akacat_core.spice.
+
+The search takes the sign and then bits 4, 2 and 1 from the calibration offset, which is the conversion offset plus the measured calibration shift. The bench's search is noiseless, so the failure chances are too. The budget's residual share uses a majority of eight decisions with the noise estimate. Held offsets carry each code to -40 and 125 C with the measured ratio of the shift at its own magnitude, and the untrimmed offset moves by the nominal drift at code 0. The single ratio k of I_D/g_m is printed beside it for comparison.
 
 ## Results
 
