@@ -1,11 +1,12 @@
 CORNER ?= tt_1v20_27
 CONFIG := signoff/akacat.toml
 
-.PHONY: all typ cal budget test clean
+.PHONY: all typ cal test clean
 all: netlist cosim
 
 include xschem/netlist.mk
 include rtl/cosim.mk
+include budget/budget.mk
 
 typ: all
 	signoff sim $(CONFIG) sine --corner tt_1v20_27

@@ -54,7 +54,7 @@ xl15 ql15 q15 vdd 0 sg13g2_inv_1
 * every trial starts from the operating point with the latch low, as in the trim bench
 .ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-3 method=gear
 .control
 set num_threads=1
 save v(q1) v(q15)
@@ -86,8 +86,10 @@ foreach tname m40 27 125
     while step lt steps
       let vt = (lo + hi) / 2
       alter vv dc = $&vt
-      tran 20p 2.62n
-      meas tran q_now find v(q{$n}) at=2.6n
+      * two evaluations at the trial input, and only the second is read because the
+      * pair's source floats in reset
+      tran 20p 7.62n
+      meas tran q_now find v(q{$n}) at=7.6n
       let const.above = q_now gt vh / 2
       set trial_plot = $curplot
       setplot const

@@ -31,7 +31,7 @@ xct1 tap1 0 cap_cmim w=70u l=70u m=1
 vv1 vs1 0 dc {vrefn+1*lsb}
 rv1 vs1 vin1 1.5k
 cv1 vin1 0 3f
-xc1 vin1 tap1 clk_cmp cal 0 0 0 vdd 0 0 q1 vdd 0 comparator wu=0.3u
+xc1 vin1 tap1 clk_cmp cal 0 0 0 vdd 0 0 q1 vdd 0 comparator wu=0.45u
 xl1 ql1 q1 vdd 0 sg13g2_inv_1
 
 vt2 ts2 0 {vrefn+1*lsb}
@@ -40,7 +40,7 @@ xct2 tap2 0 cap_cmim w=70u l=70u m=1
 vv2 vs2 0 dc {vrefn+1*lsb}
 rv2 vs2 vin2 1.5k
 cv2 vin2 0 3f
-xc2 vin2 tap2 clk_cmp cal 0 0 0 0 vdd 0 q2 vdd 0 comparator wu=0.3u
+xc2 vin2 tap2 clk_cmp cal 0 0 0 0 vdd 0 q2 vdd 0 comparator wu=0.45u
 xl2 ql2 q2 vdd 0 sg13g2_inv_1
 
 vt3 ts3 0 {vrefn+1*lsb}
@@ -49,7 +49,7 @@ xct3 tap3 0 cap_cmim w=70u l=70u m=1
 vv3 vs3 0 dc {vrefn+1*lsb}
 rv3 vs3 vin3 1.5k
 cv3 vin3 0 3f
-xc3 vin3 tap3 clk_cmp cal 0 0 0 vdd vdd 0 q3 vdd 0 comparator wu=0.3u
+xc3 vin3 tap3 clk_cmp cal 0 0 0 vdd vdd 0 q3 vdd 0 comparator wu=0.45u
 xl3 ql3 q3 vdd 0 sg13g2_inv_1
 
 vt4 ts4 0 {vrefn+1*lsb}
@@ -58,7 +58,7 @@ xct4 tap4 0 cap_cmim w=70u l=70u m=1
 vv4 vs4 0 dc {vrefn+1*lsb}
 rv4 vs4 vin4 1.5k
 cv4 vin4 0 3f
-xc4 vin4 tap4 clk_cmp cal 0 0 0 vdd 0 vdd q4 vdd 0 comparator wu=0.3u
+xc4 vin4 tap4 clk_cmp cal 0 0 0 vdd 0 vdd q4 vdd 0 comparator wu=0.45u
 xl4 ql4 q4 vdd 0 sg13g2_inv_1
 
 vt5 ts5 0 {vrefn+1*lsb}
@@ -67,7 +67,7 @@ xct5 tap5 0 cap_cmim w=70u l=70u m=1
 vv5 vs5 0 dc {vrefn+1*lsb}
 rv5 vs5 vin5 1.5k
 cv5 vin5 0 3f
-xc5 vin5 tap5 clk_cmp cal 0 0 0 0 vdd vdd q5 vdd 0 comparator wu=0.3u
+xc5 vin5 tap5 clk_cmp cal 0 0 0 0 vdd vdd q5 vdd 0 comparator wu=0.45u
 xl5 ql5 q5 vdd 0 sg13g2_inv_1
 
 vt6 ts6 0 {vrefn+1*lsb}
@@ -76,7 +76,7 @@ xct6 tap6 0 cap_cmim w=70u l=70u m=1
 vv6 vs6 0 dc {vrefn+1*lsb}
 rv6 vs6 vin6 1.5k
 cv6 vin6 0 3f
-xc6 vin6 tap6 clk_cmp cal 0 0 0 vdd vdd vdd q6 vdd 0 comparator wu=0.3u
+xc6 vin6 tap6 clk_cmp cal 0 0 0 vdd vdd vdd q6 vdd 0 comparator wu=0.45u
 xl6 ql6 q6 vdd 0 sg13g2_inv_1
 
 vt7 ts7 0 {vrefn+15*lsb}
@@ -85,7 +85,7 @@ xct7 tap7 0 cap_cmim w=70u l=70u m=1
 vv7 vs7 0 dc {vrefn+15*lsb}
 rv7 vs7 vin7 1.5k
 cv7 vin7 0 3f
-xc7 vin7 tap7 clk_cmp cal 0 0 0 vdd 0 0 q7 vdd 0 comparator wu=0.2u
+xc7 vin7 tap7 clk_cmp cal 0 0 0 vdd 0 0 q7 vdd 0 comparator wu=0.28u
 xl7 ql7 q7 vdd 0 sg13g2_inv_1
 
 vt8 ts8 0 {vrefn+15*lsb}
@@ -94,7 +94,7 @@ xct8 tap8 0 cap_cmim w=70u l=70u m=1
 vv8 vs8 0 dc {vrefn+15*lsb}
 rv8 vs8 vin8 1.5k
 cv8 vin8 0 3f
-xc8 vin8 tap8 clk_cmp cal 0 0 0 0 vdd 0 q8 vdd 0 comparator wu=0.2u
+xc8 vin8 tap8 clk_cmp cal 0 0 0 0 vdd 0 q8 vdd 0 comparator wu=0.28u
 xl8 ql8 q8 vdd 0 sg13g2_inv_1
 
 vt9 ts9 0 {vrefn+15*lsb}
@@ -103,7 +103,7 @@ xct9 tap9 0 cap_cmim w=70u l=70u m=1
 vv9 vs9 0 dc {vrefn+15*lsb}
 rv9 vs9 vin9 1.5k
 cv9 vin9 0 3f
-xc9 vin9 tap9 clk_cmp cal 0 0 0 vdd vdd 0 q9 vdd 0 comparator wu=0.2u
+xc9 vin9 tap9 clk_cmp cal 0 0 0 vdd vdd 0 q9 vdd 0 comparator wu=0.28u
 xl9 ql9 q9 vdd 0 sg13g2_inv_1
 
 vt10 ts10 0 {vrefn+15*lsb}
@@ -112,7 +112,7 @@ xct10 tap10 0 cap_cmim w=70u l=70u m=1
 vv10 vs10 0 dc {vrefn+15*lsb}
 rv10 vs10 vin10 1.5k
 cv10 vin10 0 3f
-xc10 vin10 tap10 clk_cmp cal 0 0 0 vdd 0 vdd q10 vdd 0 comparator wu=0.2u
+xc10 vin10 tap10 clk_cmp cal 0 0 0 vdd 0 vdd q10 vdd 0 comparator wu=0.28u
 xl10 ql10 q10 vdd 0 sg13g2_inv_1
 
 vt11 ts11 0 {vrefn+15*lsb}
@@ -121,7 +121,7 @@ xct11 tap11 0 cap_cmim w=70u l=70u m=1
 vv11 vs11 0 dc {vrefn+15*lsb}
 rv11 vs11 vin11 1.5k
 cv11 vin11 0 3f
-xc11 vin11 tap11 clk_cmp cal 0 0 0 0 vdd vdd q11 vdd 0 comparator wu=0.2u
+xc11 vin11 tap11 clk_cmp cal 0 0 0 0 vdd vdd q11 vdd 0 comparator wu=0.28u
 xl11 ql11 q11 vdd 0 sg13g2_inv_1
 
 vt12 ts12 0 {vrefn+15*lsb}
@@ -130,13 +130,13 @@ xct12 tap12 0 cap_cmim w=70u l=70u m=1
 vv12 vs12 0 dc {vrefn+15*lsb}
 rv12 vs12 vin12 1.5k
 cv12 vin12 0 3f
-xc12 vin12 tap12 clk_cmp cal 0 0 0 vdd vdd vdd q12 vdd 0 comparator wu=0.2u
+xc12 vin12 tap12 clk_cmp cal 0 0 0 vdd vdd vdd q12 vdd 0 comparator wu=0.28u
 xl12 ql12 q12 vdd 0 sg13g2_inv_1
 
 * every trial starts from the operating point with the latch low, as in the trim bench
 .ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-3 method=gear
 .control
 set num_threads=1
 save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
@@ -176,10 +176,12 @@ foreach tname m40 27 125
       alter vv{$n} dc = $&t
       let i = i + 1
     end
-    tran 20p 2.62n
+    * two evaluations at the trial input, and only the second is read because the
+    * pair's source floats in reset
+    tran 20p 7.62n
     let i = 0
     foreach n 1 2 3 4 5 6 7 8 9 10 11 12
-      meas tran q_now find v(q{$n}) at=2.6n
+      meas tran q_now find v(q{$n}) at=7.6n
       let const.above[i] = q_now gt vh / 2
       let i = i + 1
     end

@@ -34,7 +34,7 @@ xct1 tap1 0 cap_cmim w=70u l=70u m=1
 vv1 vs1 0 dc {vrefn+1*lsb}
 rv1 vs1 vin1 1.5k
 cv1 vin1 0 3f
-xc1 vin1 tap1 clk_cmp normal 0 0 0 0 0 0 q1 vdd 0 comparator wu=0.3u
+xc1 vin1 tap1 clk_cmp normal 0 0 0 0 0 0 q1 vdd 0 comparator wu=0.45u
 xl1 ql1 q1 vdd 0 sg13g2_inv_1
 
 vt2 ts2 0 {vrefn+1*lsb}
@@ -43,7 +43,7 @@ xct2 tap2 0 cap_cmim w=70u l=70u m=1
 vv2 vs2 0 dc {vrefn+1*lsb}
 rv2 vs2 vin2 1.5k
 cv2 vin2 0 3f
-xc2 vin2 tap2 clk_cmp cal 0 0 0 0 0 0 q2 vdd 0 comparator wu=0.3u
+xc2 vin2 tap2 clk_cmp cal 0 0 0 0 0 0 q2 vdd 0 comparator wu=0.45u
 xl2 ql2 q2 vdd 0 sg13g2_inv_1
 
 vt3 ts3 0 {vrefn+15*lsb}
@@ -52,7 +52,7 @@ xct3 tap3 0 cap_cmim w=70u l=70u m=1
 vv3 vs3 0 dc {vrefn+15*lsb}
 rv3 vs3 vin3 1.5k
 cv3 vin3 0 3f
-xc3 vin3 tap3 clk_cmp normal 0 0 0 0 0 0 q3 vdd 0 comparator wu=0.2u
+xc3 vin3 tap3 clk_cmp normal 0 0 0 0 0 0 q3 vdd 0 comparator wu=0.28u
 xl3 ql3 q3 vdd 0 sg13g2_inv_1
 
 vt4 ts4 0 {vrefn+15*lsb}
@@ -61,13 +61,13 @@ xct4 tap4 0 cap_cmim w=70u l=70u m=1
 vv4 vs4 0 dc {vrefn+15*lsb}
 rv4 vs4 vin4 1.5k
 cv4 vin4 0 3f
-xc4 vin4 tap4 clk_cmp cal 0 0 0 0 0 0 q4 vdd 0 comparator wu=0.2u
+xc4 vin4 tap4 clk_cmp cal 0 0 0 0 0 0 q4 vdd 0 comparator wu=0.28u
 xl4 ql4 q4 vdd 0 sg13g2_inv_1
 
 * every trial starts from the operating point with the latch low, as in the trim bench
 .ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-3 method=gear
 .control
 set num_threads=1
 save v(q1) v(q2) v(q3) v(q4)
@@ -101,10 +101,12 @@ while step lt steps
     alter vv{$n} dc = $&t
     let i = i + 1
   end
-  tran 20p 2.62n
+  * two evaluations at the trial input, and only the second is read because the
+  * pair's source floats in reset
+  tran 20p 7.62n
   let i = 0
   foreach n 1 2 3 4
-    meas tran q_now find v(q{$n}) at=2.6n
+    meas tran q_now find v(q{$n}) at=7.6n
     let const.above[i] = q_now gt vh / 2
     let i = i + 1
   end

@@ -37,3 +37,8 @@ Calibration and operation disagree
 ----------------------------------
 
 The first 30-sample trim run at tt_1v20_27 left a residual whose mean was -1 to -3.3 mV across the taps, with 18 of 30 samples beyond 4 mV at one tap or another. The vin side of the trim bench carried 20 fF at the end of its 1.5 kohm share, which steadied the vin gate against the kick in operation while both gates sat behind bare resistors in calibration. The share of the line's capacitance is its wire, 3 fF a comparator, since each comparator's own mux junctions are already inside it. With 3 fF the threshold at code 0 in operation came within 0.25 mV of zero at every tap.
+
+Trials that start from the operating point
+------------------------------------------
+
+A trim bench whose every trial was one evaluation from the operating point measured a step of only 0.7 to 1.1 mV for four units of 0.3 um, against 1.4 to 1.8 mV when the same input was held for two or four evaluations. The source node of the pair floats while the comparator resets and is charged back through the pair, so its level at the start of an evaluation depends on the evaluation before. From the operating point it starts fully charged, which no evaluation in a running converter sees. Each trial now holds its input for two evaluations and reads the second, and the unit slices grew to 0.45, 0.35 and 0.28 um for the three tap groups. The 30-sample run at tt_1v20_27 then gave steps of 2.2 to 3.8 mV a unit and a worst residual of -4.75 mV at 27 C (3 of 30 samples beyond 4 mV), 7.5 mV at -40 C and 10.5 mV at 125 C.

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -365,6 +366,63 @@ def test_read_design_slices(tmp_path):
     path.write_text("\n".join(rows[:-1]) + "\n")
     with pytest.raises(study.StudyError):
         study.read_design_slices(path)
+
+
+# decks against the trim bench and the core
+
+def trial(text):
+    """Tolerance lines, and each read of q_now with the tran run just before it."""
+    options = re.findall(r"^\.options .*$", text, re.M)
+    runs = []
+    last = None
+    for line in text.splitlines():
+        line = line.strip()
+        if re.match(r"tran \S+ \S+$", line):
+            last = line
+        match = re.match(r"meas tran q_now find v\(q\S*\) at=(\S+)$", line)
+        if match:
+            runs.append((last, match.group(1)))
+    return options, runs
+
+
+@pytest.mark.parametrize("name", ["step.sp", "curve.sp", "mode.sp", "core.sp"])
+def test_decks_run_the_trial_of_the_trim_bench(name):
+    bench_options, bench_runs = trial((ROOT / "benches" / "trim.sp").read_text())
+    assert len(bench_options) == 1 and len(bench_runs) == 1
+    options, runs = trial((ROOT / "budget" / name).read_text())
+    assert options == bench_options
+    assert runs == bench_runs
+
+
+@pytest.mark.parametrize("name", ["step.sp", "curve.sp", "mode.sp"])
+def test_decks_start_every_latch_low(name):
+    text = (ROOT / "budget" / name).read_text()
+    outputs = {line.split()[11] for line in text.splitlines() if re.match(r"xc\d+ .* comparator ", line)}
+    held = set(re.findall(r"v\((q\d+)\)=0", "".join(re.findall(r"^\.ic .*$", text, re.M))))
+    assert outputs and held == outputs
+
+
+@pytest.mark.parametrize("name", ["step.sp", "curve.sp", "mode.sp"])
+def test_decks_use_the_slices_of_the_core(name):
+    design = study.read_design_slices(ROOT / "spice" / "akacat_core.spice")
+    slices = study.deck_slices((ROOT / "budget" / name).read_text())
+    assert sorted(slices) == [1, 15]
+    assert slices == {tap: design[tap] for tap in slices}
+
+
+def test_pair_deck_holds_each_group_slice_of_the_core():
+    design = study.read_design_slices(ROOT / "spice" / "akacat_core.spice")
+    text = (ROOT / "budget" / "pair.sp").read_text()
+    pairs = {int(group): float(unit) for group, unit in
+             re.findall(r"^xpair(\d) .* cat_pair wu=([0-9.]+)u\s*$", text, re.M)}
+    assert pairs == {group: design[taps[0]] for group, taps in study.GROUPS.items()}
+    for group, taps in study.GROUPS.items():
+        assert {design[tap] for tap in taps} == {pairs[group]}
+
+
+def test_candidates_hold_the_slices_of_the_core():
+    design = study.read_design_slices(ROOT / "spice" / "akacat_core.spice")
+    assert set(design.values()) <= set(study.CANDIDATES)
 
 
 def test_study_fails_without_its_inputs(tmp_path):

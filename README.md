@@ -1,0 +1,39 @@
+# Akacat
+
+Akacat is a 4-bit, 200 MS/s flash ADC IP on IHP SG13G2, the baseband digitizer of an impulse-radio UWB receiver. It runs from one 1.2 V supply (1.08 to 1.32 V) over -40 to 125 C, with ladder references of 0.65 V and 1.05 V from outside, so 1 LSB is 25 mV. Each of its fifteen comparators has a configurable analog transistor (CAT) as its input pair: a main device and three binary-weighted width slices a side. A start-up search in logic picks each comparator's signed 4-bit trim code so that the slices cancel its offset.
+
+```
+vrefp --+
+        | ladder, 16 x rsil, cap_cmim on every tap     t15 ... t1
+vrefn --+----------------------------------------------+
+                                                       | tap k
+vin ---+---> cat_pair k ---> strongarm k ---> sr_latch k ---> thermo[k-1]
+       |     cal, en_in, en_ref                                     |
+       +---> ... fifteen comparators                                v
+clk ---> clock_driver ---> clk_cmp (comparators, logic)    akacat_logic: thermometer register on falling
+                                                           clk_cmp, bubble correction, encoder -> dout[3:0];
+                                                           trim search -> cal, en_in[44:0], en_ref[44:0], cal_done
+```
+
+The analog blocks are xschem leaves in xschem/ (ladder, cat_pair, strongarm, sr_latch, clock_driver). The comparator and the core that instantiate them are SPICE in spice/, with the estimated wire loads. The encoder and the trim search are SystemVerilog in rtl/, and the benches co-simulate them with the transistors through ngspice's d_cosim and Verilator.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+    make typ      the whole converter in ngspice at typical: trim, then a near-Nyquist sine, with power and SNDR
+    make test     builds the netlists and the co-simulation library, and runs the measurement and logic tests
+
+`make cal CORNER=ss_1v08_125` runs the start-up trim on transistors with the logic co-simulated, and prints each comparator's code and the distance of its transition from its tap. `make budget` prints the error budget and the slice study. `make netlist` and `make cosim` build the netlists from the schematics and the d_cosim library.
+
+## Sign-off
+
+The project is judged by `signoff`, a sign-off command that must be installed on the machine (`signoff help`). `signoff run signoff/akacat.toml` runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. CI (.ci/run) builds everything from source, runs `make test`, then `signoff run` whole, and prints signoff/pending.
+
+Other tools needed: ngspice 45, xschem, Verilator (through ngspice's vlnggen), Icarus Verilog, GNU make, and Python 3 with numpy, pytest and matplotlib. The IHP SG13G2 kit must be under $PDK_ROOT.
+
+## Run time
+
+RUN_TIME
