@@ -159,9 +159,9 @@ foreach tname m40 27 125
 
   * decision time at code 0 for two overdrives, and the integration time and the
   * clock high time from the smaller one, all in the second evaluation. The decision is
-  * read where out_in falls through 0.6 V, because q is already set by the first
-  * evaluation and does not move again. Integration is taken to end where d_in has
-  * fallen 0.4 V, about the latch nmos threshold. A failed meas leaves the -1 in place.
+  * read where out_in falls through 0.6 V, because the first evaluation may already have
+  * set q, which then does not move. Integration is taken to end where d_in has fallen
+  * 0.4 V, about the latch nmos threshold. A failed meas leaves the -1 in place.
   let k = 0
   foreach od 1 10
     let i = 0

@@ -336,7 +336,10 @@ def code_shift(code, model, factor=None, threshold=None):
     own_factor = factor[side, index]
     own_threshold = threshold[side, index]
     width_on = np.sum(bits * model.widths, axis=1)
-    compression = 1 / (1 + model.gamma * (width_on[:, None] - model.widths) / W_MAIN)
+    # mask the slices that are off, because their negative width difference can zero the
+    # denominator at a large gamma, and the NaN then wins the compression fit
+    others = bits * (width_on[:, None] - model.widths)
+    compression = 1 / (1 + model.gamma * others / W_MAIN)
     nominal = np.sum(bits * model.shifts * (1 + model.exponent * own_factor) * compression, axis=1)
     nominal = nominal * model.scale[np.maximum(np.abs(flat), 1) - 1]
     share = np.sum(bits * own_threshold * model.widths, axis=1) / (W_MAIN + width_on)

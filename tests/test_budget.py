@@ -148,6 +148,13 @@ def test_fit_gamma_recovers_the_compression():
     assert study.fit_gamma(start, truth.table()) == pytest.approx(0.42, abs=0.002)
 
 
+def test_fit_gamma_with_a_slice_that_zeroes_an_off_term():
+    # 3 x 0.28 um is W_MAIN / 5, so an off slice zeroes the denominator at the last grid point
+    truth = study.SliceModel(0.28, [3.2, 5.3, 8.9], exponent=0.74, gamma=0.51)
+    start = study.SliceModel(0.28, [3.2, 5.3, 8.9], exponent=0.74)
+    assert study.fit_gamma(start, truth.table()) == pytest.approx(0.51, abs=0.002)
+
+
 def test_trim_search_known_codes():
     codes = study.trim_search(np.array([5.0, -5.0, 0.5, -0.5, 100.0, -100.0, 3.0]), linear(2.0))
     assert list(codes) == [2, -2, 0, 0, 7, -7, 1]

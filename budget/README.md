@@ -20,7 +20,7 @@ The top Makefile includes budget/budget.mk, so `make budget` does the same. The 
 
 Every comparator deck copies the trim bench's tap and vin networks, its bisection and its trial. A trial starts from the operating point with every latch output set low by .ic, runs two evaluations with the dc vin sources at the trial value (tran 20p 7.62n), and reads q at 7.6 ns, near the end of the second. Only the second evaluation is read, because the source node of the input pair floats while the comparator resets, and the first evaluation from the operating point is not representative. The decks also use the bench's tolerance (reltol 1e-3, gear integration).
 
-The decision and integration times in step.sp are taken in the second evaluation as well. The decision time runs from the rising clock to out_in falling through 0.6 V, because q is already set by the first evaluation and does not move again.
+The decision and integration times in step.sp are taken in the second evaluation as well. The decision time runs from the rising clock to out_in falling through 0.6 V, because the first evaluation may already have set q, which then does not move.
 
 The supply parameter of core.sp is not called vdd, because ngspice 45 then renames the core's own vdd node and leaves the core unpowered.
 
