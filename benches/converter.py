@@ -47,7 +47,7 @@ SINE_LOW_OFFSET = -0.5
 SETTLED_V = 1e-3
 EDGE_SLIP = 1e-9
 
-LOGIC_VECTORS = ["v(clk_logic)", "v(rst)", "v(cal_done)", "v(dout_code)", "v(vin)"]
+LOGIC_VECTORS = ["v(clk)", "v(rst)", "v(cal_done)", "v(dout_code)", "v(vin)"]
 LOGIC_VECTORS += [f"v(code{k})" for k in range(1, COMPARATORS + 1)]
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -160,17 +160,17 @@ def deck(stimulus, corner):
     vdd = corner.vdd
     core_ports = ["vin", "vrefp", "vrefn", "clk", "clk_cmp", "cal"]
     core_ports += [f"en_in{i}" for i in range(TRIM_BITS)] + [f"en_ref{i}" for i in range(TRIM_BITS)]
-    core_ports += [f"thermo{i}" for i in range(COMPARATORS)] + ["vdd_core", "0"]
+    core_ports += [f"thermo{i}" for i in range(COMPARATORS)] + ["avdd", "0"]
 
     lines = [f"akacat {stimulus.mode} bench at {corner.name}", ""]
     lines += [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
     lines += [f'.include "{path}"' for path in SPICE_FILES]
-    lines += [".options reltol=1e-4 method=gear", ""]
+    lines += [".options reltol=1e-3 method=gear", ""]
 
-    # ngspice 45 garbles a node past about the hundredth port of an instance when the node
-    # shares its name with a .param, so the core supply is not called vdd
+    # ngspice 45 replaces a node past about the hundredth port of an instance by the .param of
+    # the same name, so the core supply is avdd rather than vdd
     lines += ["* supplies and references",
-              f"vcore vdd_core 0 {vdd}",
+              f"vcore avdd 0 {vdd}",
               f"vlogic vdd_logic 0 {vdd}",
               f"vrefp_source vrefp_source 0 {corner.vrefp}",
               "rrefp vrefp_source vrefp 10",
@@ -195,10 +195,10 @@ def deck(stimulus, corner):
     lines += continued(["xcore", *core_ports, "akacat_core"])
     lines.append("")
 
-    lines += ["* loads on the core outputs",
-              "xload_clk clk_logic clk vdd_logic 0 sg13g2_buf_1",
-              "xload_clk_cmp clk_cmp_logic clk_cmp vdd_logic 0 sg13g2_buf_1"]
-    lines += [f"xload_thermo{i} thermo_logic{i} thermo{i} vdd_logic 0 sg13g2_buf_1" for i in range(COMPARATORS)]
+    lines += ["* a standard-cell input on each core output",
+              "xload_clk clk_load clk vdd_logic 0 sg13g2_inv_1",
+              "xload_clk_cmp clk_cmp_load clk_cmp vdd_logic 0 sg13g2_inv_1"]
+    lines += [f"xload_thermo{i} thermo_load{i} thermo{i} vdd_logic 0 sg13g2_inv_1" for i in range(COMPARATORS)]
     lines.append("")
 
     thermo_down = [f"d_thermo{i}" for i in reversed(range(COMPARATORS))]
@@ -207,8 +207,8 @@ def deck(stimulus, corner):
     dout_down = [f"d_dout{i}" for i in reversed(range(4))]
 
     lines += ["* logic"]
-    lines += continued(["abridge_in", "[clk_logic", "clk_cmp_logic", "rst",
-                        *[f"thermo_logic{i}" for i in range(COMPARATORS)],
+    lines += continued(["abridge_in", "[clk", "clk_cmp", "rst",
+                        *[f"thermo{i}" for i in range(COMPARATORS)],
                         "]", "[d_clk", "d_clk_cmp", "d_rst", *[f"d_thermo{i}" for i in range(COMPARATORS)],
                         "]", "to_logic"])
     lines.append(f".model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
@@ -218,17 +218,12 @@ def deck(stimulus, corner):
     lines.append(f'.model akacat_logic d_cosim(simulation="{COSIM}" delay={LOGIC_DELAY:.3e} '
                  "queue_size=128 irreversible=1)")
     lines += continued(["abridge_out", "[", "d_cal", *en_in_down, *en_ref_down, "d_cal_done", *dout_down, "]",
-                        "[", "cal_logic", *[f"en_in_logic{i}" for i in reversed(range(TRIM_BITS))],
-                        *[f"en_ref_logic{i}" for i in reversed(range(TRIM_BITS))],
+                        "[", "cal", *[f"en_in{i}" for i in reversed(range(TRIM_BITS))],
+                        *[f"en_ref{i}" for i in reversed(range(TRIM_BITS))],
                         "cal_done", *[f"dout{i}" for i in reversed(range(4))], "]", "from_logic"])
     # dac_bridge has no delay parameter, so the output delay of the logic is the d_cosim delay
     lines.append(f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
                  f"input_load=1f t_rise={LOGIC_EDGE:.3e} t_fall={LOGIC_EDGE:.3e})")
-    lines.append("")
-
-    lines += ["* drivers of the core inputs", "xdrive_cal cal cal_logic vdd_logic 0 sg13g2_buf_1"]
-    lines += [f"xdrive_en_in{i} en_in{i} en_in_logic{i} vdd_logic 0 sg13g2_buf_1" for i in range(TRIM_BITS)]
-    lines += [f"xdrive_en_ref{i} en_ref{i} en_ref_logic{i} vdd_logic 0 sg13g2_buf_1" for i in range(TRIM_BITS)]
     lines.append("")
 
     lines += ["* readouts", f"bdout dout_code 0 V = (8*v(dout3) + 4*v(dout2) + 2*v(dout1) + v(dout0)) / {vdd}"]
@@ -368,7 +363,7 @@ def read_record(path, vdd):
     done = rising_crossings(time, table[:, 1 + LOGIC_VECTORS.index("v(cal_done)")], threshold)
     if done.size != 1:
         raise BenchError(f"cal_done rises {done.size} times")
-    edges = rising_crossings(time, table[:, 1 + LOGIC_VECTORS.index("v(clk_logic)")], threshold)
+    edges = rising_crossings(time, table[:, 1 + LOGIC_VECTORS.index("v(clk)")], threshold)
     edges = edges[edges > releases[0]]
     return Record(edges, float(releases[0]), float(done[0]), table)
 

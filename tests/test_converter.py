@@ -114,7 +114,7 @@ def test_deck_instantiates_the_core_with_every_port():
     nodes = line.split()[1:-1]
     assert line.split()[-1] == "akacat_core"
     assert len(nodes) == 6 + 45 + 45 + 15 + 2
-    assert nodes[-2:] == ["vdd_core", "0"]
+    assert nodes[-2:] == ["avdd", "0"]
 
 
 def test_deck_sets_every_bridge_delay_and_edge():
@@ -128,19 +128,19 @@ def test_deck_sets_every_bridge_delay_and_edge():
     assert "delay=1.000e-10" in text
 
 
-def test_deck_buffers_every_logic_output_into_the_core():
-    text = converter.deck(converter.converter_stimulus(8), CORNER)
-    pairs = [("cal", "cal_logic")] + [(f"en_in{i}", f"en_in_logic{i}") for i in range(45)]
-    pairs += [(f"en_ref{i}", f"en_ref_logic{i}") for i in range(45)]
-    for name, logic in pairs:
-        assert re.search(rf"(?m)^xdrive_{name} {name} {logic} vdd_logic 0 sg13g2_buf_1$", text)
+def test_deck_drives_every_core_input_from_the_logic_bridge():
+    text = converter.deck(converter.converter_stimulus(8), CORNER).replace("\n+ ", " ")
+    outputs = re.search(r"(?m)^abridge_out \[(.*?)\] \[(.*?)\]", text).group(2).split()
+    names = ["cal"] + [f"en_in{i}" for i in range(45)] + [f"en_ref{i}" for i in range(45)]
+    for name in names:
+        assert name in outputs
     assert not re.search(r"(?m)^v\S* (cal|en_in\d+|en_ref\d+) ", text)
 
 
 def test_deck_loads_every_thermometer_output():
     text = converter.deck(converter.converter_stimulus(8), CORNER)
     for i in range(15):
-        assert re.search(rf"(?m)^xload_thermo{i} thermo_logic{i} thermo{i} vdd_logic 0 sg13g2_buf_1$", text)
+        assert re.search(rf"(?m)^xload_thermo{i} thermo_load{i} thermo{i} vdd_logic 0 sg13g2_inv_1$", text)
 
 
 def test_cosim_port_order_matches_the_wrapper():
