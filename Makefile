@@ -14,7 +14,7 @@ typ: all
 cal: all
 	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0
 
-test:
+test: all
 	python3 -m pytest -q tests
 
 clean:
