@@ -42,3 +42,13 @@ Trials that start from the operating point
 ------------------------------------------
 
 A trim bench whose every trial was one evaluation from the operating point measured a step of only 0.7 to 1.1 mV for four units of 0.3 um, against 1.4 to 1.8 mV when the same input was held for two or four evaluations. The source node of the pair floats while the comparator resets and is charged back through the pair, so its level at the start of an evaluation depends on the evaluation before. From the operating point it starts fully charged, which no evaluation in a running converter sees. Each trial now holds its input for two evaluations and reads the second, and the unit slices grew to 0.45, 0.35 and 0.28 um for the three tap groups. The 30-sample run at tt_1v20_27 then gave steps of 2.2 to 3.8 mV a unit and a worst residual of -4.75 mV at 27 C (3 of 30 samples beyond 4 mV), 7.5 mV at -40 C and 10.5 mV at 125 C.
+
+Slow decision when slow and hot
+-------------------------------
+
+At ss_1v08_125 the highest tap decides in 1.94 ns at 5 mV overdrive against the 1.8 ns limit (decision bench, schematic), while ss_1v08_m40 gives 1.67 ns. The 0.5 um tail chosen against the gate kick carries too little current when slow and hot. The fix is still open, because a stronger tail moves the trim steps and the kick that the trim rows depend on. The row stands in signoff/pending.
+
+Transitions that drift with the code
+------------------------------------
+
+In the converter at tt_1v20_27 without mismatch, the transitions lie from 2 mV below their taps at the bottom to 8 mV above at the top, a span 2.7 % wider than the ladder's. The trim compares each comparator with its own tap, so it cannot see this, and every code ends at 0. The more comparators that decide for vin, the more gate charge their falling drains draw from the shared vin line through its 100 ohm, which is one likely cause. The error is within the 1 LSB of the code error rows, and the budget study charges it to the kickback share.

@@ -1,9 +1,3 @@
-"""Digital back end: Icarus run of the self-checking logic testbench.
-
-A missing iverilog or vvp is a failure, not a skip: the logic is part of
-the deliverable and must always be checked.
-"""
-
 import re
 import shutil
 import subprocess

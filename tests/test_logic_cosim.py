@@ -1,10 +1,3 @@
-"""Digital back end inside ngspice: Verilated model under XSPICE d_cosim.
-
-Builds the shared library with the cosim make fragment, runs the deck
-with ideal comparators and checks the trim sequence timing, the final
-codes and dout.  Missing tools are failures, not skips.
-"""
-
 import re
 import shutil
 import subprocess

@@ -1,23 +1,7 @@
-// Self-checking testbench for akacat_logic.
-//
-// The comparators are ideal with a known offset.  Offsets are in quarter
-// trim steps: comparator k has input minus threshold equal to x[k]/4 steps
-// at code 0, a signed trim code c moves it to (x[k] + 4c)/4 and the
-// comparator answers 1 when that is above zero.  On top of the ideal
-// answer the model
-//   - inverts every evaluation the trim search must discard (settling),
-//   - inverts three of the eight counted evaluations of each window on
-//     comparators 2, 4, ..., 14 (the vote is still right, five to three),
-//   - makes comparator 15 answer four ones and four zeros per window
-//     whatever its code (a tie is not a majority of ones, so it ends +7).
-//
-// Checks: outputs known and at reset values during reset, cal and
-// cal_done against the edge count, each final code against the truncating
-// successive-approximation result (the largest magnitude 0..7 for which
-// the comparator still gives its code-0 answer), codes held after
-// cal_done, and dout latency and value for clean and bubbled thermometer
-// words.  Prints "failures = N" and stops with $fatal when N > 0.
-
+// Ideal comparators with offsets in quarter trim steps drive the logic. The
+// settling evaluations answer inverted, even comparators flip three of their
+// eight counted answers, and comparator 15 ties four to four, so it must end
+// at +7. Prints "failures = N".
 `timescale 1ns / 1ps
 
 module logic_tb;
