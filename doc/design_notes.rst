@@ -6,17 +6,17 @@ Each entry is a failure met while the circuit and its benches were built, with i
 Gate kick from a strong tail
 ----------------------------
 
-With a tail switch of 8 um the source node of the pair fell by about 0.5 V at the clock edge, and the gates followed it through their series switches. The trim steps measured on that circuit were erratic. The tail was cut to 0.5 um by 0.5 um (about 25 uA on average), which keeps the source swing small and the steps uniform. The comparator still decides in 1.0 ns at typical and 1.65 ns at ss_1v08_m40 (decision bench, schematic, no mismatch).
+With a tail switch of 8 um the source node of the pair fell by about 0.5 V at the clock edge, and the gates followed it through their series switches. The trim steps measured on that circuit (a single-comparator transient at tt_1v20_27) were erratic. The tail was cut to 0.5 um by 0.5 um (about 25 uA on average), which keeps the source swing small and the steps uniform. The comparator still decides in 1.0 ns at typical and 1.65 ns at ss_1v08_m40 (decision bench, schematic, no mismatch).
 
 Hysteresis from the NAND latch
 ------------------------------
 
-The first comparator drove the NAND SR latch straight from the StrongARM outputs. The threshold measured after a low decision was about +3 mV and after a high one about -6 mV, a hysteresis of 8 to 11 mV over the three taps. The input load of a NAND gate depends on the state of its other input, so the latch state unbalanced the StrongARM outputs. With two equal inverter loads in place of the latch the two thresholds agreed to 0.2 mV. The sr_latch now buffers both inputs through two inverters before the NAND gates, so the StrongARM sees the same load in every cycle.
+The first comparator drove the NAND SR latch straight from the StrongARM outputs. In a variant of the trim bench at tt_1v20_27 without mismatch, the threshold measured after a low decision was about +3 mV and after a high one about -6 mV, a hysteresis of 8 to 11 mV over taps 1, 8 and 15. The input load of a NAND gate depends on the state of its other input, so the latch state unbalanced the StrongARM outputs. With two equal inverter loads in place of the latch the two thresholds agreed to 0.2 mV. The sr_latch now buffers both inputs through two inverters before the NAND gates, so the StrongARM sees the same load in every cycle.
 
 Slice steps lost in the gate kick
 ---------------------------------
 
-With the main device at 8.4 um by 0.3 um, 0.15 um slices, 1 um and 2 um mux switches and the 1.5 kohm matching resistors, four units moved the threshold by under 1 mV, and at tap 15 a tap-side slice moved it the wrong way. Each enabled slice adds gate charge that the series resistance must supply while the source node falls, so with a high resistance the slice lowers its own gate by about as much as it adds current. The main device became 4.2 um by 0.6 um (the same 2.5 um2), the slices moved to 0.6 um length for a larger width ratio, and the mux and always-on switches grew to 4 um and 8 um. Four units of 0.3 um then gave 10 to 14 mV with the right sign at every tap.
+With the main device at 8.4 um by 0.3 um, 0.15 um slices, 1 um and 2 um mux switches and the 1.5 kohm matching resistors, four units moved the threshold by under 1 mV (trim bench variant, tt_1v20_27, no mismatch), and at tap 15 a tap-side slice moved it the wrong way. Each enabled slice adds gate charge that the series resistance must supply while the source node falls, so with a high resistance the slice lowers its own gate by about as much as it adds current. The main device became 4.2 um by 0.6 um (the same 2.5 um2), the slices moved to 0.6 um length for a larger width ratio, and the mux and always-on switches grew to 4 um and 8 um. Four units of 0.3 um then gave 10 to 14 mV with the right sign at every tap in the same bench variant, which then still started each trial with one evaluation 40 mV below the trial input.
 
 Unequal gate loads
 ------------------
@@ -26,7 +26,7 @@ The vin-side gate carries two mux switches, one of them off, while the tap-side 
 Supply node replaced by a parameter
 -----------------------------------
 
-In the ladder bench every node of the core that should have been at vdd sat at 0.45 V in the operating point, the calibration switches conducted, and the references seemed to deliver 255 uA instead of 160 uA. On the long subcircuit call of akacat_core, ngspice substituted the parameter vdd, which signoff defines, for the node of the same name, so the core's supply pins were left floating. The benches now name the supply node avdd.
+In the ladder bench every node of the core that should have been at vdd sat at 0.45 V in the operating point, the calibration switches conducted, and the references seemed to deliver 255 uA instead of 160 uA (ladder bench at tt_1v20_27). On the long subcircuit call of akacat_core, ngspice substituted the parameter vdd, which signoff defines, for the node of the same name, so the core's supply pins were left floating. The benches now name the supply node avdd.
 
 Control language traps
 ----------------------
@@ -41,7 +41,7 @@ The first 30-sample trim run at tt_1v20_27 left a residual whose mean was -1 to 
 Trials that start from the operating point
 ------------------------------------------
 
-A trim bench whose every trial was one evaluation from the operating point measured a step of only 0.7 to 1.1 mV for four units of 0.3 um, against 1.4 to 1.8 mV when the same input was held for two or four evaluations. The source node of the pair floats while the comparator resets and is charged back through the pair, so its level at the start of an evaluation depends on the evaluation before. From the operating point it starts fully charged, which no evaluation in a running converter sees. Each trial now holds its input for two evaluations and reads the second, and the unit slices grew to 0.45, 0.35 and 0.28 um for the three tap groups. The 30-sample run at tt_1v20_27 then gave steps of 2.2 to 3.8 mV a unit and a worst residual of -4.75 mV at 27 C (3 of 30 samples beyond 4 mV), 7.5 mV at -40 C and 10.5 mV at 125 C.
+A trim bench whose every trial was one evaluation from the operating point measured (tt_1v20_27, no mismatch) a step of only 0.7 to 1.1 mV for four units of 0.3 um, against 1.4 to 1.8 mV when the same input was held for two or four evaluations. The source node of the pair floats while the comparator resets and is charged back through the pair, so its level at the start of an evaluation depends on the evaluation before. From the operating point it starts fully charged, which no evaluation in a running converter sees. Each trial now holds its input for two evaluations and reads the second, and the unit slices grew to 0.45, 0.35 and 0.28 um for the three tap groups. The 30-sample run at tt_1v20_27 then gave steps of 2.2 to 3.8 mV a unit and a worst residual of -4.75 mV at 27 C (3 of 30 samples beyond 4 mV), 7.5 mV at -40 C and 10.5 mV at 125 C.
 
 Slow decision when slow and hot
 -------------------------------

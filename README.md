@@ -36,4 +36,12 @@ Other tools needed: ngspice 45, xschem, Verilator (through ngspice's vlnggen), I
 
 ## Run time
 
-RUN_TIME
+CPU time on this machine (8 cores), ngspice on one thread a run:
+
+| Run | CPU time |
+| --- | --- |
+| one converter run (trim and 128-sample ramp, 875 ns, schematic, no mismatch) | 981 s at ss_1v08_125, 1145 s at ss_1v08_m40, 1103 s at ff_1v32_m40 |
+| one trim run (seven comparators, 25 two-cycle trials, tt_1v20_27, no mismatch) | 109 s |
+| the whole CI run (.ci/run on a fresh clone) | 297 minutes, 40 minutes of wall time |
+
+The converter and trim times come from `signoff sim` runs of each bench alone at that corner, timed with /usr/bin/time. The CI time is what .ci/run printed at its end. The whole run misses the aim of 30 minutes of wall time. The 90 trim runs (30 samples at three corners) and the six converter runs take most of it.
