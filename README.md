@@ -19,7 +19,28 @@ The analog blocks are xschem leaves in xschem/ (ladder, cat_pair, strongarm, sr_
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the CI run of 2026-12-25 (.ci/run on a fresh clone, `signoff run signoff/akacat.toml`), on the schematic with estimated wire loads. Rows that name the extracted comparator are judged on the schematic until the comparator is drawn. The verdict was SIGNOFF OPEN: every row that is missed or not built yet stands in signoff/pending.
+
+| Row | Limit | Result | Worst at | Status |
+| --- | --- | --- | --- | --- |
+| trim_cycles_typical (2 mismatch samples) | at most 64 cycles | 39 | tt_1v20_27 | met |
+| missing_codes_typical (2 mismatch samples) | 0 codes | 0 | tt_1v20_27 | met |
+| code_error_typical (2 mismatch samples) | at most 1 LSB | 0.32 LSB | tt_1v20_27 sample 1 | met |
+| trim_cycles, every corner | at most 64 cycles | 39 | every corner | met |
+| missing_codes, every corner | 0 codes | 0 | every corner | met |
+| code_error, every corner | at most 1 LSB | 0.45 LSB (0.20 to 0.45) | ff_1v32_m40 | met |
+| power | at most 2.5 mW | 0.60 mW | tt_1v20_27 | met |
+| decision_time_low | at most 1.8 ns | 1.69 ns | ss_1v08_125 | met |
+| decision_time_high | at most 1.8 ns | 1.94 ns | ss_1v08_125 | missed, pending |
+| ladder_current | at most 250 uA | 232 uA | ff_1v32_m40 | met |
+| offset_trimmed (30 samples, three corners) | within 4 mV | -7.75 mV, 41 of 90 samples outside | ss_1v08_125 | missed, pending |
+| offset_held_cold | within 8 mV | -15.5 mV, 15 of 90 outside | ss_1v08_125 | missed, pending |
+| offset_held_hot | within 8 mV | -15.5 mV, 22 of 90 outside | ss_1v08_125 | missed, pending |
+| offset_untrimmed (printed) | none | -31.5 to 29.5 mV | three corners | printed |
+| model_agreement, model_sndr, model_dnl | 6 mV, 23 dB, 0.25 LSB | model not built | | pending |
+| logic bench, reset test, flow | 0, 0, 0 | not built | | pending |
+
+The sine bench also prints a transistor-level SNDR of 25.6 dB at tt_1v20_27 for a 96.9 MHz full-scale sine (64 samples, 31 cycles), which has no row. In the same run the ramp transitions at tt_1v20_27 without mismatch lie 1.75 mV below their tap at tap 1 and 7.85 mV above it at tap 15.
 
 ## Use
 
@@ -42,6 +63,6 @@ CPU time on this machine (8 cores), ngspice on one thread a run:
 | --- | --- |
 | one converter run (trim and 128-sample ramp, 875 ns, schematic, no mismatch) | 981 s at ss_1v08_125, 1145 s at ss_1v08_m40, 1103 s at ff_1v32_m40 |
 | one trim run (seven comparators, 25 two-cycle trials, tt_1v20_27, no mismatch) | 109 s |
-| the whole CI run (.ci/run on a fresh clone) | 297 minutes, 40 minutes of wall time |
+| the whole CI run (.ci/run on a fresh clone, 2026-12-25) | 286 minutes, 37 minutes of wall time |
 
 The converter and trim times come from `signoff sim` runs of each bench alone at that corner, timed with /usr/bin/time. The CI time is what .ci/run printed at its end. The whole run misses the aim of 30 minutes of wall time. The 90 trim runs (30 samples at three corners) and the six converter runs take most of it.
