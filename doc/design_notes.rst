@@ -36,7 +36,7 @@ In an ngspice control block, '>' in a let statement is output redirection, so a 
 Calibration and operation disagree
 ----------------------------------
 
-The first 30-sample trim run at tt_1v20_27 left a residual whose mean was -1 to -3.3 mV across the taps, with 18 of 30 samples beyond 4 mV at one tap or another. The vin side of the trim bench carried 20 fF at the end of its 1.5 kohm share, which steadied the vin gate against the kick in operation while both gates sat behind bare resistors in calibration. The share of the line's capacitance is its wire, 3 fF a comparator, since each comparator's own mux junctions are already inside it. With 3 fF the threshold at code 0 in operation came within 0.25 mV of zero at every tap.
+The first 30-sample trim run at tt_1v20_27 left a residual whose mean was -1 to -3.3 mV across the taps, with 18 of 30 samples beyond 4 mV at one tap or another. The vin side of the trim bench carried 20 fF at the end of its 1.5 kohm share, which steadied the vin gate against the kick in operation while both gates sat behind bare resistors in calibration. The share of the line's capacitance is its wire, 3 fF a comparator, since each comparator's own mux junctions are already inside it. With 3 fF the threshold at code 0 in operation came within 0.25 mV of zero at every tap (trim bench, tt_1v20_27, no mismatch).
 
 Trials that start from the operating point
 ------------------------------------------
@@ -51,4 +51,4 @@ At ss_1v08_125 the highest tap decides in 1.94 ns at 5 mV overdrive against the 
 Transitions that drift with the code
 ------------------------------------
 
-In the converter at tt_1v20_27 without mismatch, the transitions lie from 2 mV below their taps at the bottom to 8 mV above at the top, a span 2.7 % wider than the ladder's. The trim compares each comparator with its own tap, so it cannot see this, and every code ends at 0. The more comparators that decide for vin, the more gate charge their falling drains draw from the shared vin line through its 100 ohm, which is one likely cause. The error is within the 1 LSB of the code error rows, and the budget study charges it to the kickback share.
+In the converter bench at tt_1v20_27 without mismatch (the CI run of 2026-12-25), the transitions lie from 1.75 mV below their tap at tap 1 to 7.85 mV above it at tap 15, a span about 2.7 % wider than the ladder's. The trim compares each comparator with its own tap, so it cannot see this, and every code ends at 0. The more comparators that decide for vin, the more gate charge their falling drains draw from the shared vin line through its 100 ohm, which is one likely cause. The error is within the 1 LSB of the code error rows, and the budget study charges it to the kickback share.

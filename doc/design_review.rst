@@ -70,7 +70,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
    * - R12
      - In calibration both gates sit on one tap, while in operation the vin gate sees the line and the tap gate sees several pF, so the vin gate's kick is neither trimmed nor reduced by the tap capacitors.
      - high
-     - A matched 1.5 kohm rppd sits between the tap and the tap-side gate and another in the calibration path to the vin gate, so both gates dip alike in both modes. The first 30-sample trim run showed the remaining part of the case: with a 20 fF stand-in for the line at the vin gate, the mean residual was -1 to -3.3 mV. With the wire's true share of 3 fF the threshold at code 0 came within 0.25 mV of zero.
+     - A matched 1.5 kohm rppd sits between the tap and the tap-side gate and another in the calibration path to the vin gate, so both gates dip alike in both modes. The first 30-sample trim run showed the remaining part of the case: with a 20 fF stand-in for the line at the vin gate, the mean residual was -1 to -3.3 mV. With the wire's true share of 3 fF the threshold at code 0 came within 0.25 mV of zero (trim bench, tt_1v20_27, no mismatch).
      - offset_trimmed over 30 samples
    * - R13
      - Without a track-and-hold each comparator samples at its own instant, which depends on its tap voltage, and the model has no sampling instant.
