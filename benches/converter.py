@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "benches" / "measure.py"
 COSIM = ROOT / "build" / "cosim" / "akacat_cosim.so"
-SPICE_FILES = [ROOT / "spice" / "comparator.spice", ROOT / "spice" / "akacat_core.spice"]
+SPICE_FILES = [ROOT / "spice" / "akacat_core.spice"]
 
 COMPARATORS = 15
 TRIM_BITS = 45

@@ -4,14 +4,6 @@
 COMPARATORS = range(1, 16)
 
 
-def unit_slice(k):
-    if k <= 5:
-        return "0.45u"
-    if k <= 10:
-        return "0.35u"
-    return "0.28u"
-
-
 def wrap(tokens, width=100):
     lines, line = [], ""
     for token in tokens:
@@ -40,13 +32,11 @@ def main():
            "* typed out by spice/akacat_core.py", ""]
     out += wrap([".subckt", "akacat_core"] + ports)
     out += ["xladder vrefp vrefn " + " ".join(f"t{k}" for k in COMPARATORS) + " vss ladder",
-            "xclock clk clk_cmp_root vdd vss clock_driver", "",
-            "* unit slice by tap group, since the step grows with the tap voltage"]
+            "xclock clk clk_cmp_root vdd vss clock_driver", ""]
     for k in COMPARATORS:
         b = 3 * (k - 1)
         out.append(f"xcmp{k} vin_{k} tap_{k} clk_{k} cal en_in{b} en_in{b + 1} en_in{b + 2} "
-                   f"en_ref{b} en_ref{b + 1} en_ref{b + 2} thermo{k - 1} vdd vss comparator "
-                   f"wu={unit_slice(k)}")
+                   f"en_ref{b} en_ref{b + 1} en_ref{b + 2} thermo{k - 1} vdd vss comparator")
 
     out += ["", "* vin line, 30 um a comparator at 0.1 ohm and 0.1 fF per um, fed at its middle"]
     out += line_from_middle("vin", "vin", 3)

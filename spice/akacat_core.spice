@@ -14,22 +14,21 @@
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss ladder
 xclock clk clk_cmp_root vdd vss clock_driver
 
-* unit slice by tap group, since the step grows with the tap voltage
-xcmp1 vin_1 tap_1 clk_1 cal en_in0 en_in1 en_in2 en_ref0 en_ref1 en_ref2 thermo0 vdd vss comparator wu=0.45u
-xcmp2 vin_2 tap_2 clk_2 cal en_in3 en_in4 en_in5 en_ref3 en_ref4 en_ref5 thermo1 vdd vss comparator wu=0.45u
-xcmp3 vin_3 tap_3 clk_3 cal en_in6 en_in7 en_in8 en_ref6 en_ref7 en_ref8 thermo2 vdd vss comparator wu=0.45u
-xcmp4 vin_4 tap_4 clk_4 cal en_in9 en_in10 en_in11 en_ref9 en_ref10 en_ref11 thermo3 vdd vss comparator wu=0.45u
-xcmp5 vin_5 tap_5 clk_5 cal en_in12 en_in13 en_in14 en_ref12 en_ref13 en_ref14 thermo4 vdd vss comparator wu=0.45u
-xcmp6 vin_6 tap_6 clk_6 cal en_in15 en_in16 en_in17 en_ref15 en_ref16 en_ref17 thermo5 vdd vss comparator wu=0.35u
-xcmp7 vin_7 tap_7 clk_7 cal en_in18 en_in19 en_in20 en_ref18 en_ref19 en_ref20 thermo6 vdd vss comparator wu=0.35u
-xcmp8 vin_8 tap_8 clk_8 cal en_in21 en_in22 en_in23 en_ref21 en_ref22 en_ref23 thermo7 vdd vss comparator wu=0.35u
-xcmp9 vin_9 tap_9 clk_9 cal en_in24 en_in25 en_in26 en_ref24 en_ref25 en_ref26 thermo8 vdd vss comparator wu=0.35u
-xcmp10 vin_10 tap_10 clk_10 cal en_in27 en_in28 en_in29 en_ref27 en_ref28 en_ref29 thermo9 vdd vss comparator wu=0.35u
-xcmp11 vin_11 tap_11 clk_11 cal en_in30 en_in31 en_in32 en_ref30 en_ref31 en_ref32 thermo10 vdd vss comparator wu=0.28u
-xcmp12 vin_12 tap_12 clk_12 cal en_in33 en_in34 en_in35 en_ref33 en_ref34 en_ref35 thermo11 vdd vss comparator wu=0.28u
-xcmp13 vin_13 tap_13 clk_13 cal en_in36 en_in37 en_in38 en_ref36 en_ref37 en_ref38 thermo12 vdd vss comparator wu=0.28u
-xcmp14 vin_14 tap_14 clk_14 cal en_in39 en_in40 en_in41 en_ref39 en_ref40 en_ref41 thermo13 vdd vss comparator wu=0.28u
-xcmp15 vin_15 tap_15 clk_15 cal en_in42 en_in43 en_in44 en_ref42 en_ref43 en_ref44 thermo14 vdd vss comparator wu=0.28u
+xcmp1 vin_1 tap_1 clk_1 cal en_in0 en_in1 en_in2 en_ref0 en_ref1 en_ref2 thermo0 vdd vss comparator
+xcmp2 vin_2 tap_2 clk_2 cal en_in3 en_in4 en_in5 en_ref3 en_ref4 en_ref5 thermo1 vdd vss comparator
+xcmp3 vin_3 tap_3 clk_3 cal en_in6 en_in7 en_in8 en_ref6 en_ref7 en_ref8 thermo2 vdd vss comparator
+xcmp4 vin_4 tap_4 clk_4 cal en_in9 en_in10 en_in11 en_ref9 en_ref10 en_ref11 thermo3 vdd vss comparator
+xcmp5 vin_5 tap_5 clk_5 cal en_in12 en_in13 en_in14 en_ref12 en_ref13 en_ref14 thermo4 vdd vss comparator
+xcmp6 vin_6 tap_6 clk_6 cal en_in15 en_in16 en_in17 en_ref15 en_ref16 en_ref17 thermo5 vdd vss comparator
+xcmp7 vin_7 tap_7 clk_7 cal en_in18 en_in19 en_in20 en_ref18 en_ref19 en_ref20 thermo6 vdd vss comparator
+xcmp8 vin_8 tap_8 clk_8 cal en_in21 en_in22 en_in23 en_ref21 en_ref22 en_ref23 thermo7 vdd vss comparator
+xcmp9 vin_9 tap_9 clk_9 cal en_in24 en_in25 en_in26 en_ref24 en_ref25 en_ref26 thermo8 vdd vss comparator
+xcmp10 vin_10 tap_10 clk_10 cal en_in27 en_in28 en_in29 en_ref27 en_ref28 en_ref29 thermo9 vdd vss comparator
+xcmp11 vin_11 tap_11 clk_11 cal en_in30 en_in31 en_in32 en_ref30 en_ref31 en_ref32 thermo10 vdd vss comparator
+xcmp12 vin_12 tap_12 clk_12 cal en_in33 en_in34 en_in35 en_ref33 en_ref34 en_ref35 thermo11 vdd vss comparator
+xcmp13 vin_13 tap_13 clk_13 cal en_in36 en_in37 en_in38 en_ref36 en_ref37 en_ref38 thermo12 vdd vss comparator
+xcmp14 vin_14 tap_14 clk_14 cal en_in39 en_in40 en_in41 en_ref39 en_ref40 en_ref41 thermo13 vdd vss comparator
+xcmp15 vin_15 tap_15 clk_15 cal en_in42 en_in43 en_in44 en_ref42 en_ref43 en_ref44 thermo14 vdd vss comparator
 
 * vin line, 30 um a comparator at 0.1 ohm and 0.1 fF per um, fed at its middle
 rw_vin8 vin vin_8 3
