@@ -1,6 +1,5 @@
 akacat decision: time from clock to output at 5 mV beyond the threshold, lowest and highest taps
 
-.include $ROOT/spice/comparator.spice
 .param lsb={(vrefp-vrefn)/16}
 .param r_seg_l=21.3u
 
@@ -18,20 +17,22 @@ ven en_off 0 dc 0
 vt1 ts1 0 {vrefn+1*lsb}
 xrt1 ts1 tap1 0 rsil w=1u l={7.5*r_seg_l} m=1 b=0
 xct1 tap1 0 cap_cmim w=70u l=70u m=1
-vv1 vs1 0 pwl(0 {vrefn+1*lsb} 1u {vrefn+1*lsb})
+vv1 vs1 0 dc {vrefn+1*lsb}
 rv1 vs1 vin1 1.5k
 cv1 vin1 0 3f
-xc1 vin1 tap1 clk_cmp cal en_off en_off en_off en_off en_off en_off q1 avdd 0 comparator wu=0.45u
+xc1 vin1 tap1 clk_cmp cal en_off en_off en_off en_off en_off en_off q1 avdd 0 comparator
 xl1 ql1 q1 avdd 0 sg13g2_inv_1
 
 vt15 ts15 0 {vrefn+15*lsb}
 xrt15 ts15 tap15 0 rsil w=1u l={7.5*r_seg_l} m=1 b=0
 xct15 tap15 0 cap_cmim w=70u l=70u m=1
-vv15 vs15 0 pwl(0 {vrefn+15*lsb} 1u {vrefn+15*lsb})
+vv15 vs15 0 dc {vrefn+15*lsb}
 rv15 vs15 vin15 1.5k
 cv15 vin15 0 3f
-xc15 vin15 tap15 clk_cmp cal en_off en_off en_off en_off en_off en_off q15 avdd 0 comparator wu=0.28u
+xc15 vin15 tap15 clk_cmp cal en_off en_off en_off en_off en_off en_off q15 avdd 0 comparator
 xl15 ql15 q15 avdd 0 sg13g2_inv_1
+
+.ic v(q1)=0 v(q15)=0
 .options reltol=1e-3 method=gear
 .control
 set num_threads=1
@@ -41,63 +42,155 @@ let vh = @vsup[dc]
 let tap = vector(2)
 let tap[0] = @vt1[dc]
 let tap[1] = @vt15[dc]
-let lo = tap - 0.032
-let hi = tap + 0.032
-let vt = tap
+
+* one transient that stops 3.2 ns after each clock edge, once the decision sits in
+* the sr latch, reads it and sets vin for the next cycle. Each trial is two cycles,
+* the first 40 mV on the far side so that the previous decision is the opposite one.
 let above = 0 * tap
 let x = 0
-let p = 0
-let t = 0
+let lo = tap - 0.016
+let hi = tap + 0.016
+let lo0 = lo
+let hi0 = hi
+let vt = tap
+let done = 0 * tap
+let rounds = 0 * tap
+let trial = 0
+let steps = 7
+let max_rounds = 4
+let failed = 0
+let th_rise = 0 * tap
+let th_fall = 0 * tap
+let start_rise = 0
+let start_fall = 0
 
-* threshold at code 0, previous decision low
-let step = 0
-while step lt 9
-  let vt = (lo + hi) / 2
+* phases: 0 threshold after a low decision, 1 after a high one, 2 and 3 the timed cycles
+let side = -1
+let phase = 0
+let half = 0
+let cycle = 0
+let period = 5e-9
+let t_read = 3.2e-9
+let vin = tap - 0.04
+while phase lt 4
   let i = 0
   foreach n $taps
-    let p = vt[i] - 0.04
-    let t = vt[i]
-    alter @vv{$n}[pwl] = [ 0 $&p 3.2e-9 $&p 3.3e-9 $&t ]
+    let x = vin[i]
+    alter vv{$n} dc = $&x
     let i = i + 1
   end
-  tran 20p 7.6n
-  let i = 0
-  foreach n $taps
-    meas tran q_now find v(q{$n}) at=7.55n
-    let const.above[i] = q_now gt vh / 2
-    let i = i + 1
-  end
-  set trial_plot = $curplot
-  setplot const
-  destroy $trial_plot
-  let hi = above * vt + (1 - above) * hi
-  let lo = above * lo + (1 - above) * vt
-  let step = step + 1
-end
-let th = (lo + hi) / 2
-
-* 5 mV above after a low decision, then 5 mV below after a high one;
-* each time is printed under the row's name and judged on its own
-foreach side 1 -1
-  let i = 0
-  foreach n $taps
-    let p = th[i] - $side * 0.04
-    let t = th[i] + $side * 0.005
-    alter @vv{$n}[pwl] = [ 0 $&p 3.2e-9 $&p 3.3e-9 $&t ]
-    let i = i + 1
-  end
-  tran 5p 7.6n
-  if $side gt 0
-    meas tran t_low trig v(clk_cmp) val=$&vh/2 td=5n rise=1 targ v(q1) val=$&vh/2 td=5n rise=1
-    meas tran t_high trig v(clk_cmp) val=$&vh/2 td=5n rise=1 targ v(q15) val=$&vh/2 td=5n rise=1
+  let t_stop = cycle * period + t_read
+  delete all
+  stop when time = $&t_stop
+  if cycle = 0
+    tran 10p 1u
   else
-    meas tran t_low trig v(clk_cmp) val=$&vh/2 td=5n rise=1 targ v(q1) val=$&vh/2 td=5n fall=1
-    meas tran t_high trig v(clk_cmp) val=$&vh/2 td=5n rise=1 targ v(q15) val=$&vh/2 td=5n fall=1
+    resume
   end
-  let x = t_low * 1e9
-  echo time_low_ns = $&x
-  let x = t_high * 1e9
-  echo time_high_ns = $&x
+  let n_read = length(time) - 1
+  let i = 0
+  foreach n $taps
+    let x = v(q{$n})[n_read]
+    let above[i] = x gt vh / 2
+    let i = i + 1
+  end
+  let cycle = cycle + 1
+
+  if half = 1
+    if phase lt 2
+      let live = 1 - done
+      let hi = live * (above * vt + (1 - above) * hi) + done * hi
+      let lo = live * (above * lo + (1 - above) * vt) + done * lo
+      let trial = trial + 1
+      if trial ge steps
+        let trial = 0
+        let low_edge = live * (lo eq lo0)
+        let high_edge = live * (hi eq hi0)
+        let done = done + live * (1 - low_edge) * (1 - high_edge)
+        let width = hi0 - lo0
+        let lo0 = lo0 - low_edge * width - high_edge * (width - width / 64)
+        let hi0 = hi0 + high_edge * width + low_edge * (width / 64 - width)
+        let lo = low_edge * lo0 + high_edge * lo0 + (1 - low_edge - high_edge) * lo
+        let hi = low_edge * hi0 + high_edge * hi0 + (1 - low_edge - high_edge) * hi
+        let rounds = rounds + low_edge + high_edge
+        if vecmax(rounds) gt max_rounds
+          echo decision: a threshold search left its widest window, no figure is printed
+          let failed = 1
+          let phase = 4
+        end
+        if vecmin(done) gt 0
+          if phase = 1
+            let th_fall = (lo + hi) / 2
+            let phase = 2
+          end
+          if phase = 0
+            let th_rise = (lo + hi) / 2
+            let side = 1
+            let phase = 1
+          end
+          let lo = tap - 0.016
+          let hi = tap + 0.016
+          let lo0 = lo
+          let hi0 = hi
+          let done = 0 * tap
+          let rounds = 0 * tap
+        end
+      end
+    else
+      let phase = phase + 1
+    end
+  end
+  let half = 1 - half
+
+  * vin of the next cycle
+  let vt = (lo + hi) / 2
+  if phase lt 2
+    let vin = half * vt + (1 - half) * (vt + 0.04 * side)
+  end
+  if phase = 2
+    let vin = half * (th_rise + 0.005) + (1 - half) * (th_rise - 0.04)
+    let start_rise = cycle * period
+  end
+  if phase = 3
+    let vin = half * (th_fall - 0.005) + (1 - half) * (th_fall + 0.04)
+    let start_fall = cycle * period
+  end
+end
+
+* each time from a measurement of this pass alone: a failed meas keeps the value that
+* its name held before, so every name starts negative and a negative time prints nothing
+if failed = 0
+  let half_vdd = vh / 2
+  let rise_1 = -1
+  let rise_15 = -1
+  let fall_1 = -1
+  let fall_15 = -1
+  meas tran rise_1 trig v(clk_cmp) val=$&half_vdd td=$&start_rise rise=1 targ v(q1) val=$&half_vdd td=$&start_rise rise=1
+  meas tran rise_15 trig v(clk_cmp) val=$&half_vdd td=$&start_rise rise=1 targ v(q15) val=$&half_vdd td=$&start_rise rise=1
+  meas tran fall_1 trig v(clk_cmp) val=$&half_vdd td=$&start_fall rise=1 targ v(q1) val=$&half_vdd td=$&start_fall fall=1
+  meas tran fall_15 trig v(clk_cmp) val=$&half_vdd td=$&start_fall rise=1 targ v(q15) val=$&half_vdd td=$&start_fall fall=1
+  let times = vector(4)
+  let times[0] = rise_1
+  let times[1] = fall_1
+  let times[2] = rise_15
+  let times[3] = fall_15
+  if vecmin(times) le 0
+    echo decision: a time measurement failed, no figure is printed
+  else
+    let times = times * 1e9
+    let x = times[0]
+    echo time_low_ns = $&x
+    echo time_ns = $&x
+    let x = times[1]
+    echo time_low_ns = $&x
+    echo time_ns = $&x
+    let x = times[2]
+    echo time_high_ns = $&x
+    echo time_ns = $&x
+    let x = times[3]
+    echo time_high_ns = $&x
+    echo time_ns = $&x
+  end
 end
 .endc
 .end
