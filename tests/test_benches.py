@@ -64,11 +64,11 @@ def test_trim_offsets_beyond_the_first_window(tmp_path):
     for tap in TRIM_TAPS:
         offset = offset_mv(tap)
         code = search(offset)
-        assert found[f"offset_before_t{tap}_mv"][0] == pytest.approx(offset, abs=0.3)
+        assert found[f"offset_before_t{tap}_mv"][0] == pytest.approx(offset, abs=0.13)
         assert found[f"trim_code_t{tap}"][0] == code
         for phase, temperature in TEMPERATURES.items():
             residual = offset - STEP_MV * (1 + 0.002 * (temperature - 27)) * code
-            assert found[f"offset_{phase}_t{tap}_mv"][0] == pytest.approx(residual, abs=0.3)
+            assert found[f"offset_{phase}_t{tap}_mv"][0] == pytest.approx(residual, abs=0.07)
 
 
 def test_trim_prints_nothing_beyond_its_widest_window(tmp_path):

@@ -88,7 +88,8 @@ N 1450 900 1480 900 {lab=en_ref2_b}
 N 1520 870 1520 840 {lab=gs_ref2}
 N 1520 930 1520 960 {lab=g_ref}
 N 1520 900 1600 900 {lab=vdd}
-T {unused slice gates held at the source node} -120 1070 0 0 0.3 0.3 {}
+T {unused slice gates held at the source node. The pmos carries the top taps, where
+sp sits so high that the nmos alone left a switched-off slice on for a microsecond} -120 1070 0 0 0.3 0.3 {}
 N -50 1200 -20 1200 {lab=en_in0_b}
 N 20 1170 20 1140 {lab=gs_in0}
 N 20 1230 20 1260 {lab=sp}
@@ -227,6 +228,30 @@ N 2050 3000 2080 3000 {lab=cal}
 N 2120 2970 2120 2940 {lab=vdd}
 N 2120 3030 2120 3060 {lab=cal_b}
 N 2120 3000 2200 3000 {lab=vdd}
+N 1750 1200 1780 1200 {lab=en_in0}
+N 1820 1170 1820 1140 {lab=gs_in0}
+N 1820 1230 1820 1260 {lab=sp}
+N 1820 1200 1900 1200 {lab=vdd}
+N 2050 1200 2080 1200 {lab=en_in1}
+N 2120 1170 2120 1140 {lab=gs_in1}
+N 2120 1230 2120 1260 {lab=sp}
+N 2120 1200 2200 1200 {lab=vdd}
+N 2350 1200 2380 1200 {lab=en_in2}
+N 2420 1170 2420 1140 {lab=gs_in2}
+N 2420 1230 2420 1260 {lab=sp}
+N 2420 1200 2500 1200 {lab=vdd}
+N 2650 1200 2680 1200 {lab=en_ref0}
+N 2720 1170 2720 1140 {lab=gs_ref0}
+N 2720 1230 2720 1260 {lab=sp}
+N 2720 1200 2800 1200 {lab=vdd}
+N 2950 1200 2980 1200 {lab=en_ref1}
+N 3020 1170 3020 1140 {lab=gs_ref1}
+N 3020 1230 3020 1260 {lab=sp}
+N 3020 1200 3100 1200 {lab=vdd}
+N 3250 1200 3280 1200 {lab=en_ref2}
+N 3320 1170 3320 1140 {lab=gs_ref2}
+N 3320 1230 3320 1260 {lab=sp}
+N 3320 1200 3400 1200 {lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=m_in l=0.6u w=16.8u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -50 0 0 0 {name=l1 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 20 -60 0 1 {name=l2 sig_type=std_logic lab=d_in}
@@ -505,3 +530,33 @@ C {opin.sym} -600 180 0 0 {name=p10 lab=d_in}
 C {opin.sym} -600 200 0 0 {name=p11 lab=d_ref}
 C {iopin.sym} -600 220 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -600 240 0 0 {name=p13 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=kp_in0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1750 1200 0 0 {name=l213 sig_type=std_logic lab=en_in0}
+C {lab_pin.sym} 1820 1140 0 1 {name=l214 sig_type=std_logic lab=gs_in0}
+C {lab_pin.sym} 1820 1260 0 1 {name=l215 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1900 1200 0 1 {name=l216 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=kp_in1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2050 1200 0 0 {name=l217 sig_type=std_logic lab=en_in1}
+C {lab_pin.sym} 2120 1140 0 1 {name=l218 sig_type=std_logic lab=gs_in1}
+C {lab_pin.sym} 2120 1260 0 1 {name=l219 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2200 1200 0 1 {name=l220 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=kp_in2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2350 1200 0 0 {name=l221 sig_type=std_logic lab=en_in2}
+C {lab_pin.sym} 2420 1140 0 1 {name=l222 sig_type=std_logic lab=gs_in2}
+C {lab_pin.sym} 2420 1260 0 1 {name=l223 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2500 1200 0 1 {name=l224 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1200 0 0 {name=kp_ref0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2650 1200 0 0 {name=l225 sig_type=std_logic lab=en_ref0}
+C {lab_pin.sym} 2720 1140 0 1 {name=l226 sig_type=std_logic lab=gs_ref0}
+C {lab_pin.sym} 2720 1260 0 1 {name=l227 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 2800 1200 0 1 {name=l228 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1200 0 0 {name=kp_ref1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2950 1200 0 0 {name=l229 sig_type=std_logic lab=en_ref1}
+C {lab_pin.sym} 3020 1140 0 1 {name=l230 sig_type=std_logic lab=gs_ref1}
+C {lab_pin.sym} 3020 1260 0 1 {name=l231 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 3100 1200 0 1 {name=l232 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1200 0 0 {name=kp_ref2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3250 1200 0 0 {name=l233 sig_type=std_logic lab=en_ref2}
+C {lab_pin.sym} 3320 1140 0 1 {name=l234 sig_type=std_logic lab=gs_ref2}
+C {lab_pin.sym} 3320 1260 0 1 {name=l235 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 3400 1200 0 1 {name=l236 sig_type=std_logic lab=vdd}
