@@ -187,7 +187,7 @@ def deck(stimulus, corner):
     lines += ["rin vin_source vin 100", ""]
 
     lines += ["* clock and reset",
-              f"vclk clk_source 0 pulse(0 {vdd} {FIRST_EDGE:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})",
+              f"vclk clk_source 0 pulse(0 {vdd} {FIRST_EDGE:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
               "xclk clk clk_source vdd_logic 0 sg13g2_buf_4",
               f"vrst rst 0 pwl(0 0 {reset_release():.6e} 0 {reset_release() + STEP_TIME:.6e} {vdd})", ""]
 

@@ -6,7 +6,7 @@ akacat decision: time from clock to output at 5 mV beyond the threshold, lowest 
 vsup avdd 0 {vdd}
 
 * clock through a kit buffer and the clock driver, loaded as in the core
-vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p 2.45n 5n)
+vclk clk_src 0 pulse(0 {vdd} 0.2n 100p 100p 2.4n 5n)
 xbuf clk_buf clk_src avdd 0 sg13g2_buf_4
 xdrv clk_buf clk_cmp avdd 0 clock_driver
 cw_clk clk_cmp 0 0.3p
@@ -88,6 +88,11 @@ while phase lt 4
     resume
   end
   let n_read = length(time) - 1
+  if abs(time[n_read] - t_stop) gt 1e-11
+    echo decision: the transient did not end at its stop, no figure is printed
+    let failed = 1
+    break
+  end
   let i = 0
   foreach n $taps
     let x = v(q{$n})[n_read]

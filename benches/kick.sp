@@ -10,7 +10,7 @@ vrefn_source vrefn_source 0 {vrefn}
 rrefn vrefn_source vrefn 10
 vcal cal 0 dc 0
 
-vclk clk_source 0 pulse(0 {vdd} 0.2n 50p 50p 2.45n 5n)
+vclk clk_source 0 pulse(0 {vdd} 0.2n 100p 100p 2.4n 5n)
 xclk clk clk_source avdd 0 sg13g2_buf_4
 
 * vin from the 100 ohm line
@@ -85,6 +85,11 @@ while index lt 3
     resume
   end
   let n_read = length(time) - 1
+  if abs(time[n_read] - t_stop) gt 1e-11
+    echo kick: the transient did not end at its stop, no figure is printed
+    let failed = 1
+    break
+  end
   let decisions = vector(3)
   let decisions[0] = v(q1)[n_read]
   let decisions[1] = v(q8)[n_read]

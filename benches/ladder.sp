@@ -12,7 +12,7 @@ vrn refn 0 {vrefn}
 rrn refn vrefn 10
 vvin vin_src 0 {(vrefp+vrefn)/2}
 rvin vin_src vin 100
-vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p 2.45n 5n)
+vclk clk_src 0 pulse(0 {vdd} 0.2n 100p 100p 2.4n 5n)
 xbuf clk clk_src avdd 0 sg13g2_buf_4
 vcal cal 0 dc 0
 ven en_off 0 dc 0

@@ -5,10 +5,11 @@ akacat trim: offset, start-up search at 27 C, residual, and the held code at -40
 
 vsup avdd 0 {vdd}
 
-* clock through a kit buffer and the clock driver, loaded as in the core
-vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p 2.45n 5n)
-xbuf clk_buf clk_src avdd 0 sg13g2_buf_4
-xdrv clk_buf clk_cmp avdd 0 clock_driver
+* clock driver loaded as in the core, fed straight from the source. With the kit's
+* buffer in front, its inner node stopped the transient (timestep too small) in 6 to 9
+* of 30 mismatch samples at tt_1v20_27
+vclk clk_src 0 pulse(0 {vdd} 0.2n 100p 100p 2.4n 5n)
+xdrv clk_src clk_cmp avdd 0 clock_driver
 cw_clk clk_cmp 0 0.3p
 vcal cal 0 dc 0
 
@@ -232,6 +233,11 @@ while phase lt 5
     resume
   end
   let n_read = length(time) - 1
+  if abs(time[n_read] - t_stop) gt 1e-11
+    echo trim: the transient did not end at its stop, no figure is printed
+    let failed = 1
+    break
+  end
   let i = 0
   foreach n $taps
     let x = v(q{$n})[n_read]

@@ -46,9 +46,71 @@ A trim bench whose every trial was one evaluation from the operating point measu
 Slow decision when slow and hot
 -------------------------------
 
-At ss_1v08_125 the highest tap decides in 1.94 ns at 5 mV overdrive against the 1.8 ns limit (decision bench, schematic), while ss_1v08_m40 gives 1.67 ns. The 0.5 um tail chosen against the gate kick carries too little current when slow and hot. The fix is still open, because a stronger tail moves the trim steps and the kick that the trim rows depend on. The row stands in signoff/pending.
+At ss_1v08_125 the highest tap decided in 1.94 ns at 5 mV overdrive against the 1.8 ns limit (decision bench, schematic), while ss_1v08_m40 gave 1.67 ns. The 0.5 um tail chosen against the gate kick carried too little current when slow and hot, and a stronger tail would have moved the trim steps. The static preamplifier (below) removed the reason for the weak tail. The latch now has a 1/0.13 um clocked tail and is driven by the preamplifier's outputs, and the decision bench gives 0.42 to 0.47 ns at tt_1v20_27 and 0.72 to 0.81 ns at ss_1v08_125 (signoff sim, schematic, no mismatch).
 
 Transitions that drift with the code
 ------------------------------------
 
 In the converter bench at tt_1v20_27 without mismatch (the CI run of 2026-12-25), the transitions lie from 1.75 mV below their tap at tap 1 to 7.85 mV above it at tap 15, a span about 2.7 % wider than the ladder's. The trim compares each comparator with its own tap, so it cannot see this, and every code ends at 0. The more comparators that decide for vin, the more gate charge their falling drains draw from the shared vin line through its 100 ohm, which is one likely cause. The error is within the 1 LSB of the code error rows, and the budget study charges it to the kickback share.
+
+The static preamplifier (below) isolates the vin line from the latch. The kick bench measures the threshold of comparators 1, 8 and 15 in the full core by bisection, every code at 0. It gave -0.02, 0.38 and 0.27 mV from the tap at tt_1v20_27 (signoff sim, schematic), and it runs at every corner under the project's own row core_kick.
+
+Steps that bend with the code and with temperature
+--------------------------------------------------
+
+In the clocked input pair of the first build the source node fell at every clock edge, and both main gates dipped 30 to 44 mV with it. An enabled 4-unit slice's gate dipped 67 to 114 mV behind its small transmission gate, so the slice lost part of its drive, more when cold. The step bent with the code, and a held code drifted with temperature by up to 10.5 mV at typical (30-sample trim run of the first build). The untrimmed sigma was also twice what the pair alone gives, because the latch added as much offset as the pair.
+
+The input pair became a static preamplifier with a mirrored tail current and triode PMOS loads in front of a StrongARM latch with a clocked tail. Its source node stays still through the clock, so no gate has a kick to follow, and the matched gate resistors of the first build were removed. The main device is 28 fingers of 0.6/0.6 um a side and every slice finger is one more such finger, so the slices match the main device and one unit is 1/28 of it. Each slice's transmission gate scales with its weight. The preamplifier's gain of 2.9 to 4.5 divides the latch's offset at the input.
+
+Bisection edges printed as results
+----------------------------------
+
+A bisection whose offset lay beyond its window ended at the window's edge and printed the last midpoint, so the -31.5, -7.75 and -15.5 mV of the first build's results were window edges, not offsets. Every bisection of the trim and decision benches now widens its window at the edge it met and goes on, and prints nothing after eight widenings. The first version widened the high edge by a different amount than the low edge, so a second widening could skip a stretch of offsets. Both edges now widen alike, and the bench tests hold the residual of an offset beyond the first window to 0.07 mV.
+
+A failed measure that printed an old value
+------------------------------------------
+
+ngspice keeps a meas variable's old value when the meas fails, so the decision bench's second pass could print the first pass's time. Every time is set negative before its meas, and a negative or missing time prints no figure, which fails the row.
+
+Disabled slices left on at the top taps
+---------------------------------------
+
+A 6-sample trim run at ss_1v08_125 (signoff sim, schematic) gave a residual of -7.81 mV at tap 15 in a sample whose search had ended at code 0 from an offset of +4.875 mV, and -15.9 mV in another. A disabled slice's gate was pulled to the source node by a 0.15 um NMOS whose gate sat at vdd. At tap 15 at ss and 1.08 V the source node sits at 0.53 to 0.63 V, 50 to 94 mV short of that switch's threshold, so a slice switched off by the last steps of the search kept its gate charge for up to a microsecond, and the residual was read with stale slices on. A 0.6 um PMOS in parallel makes each kill switch a transmission gate to the source node. The same 6 samples then gave residuals of -2.19 to 2.44 mV after the trim, -1.69 to 1.94 mV held at -40 C and -3.19 to 4.31 mV held at 125 C. Pulling the gate to vss instead gave -2.81 mV and was not kept, because a slice gate at the source node is off by exactly zero volts at every tap.
+
+Transients stopped by the clock buffer
+--------------------------------------
+
+In the first 30-sample trim run at tt_1v20_27 with one transient a temperature, 9 of 30 samples stopped with 'timestep too small' at the inner node of the kit's sg13g2_buf_4 that fed the clock driver, about half a nanosecond after a rising clock edge. With 100 ps source edges in place of 50 ps, 6 of 30 still stopped, at other samples. One sample also missed its stop condition after a failed Newton iteration and ran to the end of its transient. The benches printed no figure in both cases, as they must, but each such sample fails its row. Tighter tolerances (reltol 1e-4 or trtol 1) cured the samples tried at twice the run time. The trim bench now feeds the clock driver straight from a source with 100 ps edges, which cured every sample tried at about the same run time, and every bench that stops and resumes a transient checks that the transient ended exactly at its stop.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of slow and cold, fast and hot at low supply, and the passives against the transistors. The corners are defined in benches/crossings.toml, which includes the project's configuration:
+
+    signoff sim benches/crossings.toml decision kick ladder --corner ff_1v08_125,ss_1v08_125_bcs,ff_1v32_m40_wcs,ss_1v08_m40 -j 1 --samples 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision time (ns)
+     - Ladder current (uA)
+     - Core kick, comparators 1, 8, 15 (mV)
+   * - ss_1v08_m40 (ss, 1.08 V, -40 C, wcs)
+     - 0.65 to 0.73
+     - 177.8
+     - 0.07, 1.13, 0.68
+   * - ff_1v08_125 (ff, 1.08 V, 125 C, bcs)
+     - 0.50 to 0.58
+     - 141.1
+     - -0.36, 0.13, -2.63
+   * - ss_1v08_125_bcs (ss, 1.08 V, 125 C, bcs)
+     - 0.72 to 0.81
+     - 141.0
+     - 0.14, 0.62, 0.36
+   * - ff_1v32_m40_wcs (ff, 1.32 V, -40 C, wcs)
+     - 0.27 to 0.30
+     - 177.8
+     - -0.18, 0.13, 0.18
+
+Every block works at every crossing, on the schematic. The decision time and the ladder current meet their limits with wide margin. Comparator 15 misses the 2 mV of the project's own core_kick row at ff_1v08_125 with -2.63 mV. The trim bench at that corner, run from its deck with the corner's models, no mismatch and its first temperature set to 125 C, gives -3.375 mV at tap 15 and -1.875 mV at tap 13 at code 0 in conversion, while the search in calibration ends at code 0. The offset is therefore a difference between calibration and conversion that grows towards the top of the range at high temperature and low supply, and not a kick of the other comparators. It is listed in signoff/pending under the project's own key crossing_ff_1v08_125 until its cause is found.

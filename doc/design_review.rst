@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who had no part in it and read only the specification, the locked limits and the plan. They worked concrete cases by hand and with small numpy models of the trim search. A second reading of the plan raised three more cases (R12 to R14). Each case is kept below with its severity, what was done about it and the test or run that now covers it.
+The plan was reviewed once before any design work, by reviewers who had no part in it and read only the specification, the locked limits and the plan. They worked concrete cases by hand and with small numpy models of the trim search. A second reading of the plan raised three more cases (R12 to R14). The later rounds are in the sections below the table. Each case is kept below with its severity, what was done about it and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
    * - R2
      - The residual is measured in operation after a trim in calibration, so any difference between the two modes lands in the 4 mV row.
      - high
-     - The trim bench drives the comparator as the core does: vin through its 1.5 kohm share of the line and its 3 fF share of the wire, the tap through the ladder's kick resistance and its decoupling capacitor. Both gate paths carry a matched 1.5 kohm resistor, and the tap side carries an off switch equal to the unused mux switch.
+     - The trim bench drives the comparator as the core does: vin through its 1.5 kohm share of the line and its 3 fF share of the wire, the tap through the ladder's kick resistance and its decoupling capacitor. The tap side carries an off switch equal to the unused mux switch. The first build also had a matched 1.5 kohm resistor in each gate path. The static preamplifier of the present comparator holds its source node steady through the clock, so the gates see almost no kick and the resistors were removed.
      - offset_trimmed, offset_held_cold, offset_held_hot
    * - R3
      - A width trim follows I_D/g_m, which moves with temperature, so a held code drifts by the correction times (1 - k).
@@ -30,8 +30,8 @@ The plan was reviewed once before any design work, by reviewers who had no part 
    * - R4
      - The step grows from the lowest tap to the highest, so one slice size cannot meet both the range and the step limit.
      - high
-     - The unit slice is a parameter of cat_pair, set in three tap groups: 0.3 um for taps 1 to 5, 0.25 um for taps 6 to 10 and 0.2 um for taps 11 to 15.
-     - trim bench at the first and last tap of every group and at tap 8, make budget
+     - The first build set the unit slice in three tap groups. The present comparator has one cell for every tap. Its preamplifier's tail current is fixed by a mirror and its pair runs near weak inversion, so the step (one 0.6/0.6 um finger against 28 in the main device) changes far less across the taps than the step of a clocked pair.
+     - trim bench at taps 1, 3, 5, 8, 11, 13 and 15, make budget
    * - R5
      - All fifteen comparators kick at once, and the taps and the vin line see different source resistances, which calibration cannot see.
      - high
@@ -60,7 +60,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
    * - R10
      - The trim runs alone exceed the 30-minute aim.
      - medium
-     - Seven taps share one deck, and each trial is a single evaluation from the operating point. The CPU time of each run is recorded in the README.
+     - Seven taps share one deck. Each temperature is one transient that stops, alters its sources and resumes for every trial. The CPU time of each run is recorded in the README.
      - the CI run time in the README
    * - R11
      - Truncation leaves neighbours' residuals on opposite sides, so the DNL stretch row is unlikely.
@@ -70,7 +70,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
    * - R12
      - In calibration both gates sit on one tap, while in operation the vin gate sees the line and the tap gate sees several pF, so the vin gate's kick is neither trimmed nor reduced by the tap capacitors.
      - high
-     - A matched 1.5 kohm rppd sits between the tap and the tap-side gate and another in the calibration path to the vin gate, so both gates dip alike in both modes. The first 30-sample trim run showed the remaining part of the case: with a 20 fF stand-in for the line at the vin gate, the mean residual was -1 to -3.3 mV. With the wire's true share of 3 fF the threshold at code 0 came within 0.25 mV of zero (trim bench, tt_1v20_27, no mismatch).
+     - The first build put a matched 1.5 kohm rppd in both gate paths. With 3 fF for the wire's share of the line the threshold at code 0 came within 0.25 mV of zero (trim bench, tt_1v20_27, no mismatch). The static preamplifier removes the kick at its source, because its source node no longer moves with the clock.
      - offset_trimmed over 30 samples
    * - R13
      - Without a track-and-hold each comparator samples at its own instant, which depends on its tap voltage, and the model has no sampling instant.
@@ -80,5 +80,170 @@ The plan was reviewed once before any design work, by reviewers who had no part 
    * - R14
      - The trim bench ran only taps 1 and 15, so neither the middle group nor the critical taps of the outer groups were seen.
      - medium
-     - The trim bench runs taps 1, 5, 6, 8, 10, 11 and 15 and reports the worst signed value of each figure under the row's name.
+     - The trim bench runs taps 1, 3, 5, 8, 11, 13 and 15 and reports the worst signed value of each figure under the row's name.
      - offset_trimmed, offset_held_cold, offset_held_hot
+
+Measurements of the first build
+-------------------------------
+
+The first build's results were read again against its waveforms and against a probe of the slices, and ten cases were raised (R15 to R22). A fresh reviewer then read the revised plan and raised five more (R23 to R27). Together they led to the present comparator, a static preamplifier with wide unit slices in front of a StrongARM latch with a clocked tail, one cell for every tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R15
+     - A bisection that meets the edge of its window prints the window's last midpoint as if it were measured. The -31.5, -7.75 and -15.5 mV of the first build's results were such edges.
+     - high
+     - Every bisection of the trim and decision benches widens its window by one width at the edge it met and goes on. After eight widenings the bench prints no figure and the row fails.
+     - tests/test_benches.py (an offset beyond the first window, and the widening in both directions), every trim row
+   * - R16
+     - ngspice keeps the old value of a failed meas, so the decision bench's second pass could print the first pass's time, and CI ran one configuration only.
+     - medium
+     - Every time starts negative before its meas, and a negative or missing time prints nothing. .ci/run runs every configuration in signoff/.
+     - tests/test_benches.py (a measurement that fails), the comparator configuration in CI
+   * - R17
+     - While the source node fell at the clock edge, the main gates dipped 30 to 44 mV and an enabled 4-unit slice's gate 67 to 114 mV behind its 0.3/0.6 um transmission gate, so the step bent with the code and followed temperature.
+     - high
+     - The input pair became a static preamplifier. Its source node sits on a mirrored tail current (6/1 um, 4:1 from a 1.5/1 um diode), so it no longer moves with the clock and the gates see no kick to follow. Each slice's transmission gate scales with its weight (0.3/0.6 um for one unit up to 1.2/2.4 um for four).
+     - make budget (gate tracking), offset_held_cold, offset_held_hot
+   * - R18
+     - The untrimmed sigma of 4.0 to 7.2 mV was about twice what the pair alone gives, because the latch added as much as the pair.
+     - high
+     - The pair grew to 28 unit fingers of 0.6/0.6 um a side (10.1 um2), and the latch sits behind the preamplifier's gain of 2.9 to 4.5, which divides its offset at the input.
+     - make budget (split between pair and latch), offset_untrimmed (printed), offset_trimmed
+   * - R19
+     - The search truncates, so the residual lies anywhere up to one step, and steps reached 3.8 mV.
+     - high
+     - The unit slice is one finger of the main device (1 of 28), for a step of about 1.7 to 2.4 mV.
+     - make budget, offset_trimmed
+   * - R20
+     - In the core the transitions ran from 1.75 mV below tap 1 to 7.85 mV above tap 15 with every code at 0, a kick that the trim cannot see.
+     - high
+     - The preamplifier isolates the shared vin line from the latch, and the gates no longer follow a falling source node. The kick bench measures the threshold of comparators 1, 8 and 15 in the full core by bisection, under the project's own row core_kick (within 2 mV at every corner).
+     - core_kick, code_error
+   * - R21
+     - decision_time_high was 1.94 ns at ss_1v08_125 with a 0.5/0.5 um tail.
+     - medium
+     - The latch is driven by the preamplifier's outputs and has a 1/0.13 um clocked tail. The decision bench gave 0.42 to 0.47 ns at tt_1v20_27 and 0.72 to 0.81 ns at ss_1v08_125 on the schematic.
+     - decision_time_low, decision_time_high, the comparator configuration's decision_time
+   * - R22
+     - The whole CI run took 286 CPU minutes, 37 minutes on 8 cores, before any extraction.
+     - medium
+     - The trim bench runs each temperature as one transient that stops, alters its sources and resumes for every trial. The README keeps the CPU time by bench.
+     - the run-time table of the README, the time .ci/run prints
+   * - R23
+     - With 0.45/0.6 um unit slices each slice's own threshold error is about 0.3 of its step, so a 30-sample run fails 4 mV with more than even odds.
+     - high
+     - Every slice finger is a 0.6/0.6 um finger of the main device's size, whose own error is about 0.12 of the step.
+     - make budget (the 3-to-4 step's sigma and the predicted failure chance), offset_trimmed
+   * - R24
+     - Nothing in the revised plan recovered the decision time at the highest tap when slow and hot.
+     - high
+     - As R21.
+     - decision_time_high at ss_1v08_125
+   * - R25
+     - A 15 % dip rule allowed more step error than the targets it served.
+     - medium
+     - The rule is an enabled slice's gate within 1 mV of its main gate and the two main gates' dips within 1 mV of each other, which the static preamplifier meets by construction because its source node stays still.
+     - make budget (gate tracking)
+   * - R26
+     - Once the comparator is drawn its benches simulate the extraction, so a circuit fault in its schematic moves no figure.
+     - medium
+     - The circuit fault sits in the clock driver, which stays schematic.
+     - the clock driver fault
+   * - R27
+     - The plan's run time reached about 450 CPU minutes before extraction.
+     - medium
+     - As R22, and the extraction's slow-down is measured on one converter run.
+     - the run-time table of the README
+
+Review of the redesigned comparator
+-----------------------------------
+
+The static preamplifier, the clocked-tail latch and the single cell changed the architecture, so a reviewer who had no part in the change read the changed plan and the schematics against the specification before the 30-sample runs. It worked from operating points and .noise runs of the comparator at every corner and from the trim bench. Its cases are R28 to R41.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R28
+     - A disabled slice's gate is pulled to the source node by a 0.15 um NMOS with its gate at vdd. At tap 15 at ss_1v08_125 the source node sits at 0.53 to 0.63 V, 50 to 94 mV below that switch's threshold, so a slice switched off after the search kept its gate charge for up to a microsecond and the residual was read with stale slices on.
+     - high
+     - A 0.6 um PMOS in parallel makes each kill switch a transmission gate to the source node. A 6-sample trim run at ss_1v08_125 (signoff sim, schematic) then gave a residual within -2.19 to 2.44 mV.
+     - offset_trimmed at ss_1v08_125, the trim bench at taps 13 and 15
+   * - R29
+     - The tail mirror has 43 mV of headroom at tap 1 at ss and -40 C.
+     - medium
+     - None yet. The margin is small but positive on the schematic, and is to be read again on the extraction.
+     - decision_time_low at ss_1v08_m40, offset_trimmed at tap 1
+   * - R30
+     - The triode loads might clip the preamplifier's outputs at the slow corner.
+     - low
+     - None needed. The outputs sit near 0.87 V at ss, 0.96 to 0.99 V at tt and 1.05 to 1.08 V at ff, inside the latch's input range.
+     - decision_time_low, decision_time_high
+   * - R31
+     - Each static preamplifier draws 95 to 102 uW at tt, about 1.5 mW for fifteen, so the converter's estimate is 2.0 to 2.2 mW against 2.5 mW.
+     - medium
+     - None yet. A shared bias branch or a 1:8 mirror would save about 0.3 mW if the margin is needed.
+     - power at tt_1v20_27 (sine bench)
+   * - R32
+     - The tail current runs from 38 to 110 uA over the corners, so the preamplifier's gain (2.9 to 4.5) and its time constant (0.26 to 0.46 ns) move with it.
+     - low
+     - None needed. The decision time and the step are judged at every corner.
+     - decision rows, trim rows
+   * - R33
+     - At ss_1v08_125 the preamplifier's gain falls to 2.9, so the latch's offset may be more than half of the pair's at the input.
+     - medium
+     - The budget prints the split between pair and latch by sensitivity.
+     - make budget, offset_untrimmed (printed)
+   * - R34
+     - With a unit step of 1.7 to 2.4 mV, seven steps cover about 13.6 mV, or 3.4 sigma only if sigma is at most 4 mV. With r of about 0.12 the worst residual is about s (1 + 2.5 sqrt(7) r), 3.6 mV.
+     - medium
+     - None beyond the budget. The margin to 4 mV is small.
+     - make budget, offset_trimmed over 30 samples at three corners
+   * - R35
+     - The held codes drift by about 3.4 mV across temperature, which with the residual reaches about 7 of the 8 mV.
+     - medium
+     - None beyond the budget, which takes k from runs at -40 and 125 C.
+     - offset_held_cold, offset_held_hot
+   * - R36
+     - core_kick had been run at tt only.
+     - medium
+     - The kick bench runs at every corner in CI.
+     - core_kick
+   * - R37
+     - The comparator's noise is not printed anywhere.
+     - low
+     - The input-referred noise is about 0.45 to 0.61 mV rms from .noise, an estimate because the devices are silent in transient. It is printed beside the budget.
+     - make budget
+   * - R38
+     - Settling of the taps and the skew of the sampling instant over the taps.
+     - low
+     - None needed. The reviewer's estimate puts the taps' settling well within the period and the skew at about 4 mV equivalent at full-scale slope, inside the code error rows.
+     - code_error, the converter bench
+   * - R39
+     - The trim bench widened its window asymmetrically at its high edge, so a second widening could skip a stretch of offsets.
+     - medium
+     - The high-edge widening now mirrors the low edge, and the bench tests hold the result to 0.07 mV after the trim.
+     - tests/test_benches.py
+   * - R40
+     - The plan still described gate resistors, tap groups and dip rules of the first build, and the locked decision_time text speaks of every tap group, while there is now one comparator cell.
+     - low
+     - The design documents describe the present comparator. The locked text is not the project's to edit, and with one cell every tap group is that cell.
+     - this document, the design notes
+   * - R41
+     - The bias branch has no feedback and no start-up row.
+     - low
+     - None needed. The PMOS current source of the diode has no second stable state, so the branch starts with the supply.
+     - every transient bench, each of which starts from the operating point

@@ -94,3 +94,14 @@ def test_decision_prints_nothing_when_a_measurement_fails(tmp_path):
     log = run_deck(tmp_path, "decision.sp", "bench_comparator_untimed.spice")
     assert "measurement failed" in log
     assert not any(name.startswith("time") for name in figures(log))
+
+
+@pytest.mark.parametrize("bench", ["trim.sp", "decision.sp"])
+def test_a_transient_that_stops_early_prints_nothing(tmp_path, bench):
+    # a source with no value after 30 ns aborts the transient there
+    text = (CASES / "bench_comparator_clocked.spice").read_text().replace(
+        "cq q vss 0.5p", "cq q vss 0.5p\nbstop stop vss v = time > 30n ? sqrt(-1) : 0\nrstop stop vss 1k")
+    (tmp_path / "stopping.spice").write_text(text)
+    log = run_deck(tmp_path, bench, tmp_path / "stopping.spice")
+    assert "did not end at its stop" in log
+    assert not any(name.startswith(("offset_", "time")) for name in figures(log))
