@@ -2,11 +2,12 @@ CORNER ?= tt_1v20_27
 CONFIG := signoff/akacat.toml
 
 .PHONY: all typ cal test clean
-all: netlist cosim
+all: netlist cosim layout
 
 include xschem/netlist.mk
 include rtl/cosim.mk
 include budget/budget.mk
+include layout/layout.mk
 
 typ: all
 	signoff sim $(CONFIG) sine --corner tt_1v20_27
