@@ -113,8 +113,8 @@ while phase lt 4
         let high_edge = live * (hi eq hi0)
         let done = done + live * (1 - low_edge) * (1 - high_edge)
         let width = hi0 - lo0
-        let lo0 = lo0 - low_edge * width + high_edge * (width - width / 64)
-        let hi0 = hi0 + high_edge * width + low_edge * (width / 64 - width)
+        let lo0 = lo0 - low_edge * width + high_edge * (width - width / 16)
+        let hi0 = hi0 + high_edge * width + low_edge * (width / 16 - width)
         let lo = low_edge * lo0 + high_edge * lo0 + (1 - low_edge - high_edge) * lo
         let hi = low_edge * hi0 + high_edge * hi0 + (1 - low_edge - high_edge) * hi
         let rounds = rounds + low_edge + high_edge

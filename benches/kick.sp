@@ -117,14 +117,14 @@ while index lt 3
       let width = hi0 - lo0
       if lo = lo0
         let lo0 = lo0 - width
-        let hi0 = lo + width / 64
+        let hi0 = lo + width / 16
         let lo = lo0
         let hi = hi0
         let rounds = rounds + 1
       else
         if hi = hi0
           let hi0 = hi0 + width
-          let lo0 = hi - width / 64
+          let lo0 = hi - width / 16
           let lo = lo0
           let hi = hi0
           let rounds = rounds + 1

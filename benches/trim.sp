@@ -124,7 +124,10 @@ ve15_ref2 e15_ref2 0 dc 0
 * the latch starts low, not at its metastable operating point
 .ic v(q1)=0 v(q3)=0 v(q5)=0 v(q8)=0 v(q11)=0 v(q13)=0 v(q15)=0
 
-.options reltol=1e-3 method=gear
+* trapezoidal integration at a tighter tolerance, because gear at 1e-3 stopped 6 to 12
+* of 30 samples with 'timestep too small' as the latches fired, and trapezoidal at 1e-3
+* still stopped 11 of 30 at ff_1v32_m40
+.options reltol=5e-4 method=trap
 .control
 set num_threads=1
 set taps = ( 1 3 5 8 11 13 15 )
@@ -289,8 +292,8 @@ while phase lt 5
         let high_edge = live * (hi eq hi0)
         let done = done + live * (1 - low_edge) * (1 - high_edge)
         let width = hi0 - lo0
-        let lo0 = lo0 - low_edge * width + high_edge * (width - width / 64)
-        let hi0 = hi0 + high_edge * width + low_edge * (width / 64 - width)
+        let lo0 = lo0 - low_edge * width + high_edge * (width - width / 16)
+        let hi0 = hi0 + high_edge * width + low_edge * (width / 16 - width)
         let lo = low_edge * lo0 + high_edge * lo0 + (1 - low_edge - high_edge) * lo
         let hi = low_edge * hi0 + high_edge * hi0 + (1 - low_edge - high_edge) * hi
         let rounds = rounds + low_edge + high_edge

@@ -1,5 +1,4 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-set netlist $root/build/netlist/comparator.spice
 set gap 0.6
 set pitch 0.42
 set devices {}
@@ -290,9 +289,17 @@ proc count {lists key} {
 
 proc extreme {which values} {tcl::mathfunc::$which {*}$values}
 
+proc free {extents low high} {
+    foreach extent $extents {
+        lassign $extent other_low other_high
+        if {$low < $other_high + 0.6 && $high > $other_low - 0.6} {return 0}
+    }
+    return 1
+}
+
 # every pin has a metal2 stub to its net's metal3 track in the channel beside
 # the row, and a net on several tracks joins them with a metal4 spine
-proc draw {middle_x pairs} {
+proc draw {middle_x pairs spaced} {
     global rows pitch ports
 
     # pins relative to their row, channels bottom to top
@@ -371,7 +378,7 @@ proc draw {middle_x pairs} {
         dict set spines $net $x
     }
 
-    # track spans, equal for a pair
+    # track spans, mirrored for a pair
     set span {}
     dict for {key pin_xs} $xs {
         lassign [split $key .] row side net
@@ -381,40 +388,55 @@ proc draw {middle_x pairs} {
     }
     dict for {part nets} $span {
         foreach pair $pairs {
-            if {[dict exists $nets [lindex $pair 0]] && [dict exists $nets [lindex $pair 1]]} {
-                set ends [concat {*}[lmap net $pair {dict get $nets $net}]]
-                foreach net $pair {dict set span $part $net [list [extreme min $ends] [extreme max $ends]]}
+            lassign $pair a b
+            if {[dict exists $nets $a] && [dict exists $nets $b]} {
+                lassign [dict get $nets $a] low high
+                lassign [dict get $nets $b] other_low other_high
+                set low [expr {min($low, 2 * $middle_x - $other_high)}]
+                set high [expr {max($high, 2 * $middle_x - $other_low)}]
+                dict set span $part $a [list $low $high]
+                dict set span $part $b [list [expr {2 * $middle_x - $high}] [expr {2 * $middle_x - $low}]]
             }
         }
     }
 
     # track slots: pairs next to the row, each beside its partner, then the
-    # others packed from the left. each pair starts on the side where the one
-    # before ended, so that no output runs beside the other side's input, which
-    # would be positive feedback
+    # others in the lowest slot free over their span. a spaced pair keeps an
+    # empty slot on both sides of each of its tracks. each pair starts on the
+    # side where the one before ended, so that no output runs beside the other
+    # side's input, which would be positive feedback
     set slots {}
     set sizes [dict create {*}[concat {*}[lmap part $parts {list $part 0}]]]
     dict for {part nets} $span {
-        set ends {}
+        set busy {}
         set last 0
+        set spacing 0
         foreach pair $pairs {
+            set space [expr {$pair in $spaced}]
             foreach net [expr {$last ? [lreverse $pair] : $pair}] {
-                if {[dict exists $nets $net]} {
-                    dict set slots $part.$net [llength $ends]
-                    lappend ends 1e9
-                    set last [lsearch $pair $net]
+                if {![dict exists $nets $net]} continue
+                set extent [dict get $nets $net]
+                if {$space && $spacing} {
+                    lset busy end [linsert [lindex $busy end] end $extent]
+                } elseif {$space} {
+                    lappend busy [list $extent]
                 }
+                dict set slots $part.$net [llength $busy]
+                lappend busy [list $extent]
+                if {$space} {lappend busy [list $extent]}
+                set last [lsearch $pair $net]
+                set spacing $space
             }
         }
-        set first [llength $ends]
         foreach item [lsort -real -index 1 [lmap {net extent} $nets {list $net {*}$extent}]] {
             lassign $item net low high
             if {[dict exists $slots $part.$net]} continue
-            for {set k $first} {$k < [llength $ends] && [lindex $ends $k] > $low - 0.6} {incr k} {}
+            for {set k 0} {$k < [llength $busy] && ![free [lindex $busy $k] $low $high]} {incr k} {}
             dict set slots $part.$net $k
-            if {$k == [llength $ends]} {lappend ends $high} else {lset ends $k $high}
+            if {$k == [llength $busy]} {lappend busy {}}
+            lset busy $k [linsert [lindex $busy $k] end [list $low $high]]
         }
-        dict set sizes $part [llength $ends]
+        dict set sizes $part [llength $busy]
     }
 
     # rows stacked with 0.6 um between channels
@@ -519,9 +541,11 @@ proc draw {middle_x pairs} {
         paint_box m1 [expr {$low - 0.37}] [expr {$rail_y - 0.15}] [expr {$x + 0.3}] [expr {$rail_y + 0.15}]
         foreach layer {via1 m2 via2 m3 via3} half {0.1 0.19 0.1 0.19 0.1} {centred $layer $x $rail_y $half $half}
     }
+    # a spine on one height is drawn 0.8 um long for the metal4 minimum area
     dict for {net x} $spines {
         set ys [dict get $heights $net]
-        paint_box m4 [expr {$x - 0.1}] [expr {[extreme min $ys] - 0.19}] [expr {$x + 0.1}] [expr {[extreme max $ys] + 0.19}]
+        set low [expr {[extreme min $ys] - 0.19}]
+        paint_box m4 [expr {$x - 0.1}] $low [expr {$x + 0.1}] [expr {max([extreme max $ys] + 0.19, $low + 0.8)}]
     }
 
     # port labels
@@ -560,9 +584,9 @@ proc halves {a b} {
     list [pairs_of $a [expr {($n + 1) / 2}] $b [expr {$n / 2}]] [lreverse [pairs_of $a [expr {$n / 2}] $b [expr {($n + 1) / 2}]]]
 }
 
-proc main {} {
-    global root netlist devices cells gap
-    read_netlist $netlist comparator
+proc comparator {} {
+    global root devices cells gap
+    read_netlist $root/build/netlist/comparator.spice comparator
     load comparator_placed -silent
 
     set slices 0
@@ -584,9 +608,11 @@ proc main {} {
         lappend column [device_cell pair_k_ref$k] [device_cell pair_tn_ref$k] [finger_cell col_s${k}_right $right]
     }
 
-    # other rows, ref side mirrored
-    set latch_n {latch_n_in latch_a_in latch_m_tail latch_a_ref latch_n_ref}
-    set latch_p {latch_r_x_in latch_r_out_in latch_p_in latch_p_ref latch_r_out_ref latch_r_x_ref}
+    # other rows, ref side mirrored, the sr latch's halves beside the strongarm
+    set latch_n {sr_nb_q sr_na_q sr_nb2_s sr_nb1_s latch_n_in latch_a_in latch_m_tail
+        latch_a_ref latch_n_ref sr_nb1_r sr_nb2_r sr_na_qn sr_nb_qn}
+    set latch_p {sr_pb_q sr_pa_q sr_pb2_s sr_pb1_s latch_r_x_in latch_r_out_in latch_p_in
+        latch_p_ref latch_r_out_ref latch_r_x_ref sr_pb1_r sr_pb2_r sr_pa_qn sr_pb_qn}
     set left_n {pair_mn_vin pair_mn_cal}
     set left_p {pair_mp_vin pair_mp_cal}
     set right_n {pair_dn_tap pair_mn_tap}
@@ -639,12 +665,20 @@ proc main {} {
         if {![dict exists $entry row]} {fail "cell $cell is placed in no row"}
     }
 
-    # in/ref net pairs, latch nodes first so that they get the shortest spines
+    # mirrored net pairs, latch nodes first so that they get the shortest
+    # spines. the preamplifier's outputs and gates are spaced because the kick
+    # of each decision decays on them with their wiring capacitance and is
+    # still there at the next one, which shows as hysteresis. the latch nodes
+    # and the sr outputs are spaced because coupling between them slows
+    # regeneration
     set nets [lsort -unique [concat {*}[lmap {name device} $devices {dict values [dict filter $device key d g s]}]]]
     set pairs [lmap net {out_in latch_x_in d_in pair_g_in} {
         if {$net ni $nets || [regsub {_in$} $net _ref] ni $nets} continue
         list $net [regsub {_in$} $net _ref]
     }]
+    lappend pairs {q q_n}
+    set spaced $pairs
+    lappend pairs {sr_s_nb sr_r_nb} {sr_s_x sr_r_x}
     foreach net $nets {
         if {[regexp {^(.*)_in([0-9]*(_.*)?)$} $net -> stem tail] && "${stem}_ref$tail" in $nets} {
             set pair [list $net ${stem}_ref$tail]
@@ -652,10 +686,47 @@ proc main {} {
         }
     }
 
-    set labels [draw $middle $pairs]
-    load comparator_placed
-    flatten comparator
-    load comparator
+    finish comparator [draw $middle $pairs $spaced]
+}
+
+# a tapered inverter chain, each nmos under its pmos
+proc clock_driver {} {
+    global root devices cells rows generated
+    set devices {}
+    set cells {}
+    set rows {}
+    # generator cells start near the origin again, because magic returns
+    # label positions some 9 mm out with a rounding error of 1 nm
+    set generated 0
+    read_netlist $root/build/netlist/clock_driver.spice clock_driver
+    load clock_driver_placed -silent
+    set stages {}
+    foreach name [lsort [dict keys $devices]] {
+        if {[regexp {^n([0-9]+)$} $name -> k]} {lappend stages $k}
+    }
+    foreach k $stages {
+        if {![dict exists $devices p$k]} {fail "stage $k of the clock driver has no pmos"}
+        device_cell n$k
+        device_cell p$k
+    }
+    foreach cell [dict keys $cells] {generate $cell}
+    new_row n n
+    new_row p p
+    set x 0
+    foreach k $stages {
+        put n n$k $x
+        put p p$k $x
+        set x [expr {$x + max([cell n$k width], [cell p$k width]) + 1.0}]
+    }
+    if {[llength [dict keys $cells]] != [dict size $devices]} {fail "the clock driver has devices outside its stages"}
+    finish clock_driver [draw [expr {$x / 2.0}] {} {}]
+}
+
+proc finish {top labels} {
+    global root devices
+    load ${top}_placed
+    flatten $top
+    load $top
     select top cell
     erase labels
     select clear
@@ -669,12 +740,12 @@ proc main {} {
     set bounds [box values]
     select clear
     file mkdir $root/build/layout
-    gds write $root/build/layout/comparator.gds
-    puts [format "comparator: %d devices, %.1f um2" [dict size $devices] \
+    gds write $root/build/layout/$top.gds
+    puts [format "%s: %d devices, %.1f um2" $top [dict size $devices] \
         [expr {([lindex $bounds 2] - [lindex $bounds 0]) * ([lindex $bounds 3] - [lindex $bounds 1])}]]
 }
 
-if {[catch main message]} {
+if {[catch {comparator; clock_driver} message]} {
     puts stderr "error: $message\n$::errorInfo"
     exit 1
 }

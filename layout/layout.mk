@@ -1,16 +1,17 @@
 layout_dir := build/layout
 magic_rc := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout_cells := comparator clock_driver
 PYTHON_EXE ?= python3
 
 .PHONY: layout layout-rules
-layout: $(layout_dir)/comparator.gds
+layout: $(layout_cells:%=$(layout_dir)/%.gds)
 
-# magic drops its scratch files in the folder it starts in
-$(layout_dir)/comparator.gds: layout/comparator.tcl build/netlist/comparator.spice
+# one magic run writes every cell, and drops its scratch files in the folder it starts in
+$(layout_cells:%=$(layout_dir)/%.gds) &: layout/comparator.tcl $(layout_cells:%=build/netlist/%.spice)
 	mkdir -p $(layout_dir)
-	rm -f $@
+	rm -f $(layout_cells:%=$(layout_dir)/%.gds)
 	cd $(layout_dir) && magic -dnull -noconsole -rcfile $(magic_rc) ../../layout/comparator.tcl < /dev/null
-	test -s $@
+	for cell in $(layout_cells); do test -s $(layout_dir)/$$cell.gds || exit 1; done
 
-layout-rules: $(layout_dir)/comparator.gds
-	$(PYTHON_EXE) layout/rules.py $< --cell comparator
+layout-rules: $(layout_cells:%=$(layout_dir)/%.gds)
+	for cell in $(layout_cells); do $(PYTHON_EXE) layout/rules.py $(layout_dir)/$$cell.gds --cell $$cell || exit 1; done
