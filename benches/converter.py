@@ -99,7 +99,9 @@ def source_edge(edge):
 
 
 def step_time(evaluation):
-    return source_edge(evaluation) - PERIOD / 4
+    # early in the reset phase, so that the 0.4 V marker steps settle through the line
+    # into fifteen input pairs before the next edge
+    return source_edge(evaluation) - 0.4 * PERIOD
 
 
 def reset_release():

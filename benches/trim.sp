@@ -145,197 +145,215 @@ end
 * sets the next cycle's inputs and resumes. The cycle after any change of code, cal
 * or temperature is discarded, as the logic does. Without noise the logic's eight
 * decisions of a step are equal, so one is counted.
-let code = 0 * tap
-let above = 0 * tap
-let first = 0 * tap
-let sgn = 0 * tap
-let mag = 0 * tap
-let bit = 0
-let before = 0 * tap
-let after = 0 * tap
-let cold = 0 * tap
-let hot = 0 * tap
-let final = 0 * tap
-let x = 0
-let failed = 0
-
-* bisection state; a round that ends on an edge of its window widens past that edge
-let lo = tap - 0.016
-let hi = tap + 0.016
-let lo0 = lo
-let hi0 = hi
-let vt = tap
-let done = 0 * tap
-let rounds = 0 * tap
-let trial = 0
-let steps = 7
-let max_rounds = 4
-
-* phases: 0 offset at code 0, 1 search in calibration, 2 residual, 3 at -40 C, 4 at 125 C
-let phase = 0
-let sub = 0
-let skip = 1
-let cycle = 0
-let period = 5e-9
-let t_read = 3.2e-9
 let temps = vector(5)
 let temps[0] = 27
 let temps[3] = -40
 let temps[4] = 125
-let n_read = 0
 
-while phase lt 5
+* a sample whose transient stops short (timestep too small as the latches fire) is run
+* once more from the start with gear at a tighter tolerance, which costs twice the time
+let attempt = 0
+let again = 1
+while again gt 0
+  let again = 0
 
-  * a new temperature starts a new transient; reset ends the paused one, whose time
-  * would make the first stop lie in the past, and drops every alter, so the inputs
-  * below are set again after it
-  if cycle = 0
-    if phase gt 0
-      reset
+  let code = 0 * tap
+  let above = 0 * tap
+  let first = 0 * tap
+  let sgn = 0 * tap
+  let mag = 0 * tap
+  let bit = 0
+  let before = 0 * tap
+  let after = 0 * tap
+  let cold = 0 * tap
+  let hot = 0 * tap
+  let final = 0 * tap
+  let x = 0
+  let failed = 0
+
+  * bisection state; a round that ends on an edge of its window widens past that edge
+  let lo = tap - 0.016
+  let hi = tap + 0.016
+  let lo0 = lo
+  let hi0 = hi
+  let vt = tap
+  let done = 0 * tap
+  let rounds = 0 * tap
+  let trial = 0
+  let steps = 7
+  let max_rounds = 4
+
+  * phases: 0 offset at code 0, 1 search in calibration, 2 residual, 3 at -40 C, 4 at 125 C
+  let phase = 0
+  let sub = 0
+  let skip = 1
+  let cycle = 0
+  let period = 5e-9
+  let t_read = 3.2e-9
+  let n_read = 0
+
+  while phase lt 5
+
+    * a new temperature starts a new transient; reset ends the paused one, whose time
+    * would make the first stop lie in the past, and drops every alter, so the inputs
+    * below are set again after it
+    if cycle = 0
+      if phase gt 0
+        reset
+      end
+      let temp_now = temps[phase]
+      option temp = $&temp_now
     end
-    let temp_now = temps[phase]
-    option temp = $&temp_now
-  end
 
-  * inputs of this cycle
-  let cmag = abs(code)
-  let b2 = floor(cmag / 4)
-  let b1 = floor(cmag / 2) - 2 * b2
-  let b0 = cmag - 2 * floor(cmag / 2)
-  let pos = vh * (code gt 0)
-  let neg = vh * (code lt 0)
-  let vt = (lo + hi) / 2
-  if phase = 1
-    let vt = tap + 0
-  end
-  let i = 0
-  foreach n $taps
-    let x = pos[i] * b0[i]
-    alter ve{$n}_in0 dc = $&x
-    let x = pos[i] * b1[i]
-    alter ve{$n}_in1 dc = $&x
-    let x = pos[i] * b2[i]
-    alter ve{$n}_in2 dc = $&x
-    let x = neg[i] * b0[i]
-    alter ve{$n}_ref0 dc = $&x
-    let x = neg[i] * b1[i]
-    alter ve{$n}_ref1 dc = $&x
-    let x = neg[i] * b2[i]
-    alter ve{$n}_ref2 dc = $&x
-    let x = vt[i]
-    alter vv{$n} dc = $&x
-    let i = i + 1
-  end
-
-  let t_stop = cycle * period + t_read
-  delete all
-  stop when time = $&t_stop
-  if cycle = 0
-    tran 100p 2u
-  else
-    resume
-  end
-  let n_read = length(time) - 1
-  if abs(time[n_read] - t_stop) gt 1e-11
-    echo trim: the transient did not end at its stop, no figure is printed
-    let failed = 1
-    break
-  end
-  let i = 0
-  foreach n $taps
-    let x = v(q{$n})[n_read]
-    let above[i] = x gt vh / 2
-    let i = i + 1
-  end
-  let cycle = cycle + 1
-
-  if skip gt 0
-    let skip = skip - 1
-  else
+    * inputs of this cycle
+    let cmag = abs(code)
+    let b2 = floor(cmag / 4)
+    let b1 = floor(cmag / 2) - 2 * b2
+    let b0 = cmag - 2 * floor(cmag / 2)
+    let pos = vh * (code gt 0)
+    let neg = vh * (code lt 0)
+    let vt = (lo + hi) / 2
     if phase = 1
-      * search: a 1 in calibration means the threshold is below the tap, so the code goes negative
-      if sub = 0
-        let first = above + 0
-        let sgn = 1 - 2 * above
-        let bit = 4
-        let code = sgn * (mag + bit)
-        let skip = 1
-      end
-      if sub gt 0
-        let mag = mag + bit * (above eq first)
-        let bit = bit / 2
-        let code = sgn * (mag + bit)
-        let skip = 1
-      end
-      let sub = sub + 1
-      if bit lt 1
-        let code = sgn * mag
-        let final = code + 0
-        alter vcal dc = 0
-        let phase = 2
-        let lo = tap - 0.008
-        let hi = tap + 0.008
-        let lo0 = lo
-        let hi0 = hi
-        let done = 0 * tap
-        let rounds = 0 * tap
-        let skip = 1
-      end
+      let vt = tap + 0
+    end
+    let i = 0
+    foreach n $taps
+      let x = pos[i] * b0[i]
+      alter ve{$n}_in0 dc = $&x
+      let x = pos[i] * b1[i]
+      alter ve{$n}_in1 dc = $&x
+      let x = pos[i] * b2[i]
+      alter ve{$n}_in2 dc = $&x
+      let x = neg[i] * b0[i]
+      alter ve{$n}_ref0 dc = $&x
+      let x = neg[i] * b1[i]
+      alter ve{$n}_ref1 dc = $&x
+      let x = neg[i] * b2[i]
+      alter ve{$n}_ref2 dc = $&x
+      let x = vt[i]
+      alter vv{$n} dc = $&x
+      let i = i + 1
+    end
+
+    let t_stop = cycle * period + t_read
+    delete all
+    stop when time = $&t_stop
+    if cycle = 0
+      tran 100p 2u
     else
-      let live = 1 - done
-      let hi = live * (above * vt + (1 - above) * hi) + done * hi
-      let lo = live * (above * lo + (1 - above) * vt) + done * lo
-      let trial = trial + 1
-      if trial ge steps
-        let trial = 0
-        let low_edge = live * (lo eq lo0)
-        let high_edge = live * (hi eq hi0)
-        let done = done + live * (1 - low_edge) * (1 - high_edge)
-        let width = hi0 - lo0
-        let lo0 = lo0 - low_edge * width + high_edge * (width - width / 16)
-        let hi0 = hi0 + high_edge * width + low_edge * (width / 16 - width)
-        let lo = low_edge * lo0 + high_edge * lo0 + (1 - low_edge - high_edge) * lo
-        let hi = low_edge * hi0 + high_edge * hi0 + (1 - low_edge - high_edge) * hi
-        let rounds = rounds + low_edge + high_edge
-        if vecmax(rounds) gt max_rounds
-          echo trim: a bisection left its widest window, no figure is printed
-          let failed = 1
-          let phase = 5
+      resume
+    end
+    let n_read = length(time) - 1
+    if abs(time[n_read] - t_stop) gt 1e-11
+      if attempt = 0
+        echo trim: the transient did not end at its stop, run again with gear at reltol 1e-4
+        reset
+        option reltol=1e-4
+        option method=gear
+        let attempt = 1
+        let again = 1
+      else
+        echo trim: the transient did not end at its stop, no figure is printed
+        let failed = 1
+      end
+      break
+    end
+    let i = 0
+    foreach n $taps
+      let x = v(q{$n})[n_read]
+      let above[i] = x gt vh / 2
+      let i = i + 1
+    end
+    let cycle = cycle + 1
+
+    if skip gt 0
+      let skip = skip - 1
+    else
+      if phase = 1
+        * search: a 1 in calibration means the threshold is below the tap, so the code goes negative
+        if sub = 0
+          let first = above + 0
+          let sgn = 1 - 2 * above
+          let bit = 4
+          let code = sgn * (mag + bit)
+          let skip = 1
         end
-        if vecmin(done) gt 0
-          let result = (lo + hi) / 2 - tap
-          if phase = 0
-            let before = result + 0
-            let phase = 1
-            let sub = 0
-            alter vcal dc = $&vh
-          end
-          if phase = 4
-            let hot = result + 0
-            let phase = 5
-          end
-          if phase = 3
-            let cold = result + 0
-            let phase = 4
-            let cycle = 0
-          end
-          if phase = 2
-            let after = result + 0
-            let phase = 3
-            let cycle = 0
-          end
+        if sub gt 0
+          let mag = mag + bit * (above eq first)
+          let bit = bit / 2
+          let code = sgn * (mag + bit)
+          let skip = 1
+        end
+        let sub = sub + 1
+        if bit lt 1
+          let code = sgn * mag
+          let final = code + 0
+          alter vcal dc = 0
+          let phase = 2
           let lo = tap - 0.008
           let hi = tap + 0.008
           let lo0 = lo
           let hi0 = hi
           let done = 0 * tap
           let rounds = 0 * tap
-          let skip = 1 + (phase eq 1)
+          let skip = 1
+        end
+      else
+        let live = 1 - done
+        let hi = live * (above * vt + (1 - above) * hi) + done * hi
+        let lo = live * (above * lo + (1 - above) * vt) + done * lo
+        let trial = trial + 1
+        if trial ge steps
+          let trial = 0
+          let low_edge = live * (lo eq lo0)
+          let high_edge = live * (hi eq hi0)
+          let done = done + live * (1 - low_edge) * (1 - high_edge)
+          let width = hi0 - lo0
+          let lo0 = lo0 - low_edge * width + high_edge * (width - width / 16)
+          let hi0 = hi0 + high_edge * width + low_edge * (width / 16 - width)
+          let lo = low_edge * lo0 + high_edge * lo0 + (1 - low_edge - high_edge) * lo
+          let hi = low_edge * hi0 + high_edge * hi0 + (1 - low_edge - high_edge) * hi
+          let rounds = rounds + low_edge + high_edge
+          if vecmax(rounds) gt max_rounds
+            echo trim: a bisection left its widest window, no figure is printed
+            let failed = 1
+            let phase = 5
+          end
+          if vecmin(done) gt 0
+            let result = (lo + hi) / 2 - tap
+            if phase = 0
+              let before = result + 0
+              let phase = 1
+              let sub = 0
+              alter vcal dc = $&vh
+            end
+            if phase = 4
+              let hot = result + 0
+              let phase = 5
+            end
+            if phase = 3
+              let cold = result + 0
+              let phase = 4
+              let cycle = 0
+            end
+            if phase = 2
+              let after = result + 0
+              let phase = 3
+              let cycle = 0
+            end
+            let lo = tap - 0.008
+            let hi = tap + 0.008
+            let lo0 = lo
+            let hi0 = hi
+            let done = 0 * tap
+            let rounds = 0 * tap
+            let skip = 1 + (phase eq 1)
+          end
         end
       end
     end
-  end
 
+  end
 end
 
 * per-tap figures; the post script reports the worst of each under the row's name

@@ -104,4 +104,7 @@ def test_a_transient_that_stops_early_prints_nothing(tmp_path, bench):
     (tmp_path / "stopping.spice").write_text(text)
     log = run_deck(tmp_path, bench, tmp_path / "stopping.spice")
     assert "did not end at its stop" in log
+    if bench == "trim.sp":
+        assert log.count("run again with gear") == 1
+        assert "no figure is printed" in log
     assert not any(name.startswith(("offset_", "time")) for name in figures(log))

@@ -161,7 +161,8 @@ N 550 2100 580 2100 {lab=vss}
 N 620 2070 620 2040 {lab=vdd}
 N 620 2130 620 2160 {lab=nbias}
 N 620 2100 700 2100 {lab=vdd}
-T {triode loads, short so the outputs settle within the reset phase} -120 2270 0 0 0.3 0.3 {}
+T {triode loads, short and wide so the outputs forget the kick within the reset phase,
+with the drawn wiring on d_in and d_ref} -120 2270 0 0 0.3 0.3 {}
 N -50 2400 -20 2400 {lab=vss}
 N 20 2370 20 2340 {lab=vdd}
 N 20 2430 20 2460 {lab=d_in}
@@ -437,12 +438,12 @@ C {lab_pin.sym} 550 2100 0 0 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 2040 0 1 {name=l146 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 2160 0 1 {name=l147 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 700 2100 0 1 {name=l148 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=l_in l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=l_in l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -50 2400 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2340 0 1 {name=l150 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2460 0 1 {name=l151 sig_type=std_logic lab=d_in}
 C {lab_pin.sym} 100 2400 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=l_ref l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=l_ref l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 250 2400 0 0 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 2340 0 1 {name=l154 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 2460 0 1 {name=l155 sig_type=std_logic lab=d_ref}
