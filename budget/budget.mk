@@ -1,31 +1,63 @@
 budget_dir := build/budget
-budget_run := build/signoff/akacat.sim.trim/spec
-budget_decks := step curve pair mode ladder core
-budget_logs := $(foreach deck,$(budget_decks),$(budget_dir)/$(deck)/run.log)
+budget_corners := tt_1v20_27 ss_1v08_125 ff_1v32_m40
+budget_codes := 0 m1 m2 m3 m4 m5 m6 m7 p7
+budget_sides := t1 t15
+budget_groups := g1 g2 g3 g4 g5 g6 g7 g8 g9
+budget_trim := tt_1v20_27=build/runs/trim_tt ss_1v08_125=build/runs/trim_ss125 ff_1v32_m40=build/runs/trim_ff
+
+budget_step_logs := $(foreach corner,$(budget_corners),$(foreach code,$(budget_codes),$(budget_dir)/step/$(corner)/$(code)/run.log))
+budget_sense_logs := $(foreach corner,$(budget_corners),$(foreach side,$(budget_sides),$(foreach group,$(budget_groups),$(budget_dir)/sense/$(corner)/$(side)_$(group)/run.log)))
+
+# corner sections of the kit libraries and the supply
+budget_mos_tt_1v20_27 := tt
+budget_passive_tt_1v20_27 := typ
+budget_vdd_tt_1v20_27 := 1.2
+budget_mos_ss_1v08_125 := ss
+budget_passive_ss_1v08_125 := wcs
+budget_vdd_ss_1v08_125 := 1.08
+budget_mos_ff_1v32_m40 := ff
+budget_passive_ff_1v32_m40 := bcs
+budget_vdd_ff_1v32_m40 := 1.32
 
 ifndef netlist_files
 include xschem/netlist.mk
 endif
 
 .PHONY: budget
-budget: $(budget_logs) budget/mismatch_tt.csv
-	python3 budget/study.py --build $(budget_dir) --mismatch budget/mismatch_tt.csv \
-	  --core spice/akacat_core.spice
+budget: $(budget_step_logs) $(budget_sense_logs) budget/mismatch.csv
+	python3 budget/study.py --build $(budget_dir) --mismatch budget/mismatch.csv --netlist build/netlist
 
-# Each deck runs in its own folder with the kit's .spiceinit and finds the
-# netlists through the source path. ngspice exits 0 on most deck errors, so the
-# study checks every figure it reads.
-$(budget_dir)/%/run.log: budget/%.sp $(netlist_files) spice/comparator.spice budget/budget.mk
+# each run has its own folder with the kit's .spiceinit and a setup.sp that holds the
+# corner and the run's own parameters. ngspice exits 0 on most deck errors, so the study
+# checks every figure it reads.
+budget_corner = $(patsubst %/,%,$(dir $*))
+budget_run = $(notdir $*)
+
+define budget_setup
 	rm -rf $(@D)
 	mkdir -p $(@D)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(@D)/.spiceinit
-	echo 'setcs sourcepath = ( $$sourcepath $(CURDIR)/build/netlist $(CURDIR)/spice )' >> $(@D)/.spiceinit
-	cd $(@D) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/budget/$*.sp > run.log.part 2>&1
+	echo 'setcs sourcepath = ( $$sourcepath $(CURDIR)/build/netlist )' >> $(@D)/.spiceinit
+	printf '%s\n' '* $(budget_corner), written by budget/budget.mk' \
+	  '.lib cornerMOSlv.lib mos_$(budget_mos_$(budget_corner))' \
+	  '.lib cornerRES.lib res_$(budget_passive_$(budget_corner))' \
+	  '.lib cornerCAP.lib cap_$(budget_passive_$(budget_corner))' \
+	  '.param vdd=$(budget_vdd_$(budget_corner))' > $(@D)/setup.sp
+endef
+
+$(budget_dir)/step/%/run.log: budget/step.sp $(netlist_files) budget/budget.mk
+	$(budget_setup)
+	echo '.param code=$(subst m,-,$(subst p,,$(budget_run)))' >> $(@D)/setup.sp
+	cd $(@D) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/budget/step.sp > run.log.part 2>&1
 	mv $@.part $@
 
-$(budget_dir)/core/run.log: spice/akacat_core.spice
+$(budget_dir)/sense/%/run.log: budget/sense.sp $(netlist_files) budget/budget.mk
+	$(budget_setup)
+	echo '.param tap=$(patsubst t%,%,$(firstword $(subst _, ,$(budget_run)))) group=$(patsubst g%,%,$(lastword $(subst _, ,$(budget_run))))' >> $(@D)/setup.sp
+	cd $(@D) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/budget/sense.sp > run.log.part 2>&1
+	mv $@.part $@
 
-# Written again when the mismatch run is newer. With neither the run nor the
+# written again when a trim run is newer. Without all three runs and without the
 # committed file, mismatch.py fails and so does the study.
-budget/mismatch_tt.csv: $(wildcard $(budget_run)/values.csv)
-	python3 budget/mismatch.py $(budget_run) $@ --corner tt_1v20_27 --samples 30
+budget/mismatch.csv: $(wildcard $(foreach run,$(budget_trim),$(lastword $(subst =, ,$(run)))/spec/values.csv))
+	python3 budget/mismatch.py $(budget_trim) --samples 30 --output $@

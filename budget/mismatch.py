@@ -6,11 +6,13 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-TAPS = (1, 5, 6, 8, 10, 11, 15)
-FIGURES = ("trim_code", "offset_before", "offset_after", "offset_cold", "offset_hot")
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from study import MISMATCH_COLUMNS, StudyError, deck_slices
+from study import CODE_MAX, CORNERS, MISMATCH_COLUMNS, MISMATCH_HEADER, SAMPLES, TAPS
+
+FIGURES = ("trim_code", "offset_before", "offset_after", "offset_cold", "offset_hot")
+SPEC_ROWS = {"offset_untrimmed": "offset_before", "offset_trimmed": "offset_after",
+             "offset_held_cold": "offset_cold", "offset_held_hot": "offset_hot"}
+NO_FIGURE = "no figure is printed"
 
 
 class RunError(ValueError):
@@ -18,7 +20,8 @@ class RunError(ValueError):
 
 
 def read_log(path, taps=TAPS):
-    """Per-tap trim figures of one sample's run.log, as {tap: {figure: value}}."""
+    """Per-tap trim figures of one sample's run.log as {tap: {figure: value}}, or None where
+    the bench said that it prints no figure and printed none."""
     try:
         text = Path(path).read_text(encoding="utf-8", errors="replace")
     except OSError as error:
@@ -35,9 +38,8 @@ def read_log(path, taps=TAPS):
             raise RunError(f"{path}:{number}: unreadable line: {line.strip()!r}")
         figure = match.group(1) or match.group(3)
         tap = int(match.group(2) or match.group(4))
-        field = match.group(5)
         try:
-            value = float(field)
+            value = float(match.group(5))
         except ValueError:
             raise RunError(f"{path}:{number}: not a number: {line.strip()!r}") from None
         if not math.isfinite(value):
@@ -46,6 +48,10 @@ def read_log(path, taps=TAPS):
             raise RunError(f"{path}:{number}: {figure} of tap {tap} given twice")
         values[(tap, figure)] = value
 
+    if not values:
+        if NO_FIGURE in text:
+            return None
+        raise RunError(f"{path}: no figure and no word from the bench, so the run did not finish")
     table = {}
     for tap in taps:
         row = {}
@@ -54,72 +60,110 @@ def read_log(path, taps=TAPS):
                 raise RunError(f"{path}: no {figure} line for tap {tap}")
             row[figure] = values[(tap, figure)]
         code = row["trim_code"]
-        if code != round(code) or abs(code) > 7:
+        if code != round(code) or abs(code) > CODE_MAX:
             raise RunError(f"{path}: trim code {code:g} of tap {tap} is not a whole number in -7..7")
         table[tap] = row
     return table
 
 
-def read_run(spec_dir, corner, samples, taps=TAPS):
+def read_run(folder, corner, samples=SAMPLES, taps=TAPS):
     """Every sample of a finished mismatch run of the trim bench, by sample number."""
-    spec_dir = Path(spec_dir)
-    if not (spec_dir / "values.csv").is_file():
-        raise RunError(f"{spec_dir}: no values.csv, so the run is missing or not finished")
-    found = sorted((spec_dir / "trim").glob(f"{corner}_temp_27_sample_*"))
+    spec = Path(folder) / "spec"
+    if not (spec / "values.csv").is_file():
+        raise RunError(f"{folder}: no spec/values.csv, so the run is missing or not finished")
+    found = sorted((spec / "trim").glob(f"{corner}_temp_27_sample_*"))
     numbers = sorted(int(path.name.rsplit("_", 1)[1]) for path in found)
     if numbers != list(range(1, samples + 1)):
-        raise RunError(f"{spec_dir}: samples {numbers} at {corner}, not 1..{samples}")
-    run = {}
-    for number in numbers:
-        folder = spec_dir / "trim" / f"{corner}_temp_27_sample_{number}"
-        run[number] = read_log(folder / "run.log", taps)
-        for tap, unit in read_slices(folder / "run.sp", taps).items():
-            run[number][tap]["unit"] = unit
-    return run
+        raise RunError(f"{folder}: samples {numbers} at {corner}, not 1..{samples}")
+    return {number: read_log(spec / "trim" / f"{corner}_temp_27_sample_{number}" / "run.log", taps)
+            for number in numbers}
 
 
-def read_slices(path, taps=TAPS):
-    """Unit slice of each tap's comparator in the deck the sample ran."""
+def check_values(folder, corner, run):
+    """Every offset value that the run's own values.csv gives must be the worst of that
+    sample's taps, and a sample without figures must have none. signoff leaves a row out of
+    values.csv when a sample of the run failed, so a missing value is accepted."""
+    path = Path(folder) / "spec" / "values.csv"
     try:
-        slices = deck_slices(Path(path).read_text(encoding="utf-8", errors="replace"))
-    except OSError as error:
-        raise RunError(f"{path}: cannot read ({error.strerror})") from None
-    except StudyError as error:
-        raise RunError(f"{path}: {error}") from None
-    if sorted(slices) != sorted(taps):
-        raise RunError(f"{path}: comparators at taps {sorted(slices)}, not {sorted(taps)}")
-    return slices
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RunError(f"{path}: cannot read ({error})") from None
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise RunError(f"{path}: header is not row,where,value,...")
+    given = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) < 3 or fields[0] not in SPEC_ROWS:
+            continue
+        match = re.fullmatch(rf"{re.escape(corner)} temp=27 sample (\d+)", fields[1])
+        if not match or int(match.group(1)) not in run:
+            raise RunError(f"{path}:{number}: unexpected place {fields[1]!r}")
+        key = (fields[0], int(match.group(1)))
+        if key in given:
+            raise RunError(f"{path}:{number}: {fields[0]} of sample {key[1]} given twice")
+        try:
+            given[key] = float(fields[2])
+        except ValueError:
+            raise RunError(f"{path}:{number}: not a number: {line!r}") from None
+    for (row, sample), value in given.items():
+        table = run[sample]
+        if table is None:
+            raise RunError(f"{path}: {row} of sample {sample} is {value:g}, but its log has no figure")
+        expected = max((table[tap][SPEC_ROWS[row]] for tap in table), key=abs)
+        if abs(value - expected) > 1e-9:
+            raise RunError(f"{path}: {row} of sample {sample} is {value:g}, but its log gives {expected:g}")
 
 
-def write_csv(path, run, source, corner, finished):
-    lines = [f"# written by budget/mismatch.py from {source} "
-             f"(trim bench, {corner}, {len(run)} samples, finished {finished})",
+def finished(folder):
+    stamp = (Path(folder) / "spec" / "values.csv").stat().st_mtime
+    return datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def write_csv(path, runs, sources, samples=SAMPLES):
+    described = ", ".join(f"{sources[corner]} ({corner}, finished {finished(sources[corner])})"
+                          for corner in runs)
+    lines = [f"{MISMATCH_HEADER}{described}, trim bench, {samples} samples a corner",
              ",".join(MISMATCH_COLUMNS)]
-    for sample in sorted(run):
-        for tap in sorted(run[sample]):
-            row = run[sample][tap]
-            lines.append(",".join([str(sample), str(tap), f"{row['unit']:g}", str(int(row["trim_code"]))]
-                                  + [f"{row[figure]:g}" for figure in FIGURES[1:]]))
+    for corner, run in runs.items():
+        for sample in sorted(run):
+            for tap in TAPS:
+                if run[sample] is None:
+                    lines.append(f"{corner},{sample},{tap}" + "," * (len(FIGURES)))
+                    continue
+                row = run[sample][tap]
+                lines.append(",".join([corner, str(sample), str(tap), str(int(row["trim_code"]))]
+                                      + [f"{row[figure]:g}" for figure in FIGURES[1:]]))
     Path(path).write_text("\n".join(lines) + "\n", encoding="utf-8")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="mismatch.py",
-        description="Collects the per-tap figures of a mismatch run of the trim bench into one CSV.")
-    parser.add_argument("spec_dir", help="the run's spec folder, e.g. build/signoff/akacat.sim.trim/spec")
-    parser.add_argument("output", help="CSV to write")
-    parser.add_argument("--corner", default="tt_1v20_27")
-    parser.add_argument("--samples", type=int, default=30)
+        description="Collects the per-tap figures of the trim bench's mismatch runs into one CSV.")
+    parser.add_argument("runs", nargs="+", metavar="CORNER=FOLDER",
+                        help="a run folder of signoff sim for each corner, e.g. tt_1v20_27=build/runs/trim_tt")
+    parser.add_argument("--output", required=True, help="CSV to write")
+    parser.add_argument("--samples", type=int, default=SAMPLES)
     args = parser.parse_args(argv)
+    sources = {}
+    for item in args.runs:
+        corner, _, folder = item.partition("=")
+        if corner not in CORNERS or not folder:
+            print(f"mismatch.py: error: {item!r} is not CORNER=FOLDER with a corner of {', '.join(CORNERS)}",
+                  file=sys.stderr)
+            return 1
+        sources[corner] = folder.rstrip("/")
+    if sorted(sources) != sorted(CORNERS):
+        print(f"mismatch.py: error: needs a run for each of {', '.join(CORNERS)}", file=sys.stderr)
+        return 1
     try:
-        run = read_run(args.spec_dir, args.corner, args.samples)
+        runs = {corner: read_run(sources[corner], corner, args.samples) for corner in CORNERS}
+        for corner, run in runs.items():
+            check_values(sources[corner], corner, run)
     except RunError as error:
         print(f"mismatch.py: error: {error}", file=sys.stderr)
         return 1
-    stamp = (Path(args.spec_dir) / "values.csv").stat().st_mtime
-    finished = datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    write_csv(args.output, run, args.spec_dir.rstrip("/"), args.corner, finished)
+    write_csv(args.output, runs, sources, args.samples)
     return 0
 
 

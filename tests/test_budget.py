@@ -1,6 +1,8 @@
 import importlib.util
 import math
+import os
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,317 +22,465 @@ study = load("study", ROOT / "budget" / "study.py")
 mismatch = load("mismatch", ROOT / "budget" / "mismatch.py")
 
 
-def linear(step, unit=0.3):
-    model = study.SliceModel(unit, step * np.array([1, 2, 4]))
-    return lambda code: study.code_shift(code, model)
+def linear_table(step):
+    return study.signed_table(step * np.arange(1, 8, dtype=float), -1.0)
 
 
-# step, time constants and noise
+# shift tables and temperature
 
-def test_unit_step_from_codes_minus_and_plus_four():
-    assert study.unit_step(10.0, -10.0) == pytest.approx(2.5)
-    assert study.unit_step(-10.0, 10.0) == pytest.approx(-2.5)
-    assert study.unit_step(11.0, -9.0, units=4) == pytest.approx(2.5)
+def test_shift_tables_from_thresholds():
+    thresholds = {"0": np.array([0.5, -0.5])}
+    for m in range(1, 8):
+        thresholds[f"m{m}"] = thresholds["0"] + np.array([2.0, 3.0]) * m
+    thresholds["p7"] = thresholds["0"] - np.array([2.0, 3.0]) * 7 * 1.1
+    table, ratio = study.shift_tables(thresholds)
+    assert table[0] == pytest.approx(2.0 * np.arange(1, 8))
+    assert table[1] == pytest.approx(3.0 * np.arange(1, 8))
+    assert ratio == pytest.approx([-1.1, -1.1])
+
+
+def test_signed_table_orders_codes_from_minus_seven():
+    shift = study.signed_table(np.arange(1, 8, dtype=float), -0.5)
+    assert shift[0] == 7.0 and shift[6] == 1.0 and shift[7] == 0.0
+    assert shift[8] == -0.5 and shift[14] == -3.5
+
+
+def test_temperature_factor_is_a_least_squares_ratio():
+    warm = np.array([[1.0, 2.0, 3.0], [2.0, 4.0, 6.0]])
+    assert study.temperature_factor(1.2 * warm, warm) == pytest.approx([1.2, 1.2])
+    hot = warm * np.array([[1.1, 1.2, 1.3]])
+    expected = (1.1 * 1 + 1.2 * 4 + 1.3 * 9) / 14
+    assert study.temperature_factor(hot, warm)[0] == pytest.approx(expected)
 
 
 def test_along_taps_is_linear_between_the_end_taps():
-    values = study.along_taps(2.0, 4.8, taps=[1, 8, 15])
-    assert values == pytest.approx([2.0, 3.4, 4.8])
+    assert study.along_taps(2.0, 4.8, taps=[1, 8, 15]) == pytest.approx([2.0, 3.4, 4.8])
 
 
-def test_regeneration_tau_and_metastable_band():
-    tau = study.regeneration_tau(1.2, 1.2 - 0.05 * math.log(10), 1.0, 10.0)
-    assert tau == pytest.approx(0.05)
-    band = study.metastable_band(1.0, 1.0, 0.1, 1.0 + 0.1 * math.log(10))
-    assert band == pytest.approx(0.1)
+# kit sigmas and sensitivities
+
+def test_kit_sigma_of_the_main_device_and_a_load():
+    main = study.Device("nmos", 16.8, 0.6)
+    threshold, factor = study.kit_sigma(main)
+    assert threshold == pytest.approx(3.9 / math.sqrt(16.8 * 0.6))
+    assert factor == pytest.approx(math.sqrt((0.004 / 16.8) ** 2 + (0.002 / 0.6) ** 2
+                                             + (0.005 / math.sqrt(10.08)) ** 2))
+    load_threshold, _ = study.kit_sigma(study.Device("pmos", 1.2, 0.5))
+    assert load_threshold == pytest.approx(2.2 / math.sqrt(0.6))
+    assert study.kit_sigma(study.Device("nmos", 0.6, 0.6, mult=4))[0] == pytest.approx(3.9 / math.sqrt(1.44))
 
 
-def test_regeneration_tau_refuses_a_decision_time_that_falls_with_overdrive():
+def test_equivalent_sigma_adds_the_current_factor_through_id_over_gm():
+    device = study.Device("pmos", 1.2, 0.5)
+    threshold, factor = study.kit_sigma(device)
+    assert study.equivalent_sigma(device) == pytest.approx(threshold)
+    assert study.equivalent_sigma(device, 900.0) == pytest.approx(math.hypot(threshold, 900.0 * factor))
+
+
+def test_sensitivities_against_the_reference_of_the_same_code():
+    rows = [(None, 0, 0.0, 0.5), ("xpair.xm_in", 0, 4.0, 4.5), ("xpair.xm_ref", 0, 4.0, -3.5),
+            (None, -3, 0.0, 6.0), ("xpair.xs_ref0", -3, 20.0, 5.0), (None, -3, 0.0, 6.125)]
+    result, spread = study.sensitivities(rows)
+    assert result["xpair.xm_in", 0] == pytest.approx(1.0)
+    assert result["xpair.xm_ref", 0] == pytest.approx(-1.0)
+    assert result["xpair.xs_ref0", -3] == pytest.approx(-0.05)
+    assert spread == pytest.approx(0.125)
     with pytest.raises(study.StudyError):
-        study.regeneration_tau(1.0, 1.1, 1.0, 10.0)
+        study.sensitivities([(None, 0, 0.0, 0.5), ("xpair.xs_in0", 3, 20.0, 1.0)])
 
 
-def test_integrated_noise_of_a_white_density():
-    frequency = np.geomspace(1e3, 1e13, 400)
-    density = np.full(frequency.size, 1e-8)
-    sigma = study.integrated_noise(frequency, density, 1e-9)
-    assert sigma == pytest.approx(1e-8 * math.sqrt(1 / 2e-9), rel=0.02)
+def test_share_of_every_budgeted_device():
+    assert study.share_of("xpair.xm_in") == "pair"
+    assert study.share_of("xpair.xs_ref2") == "pair"
+    assert study.share_of("xpair.xl_ref") == "load"
+    assert study.share_of("xpair.xm_ref_bias") == "tail"
+    assert study.share_of("xlatch.xm_tail") == "StrongARM"
+    assert study.share_of("xsr.xnb2_r") == "SR latch"
+    assert not study.is_budgeted("xpair.xtn_in0")
+    assert not study.is_budgeted("xpair.xmn_cal")
 
 
-def test_normal_cdf():
-    assert study.normal_cdf(0.0) == pytest.approx(0.5)
-    assert study.normal_cdf(1.959964) == pytest.approx(0.975, abs=1e-6)
-    assert study.normal_cdf(-1.959964) == pytest.approx(0.025, abs=1e-6)
+# search and draws
+
+def test_trim_search_known_codes():
+    shift = linear_table(2.0)
+    codes = study.trim_search(np.array([5.0, -5.0, 0.5, -0.5, 100.0, -100.0, 3.0, -13.0]), shift)
+    assert list(codes) == [2, -2, 0, 0, 7, -7, 1, -6]
 
 
-def test_upper_sigma_of_thirty_values():
-    assert study.upper_sigma(1.0, 30) == pytest.approx(math.sqrt(29 / 17.708), rel=0.005)
+def test_trim_search_truncates_on_the_side_of_the_offset():
+    rng = np.random.default_rng(1)
+    offset = rng.uniform(-13.9, 13.9, 5000)
+    shift = linear_table(2.0)
+    residual = offset + shift[study.trim_search(offset, shift) + 7]
+    assert np.all(np.sign(residual) * np.sign(offset) >= 0)
+    assert np.all(np.abs(residual) < 2.0)
 
 
-# worst case and choice
-
-def test_worst_picks_the_largest_in_either_order():
-    assert study.worst({"a": 1.0, "b": 3.0}) == ("b", 3.0)
-    assert study.worst({"b": 3.0, "a": 1.0}) == ("b", 3.0)
-    assert study.worst({1: -2.0, 15: -1.0}) == (15, -1.0)
-
-
-def test_choose_slice_takes_the_lowest_chance_in_either_order():
-    assert study.choose_slice({0.2: (0.10, 0.5), 0.3: (0.05, 0.9)}) == 0.3
-    assert study.choose_slice({0.3: (0.05, 0.9), 0.2: (0.10, 0.5)}) == 0.3
+def test_trim_search_sees_the_slice_errors():
+    shift = linear_table(2.0)
+    errors_in = np.zeros((1, 3))
+    errors_ref = np.zeros((1, 3))
+    assert study.trim_search(np.array([4.5]), shift, errors_in, errors_ref)[0] == 2
+    # the vin side's weight-2 slice falls 2 mV short, so code 3 no longer overcorrects 4.5 mV
+    errors_in[0, 1] = 2.0
+    assert study.trim_search(np.array([4.5]), shift, errors_in, errors_ref)[0] == 3
 
 
-def test_choose_slice_breaks_a_tie_on_margin_in_either_order():
-    assert study.choose_slice({0.2: (0.0, 0.5), 0.3: (0.0, 0.4)}) == 0.3
-    assert study.choose_slice({0.3: (0.0, 0.4), 0.2: (0.0, 0.5)}) == 0.3
+def test_slice_error_takes_the_enabled_slices_of_the_coded_side():
+    errors_in = np.array([[1.0, 2.0, 4.0]] * 4)
+    errors_ref = np.array([[10.0, 20.0, 40.0]] * 4)
+    assert study.slice_error(np.array([5, -3, 0, -7]), errors_in, errors_ref) == pytest.approx([5.0, 30.0, 0.0, 70.0])
 
 
-def test_run_failure_over_samples_and_taps():
+def test_draw_without_mismatch_in_the_slices():
+    shifts = {temp: linear_table(2.0) * scale for temp, scale in (("27", 1.0), ("m40", 0.9), ("125", 1.2))}
+    zero = {"27": 0.5, "m40": 0.25, "125": 1.0}
+    slices = {"in": np.zeros(3), "ref": np.zeros(3)}
+    draws = study.draw(np.random.default_rng(2), 20000, 3.0, zero, shifts, slices)
+    untrimmed = draws["residual"] - 0.5 - shifts["27"][draws["code"] + 7]
+    assert untrimmed.std() == pytest.approx(3.0, rel=0.03)
+    assert draws["cold"] - draws["residual"] == pytest.approx(
+        -0.25 - 0.1 * shifts["27"][draws["code"] + 7])
+    assert draws["hot"] - draws["residual"] == pytest.approx(
+        0.5 + 0.2 * shifts["27"][draws["code"] + 7])
+
+
+def test_draw_matches_the_normal_tail_when_the_trim_cannot_move():
+    shifts = {temp: np.zeros(15) for temp in ("27", "m40", "125")}
+    zero = {"27": 0.0, "m40": 0.0, "125": 0.0}
+    slices = {"in": np.zeros(3), "ref": np.zeros(3)}
+    draws = study.draw(np.random.default_rng(3), 400_000, 2.0, zero, shifts, slices)
+    expected = math.erfc(4.0 / 2.0 / math.sqrt(2))
+    assert study.failure_chance(draws["residual"], 4.0) == pytest.approx(expected, rel=0.03)
+
+
+def test_draw_slice_sigma_reaches_the_residual():
+    # offsets far beyond the range, where the code is -7 or +7 whatever the slice errors
+    shifts = {temp: linear_table(2.0) for temp in ("27", "m40", "125")}
+    zero = {"27": 0.0, "m40": 0.0, "125": 0.0}
+    quiet = study.draw(np.random.default_rng(4), 100_000, 1000.0, zero, shifts,
+                       {"in": np.zeros(3), "ref": np.zeros(3)})
+    noisy = study.draw(np.random.default_rng(4), 100_000, 1000.0, zero, shifts,
+                       {"in": np.zeros(3), "ref": np.array([0.0, 0.0, 0.5])})
+    far = np.abs(quiet["residual"]) > 10
+    assert np.all(quiet["code"][far] == noisy["code"][far])
+    difference = noisy["residual"] - quiet["residual"]
+    assert difference[far & (noisy["code"] == -7)].std() == pytest.approx(0.5, rel=0.02)
+    assert np.all(difference[far & (noisy["code"] == 7)] == 0)
+    assert np.all(noisy["cold"] - noisy["residual"] == 0)
+
+
+def test_draw_adds_the_held_drift():
+    shifts = {temp: np.zeros(15) for temp in ("27", "m40", "125")}
+    zero = {"27": 0.0, "m40": 0.0, "125": 0.0}
+    slices = {"in": np.zeros(3), "ref": np.zeros(3)}
+    draws = study.draw(np.random.default_rng(5), 200_000, 1.0, zero, shifts, slices,
+                       {"m40": (0.0, 0.0, 0.5), "125": (0.25, 0.3, 0.0)})
+    assert (draws["cold"] - draws["residual"]).std() == pytest.approx(0.5, rel=0.02)
+    assert draws["hot"] == pytest.approx(0.25 + 1.3 * draws["residual"])
+
+
+def test_search_agreement_fits_the_held_drift():
+    from types import SimpleNamespace
+    taps = np.repeat(study.TAPS, 20).astype(float)
+    before = np.tile(np.linspace(-6, 6, 20), 7)
+    shifts = {temp: [linear_table(2.0) * scale] * 7 for temp, scale in (("27", 1.0), ("m40", 0.9), ("125", 1.2))}
+    code = study.trim_search(before, shifts["27"][0])
+    after = before + shifts["27"][0][code + 7]
+    data = {"tap": taps, "trim_code": code.astype(float), "offset_before_mv": before, "offset_after_mv": after,
+            "offset_cold_mv": before + shifts["m40"][0][code + 7] - 0.1 * before + 0.2,
+            "offset_hot_mv": before + shifts["125"][0][code + 7] + 0.3 * before}
+    measured = SimpleNamespace(mismatch={"tt_1v20_27": data}, shifts={("tt_1v20_27", t): v for t, v in shifts.items()},
+                               zero={("tt_1v20_27", t): np.zeros(7) for t in shifts})
+    agree, total, fits = study.search_agreement(measured, "tt_1v20_27")
+    assert (agree, total) == (140, 140)
+    assert fits["m40"][1:] == pytest.approx((0.2, -0.1, 0.0), abs=1e-9)
+    assert fits["125"][1:] == pytest.approx((0.0, 0.3, 0.0), abs=1e-9)
+    assert fits["125"][0] == pytest.approx(0.3 * np.sqrt(np.mean(before ** 2)))
+
+
+def test_failure_chance_and_run_failure():
+    assert study.failure_chance(np.array([0.0, 4.5, -4.5, 3.9]), 4.0) == pytest.approx(0.5)
     assert study.run_failure([0.01, 0.01], samples=30) == pytest.approx(1 - 0.99 ** 60)
     assert study.run_failure([0.0, 0.02], samples=30) == pytest.approx(1 - 0.98 ** 30)
     with pytest.raises(study.StudyError):
         study.run_failure([1.5])
 
 
-def test_range_covers():
-    assert study.range_covers(2.0, 4.0)
-    assert not study.range_covers(2.0, 4.5)
-
-
-# search model
-
-def test_code_shift_nominal_signs():
-    shift = linear(2.0)
-    assert shift(np.array([3, -5, 0, 7])) == pytest.approx([-6.0, 10.0, 0.0, -14.0])
-
-
-def test_code_shift_slice_errors():
-    factor = np.zeros((2, 2, 3))
-    threshold = np.zeros((2, 2, 3))
-    factor[0, 0, 0] = 0.1
-    threshold[1, 1, 0] = 5.0
-    model = study.SliceModel(0.3, [2.0, 4.0, 8.0])
-    shift = study.code_shift(np.array([1, -1]), model, factor, threshold)
-    share = 5.0 * 0.3 / (4.2 + 0.3)
-    assert shift == pytest.approx([-2.2, 2.0 - share])
-
-    threshold[0, 0, 2] = 6.0
-    shift = study.code_shift(np.array([5, 0]), model, factor, threshold)
-    assert shift[0] == pytest.approx(6.0 * 1.2 / (4.2 + 1.5) - 2.0 * (1.1 + 4))
-    assert shift[1] == 0.0
-
-
-def test_code_shift_compression_exponent_and_vin_ratio():
-    model = study.SliceModel(0.3, [3.0, 4.0, 6.0], exponent=0.5, gamma=0.42, ratio=1.1)
-    three = 3.0 / (1 + 0.42 * 0.6 / 4.2) + 4.0 / (1 + 0.42 * 0.3 / 4.2)
-    assert study.code_shift(np.array([-3, 3, -4]), model) == pytest.approx([three, -1.1 * three, 6.0])
-    factor = np.zeros((2, 1, 3))
-    factor[1, 0, 2] = 0.1
-    assert study.code_shift(np.array([-4]), model, factor) == pytest.approx([6.0 * 1.05])
-
-
-def test_slice_model_table():
-    model = study.SliceModel(0.2, [1.0, 2.0, 4.0])
-    assert model.table() == pytest.approx([1, 2, 3, 4, 5, 6, 7])
-
-
-def test_fit_power():
-    widths = 0.3 * np.array([1, 2, 4])
-    scale, exponent = study.fit_power(widths, 5.0 * widths ** 0.5)
-    assert (scale, exponent) == (pytest.approx(5.0), pytest.approx(0.5))
+def test_worst_keeps_the_sign_in_either_order():
+    assert study.worst([1.0, -3.0, 2.0]) == -3.0
+    assert study.worst([2.0, -3.0, 1.0]) == -3.0
+    assert study.worst([-1.0, 3.0]) == 3.0
+    assert study.worst([3.0, -1.0, math.nan]) == 3.0
     with pytest.raises(study.StudyError):
-        study.fit_power(widths, [1.0, -1.0, 2.0])
+        study.worst([math.nan])
 
 
-def test_fit_gamma_recovers_the_compression():
-    truth = study.SliceModel(0.3, [2.7, 3.9, 5.4], exponent=0.5, gamma=0.42)
-    start = study.SliceModel(0.3, [2.7, 3.9, 5.4], exponent=0.5)
-    assert study.fit_gamma(start, truth.table()) == pytest.approx(0.42, abs=0.002)
+def test_pooled_sigma_about_each_group_mean():
+    values = np.array([1.0, 3.0, 11.0, 13.0])
+    sigma, freedom = study.pooled_sigma(values, [1, 1, 2, 2])
+    assert sigma == pytest.approx(math.sqrt(2.0)) and freedom == 2
+    assert study.pooled_sigma(values[::-1], [2, 2, 1, 1])[0] == pytest.approx(math.sqrt(2.0))
 
 
-def test_fit_gamma_with_a_slice_that_zeroes_an_off_term():
-    # 3 x 0.28 um is W_MAIN / 5, so an off slice zeroes the denominator at the last grid point
-    truth = study.SliceModel(0.28, [3.2, 5.3, 8.9], exponent=0.74, gamma=0.51)
-    start = study.SliceModel(0.28, [3.2, 5.3, 8.9], exponent=0.74)
-    assert study.fit_gamma(start, truth.table()) == pytest.approx(0.51, abs=0.002)
+def test_upper_sigma():
+    assert study.upper_sigma(1.0, 29) == pytest.approx(math.sqrt(29 / 17.708), rel=0.005)
 
 
-def test_trim_search_known_codes():
-    codes = study.trim_search(np.array([5.0, -5.0, 0.5, -0.5, 100.0, -100.0, 3.0]), linear(2.0))
-    assert list(codes) == [2, -2, 0, 0, 7, -7, 1]
+# readers
+
+def test_read_figures(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("q_now               =  1.2\nstep_mv = 2.5\ndelta_s2_xpair.xm_in_mv = 3.7\n")
+    assert study.read_figures(path, ["step_mv", "delta_s2_xpair.xm_in_mv"]) == {
+        "step_mv": 2.5, "delta_s2_xpair.xm_in_mv": 3.7}
+    with pytest.raises(study.StudyError, match="no line"):
+        study.read_figures(path, ["step_mv", "missing_mv"])
+    path.write_text("step_mv = 2.5\nstep_mv = 2.6\n")
+    with pytest.raises(study.StudyError, match="twice"):
+        study.read_figures(path, ["step_mv"])
+    path.write_text("step_mv = nan\n")
+    with pytest.raises(study.StudyError):
+        study.read_figures(path, ["step_mv"])
+    path.write_text("step_mv = \n")
+    with pytest.raises(study.StudyError):
+        study.read_figures(path, ["step_mv"])
+    with pytest.raises(study.StudyError):
+        study.read_figures(tmp_path / "absent.log", ["step_mv"])
 
 
-def test_trim_search_truncates_on_the_side_of_the_offset():
-    rng = np.random.default_rng(1)
-    offset = rng.uniform(-13.9, 13.9, 5000)
-    shift = linear(2.0)
-    residual = offset + shift(study.trim_search(offset, shift))
-    assert np.all(np.sign(residual) * np.sign(offset) >= 0)
-    assert np.all(np.abs(residual) < 2.0)
+def test_parse_si():
+    assert study.parse_si("16.8u") == pytest.approx(16.8)
+    assert study.parse_si("600n") == pytest.approx(0.6)
+    assert study.parse_si("1e-6") == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        study.parse_si("wide")
 
 
-def test_trim_search_with_noise_keeps_clear_decisions():
-    rng = np.random.default_rng(2)
-    codes = study.trim_search(np.full(1000, 5.0), linear(2.0), noise=0.1, rng=rng)
-    assert np.all(codes == 2)
+COMPARATOR = """* comparator
+.subckt comparator vin tap clk q vdd vss
+xpair vin tap d_in d_ref vdd vss cat_pair
+xlatch clk d_in d_ref out_in out_ref vdd vss strongarm
+.ends
+.subckt cat_pair vin tap d_in d_ref vdd vss
+Xm_in d_in g_in sp vss sg13_lv_nmos w=16.8u l=0.6u ng=28 m=1
+Xl_in d_in vss vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1 m=1
+.ends
+.subckt strongarm clk d_in d_ref out_in out_ref vdd vss
+Xm_tail x_s clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
+.ends
+"""
 
 
-def test_decide_is_a_majority():
-    rng = np.random.default_rng(3)
-    assert np.all(study.decide(np.full(100, -5.0), 1.0, rng))
-    assert not np.any(study.decide(np.full(100, 5.0), 1.0, rng))
-    assert study.decide(np.array([-0.1, 0.1]), 0.0, rng).tolist() == [True, False]
+def test_read_devices(tmp_path):
+    path = tmp_path / "comparator.spice"
+    path.write_text(COMPARATOR)
+    devices = study.read_devices(path)
+    assert devices["xpair.xm_in"] == study.Device("nmos", 16.8, 0.6, 1)
+    assert devices["xpair.xl_in"] == study.Device("pmos", 1.2, 0.5, 1)
+    assert devices["xlatch.xm_tail"] == study.Device("nmos", 1.0, 0.13, 2)
+    path.write_text(COMPARATOR.replace("sg13_lv_pmos w=1.2u", "sg13_lv_pmos q=1.2u"))
+    with pytest.raises(study.StudyError):
+        study.read_devices(path)
+    path.write_text(COMPARATOR.replace("strongarm\n.ends", "strongarm_x\n.ends", 1))
+    with pytest.raises(study.StudyError):
+        study.read_devices(path)
 
 
-def test_held_offset():
-    assert study.held_offset(1.0, 10.0, 1.2) == pytest.approx(-1.0)
-    assert study.held_offset(1.0, 10.0, 0.9) == pytest.approx(2.0)
-    assert study.held_offset(1.0, 10.0, 0.9, drift=-0.5) == pytest.approx(1.5)
+def step_log(code, offset=0.0, unit=2.0, k=(0.9, 1.2)):
+    lines = [f"code = {code}", "retried = 0"]
+    for tap in study.TAPS:
+        base = -unit * code + offset
+        lines += [f"threshold_t{tap}_27_mv = {base}",
+                  f"threshold_t{tap}_m40_mv = {k[0] * (base - offset) + offset - 0.5}",
+                  f"threshold_t{tap}_125_mv = {k[1] * (base - offset) + offset + 0.5}",
+                  f"dip_in_t{tap}_mv = 2.0", f"dip_ref_t{tap}_mv = 1.5", f"dip_diff_t{tap}_mv = 0.5"]
+        if code:
+            lines.append(f"track_t{tap}_mv = {0.25 + 0.01 * tap}")
+    return "\n".join(lines) + "\n"
 
 
-def test_comparator_draws_carry_the_code_to_temperature(monkeypatch):
-    monkeypatch.setattr(study, "draw_slices",
-                        lambda rng, count, unit: (np.zeros((2, count, 3)), np.zeros((2, count, 3))))
-    model = study.SliceModel(0.3, [2.0, 4.0, 8.0])
-    draws = study.comparator_draws(np.random.default_rng(4), 3, 5.0, 0.0, model, 0.0,
-                                   model.at(np.full(7, 0.9)), model.at(np.full(7, 1.2)), -0.5, 0.25)
-    assert draws["code"] == pytest.approx([2, 2, 2])
-    assert draws["residual"] == pytest.approx([1.0] * 3)
-    assert draws["cold"] == pytest.approx([5.0 - 0.5 - 0.9 * 4.0] * 3)
-    assert draws["hot"] == pytest.approx([5.0 + 0.25 - 1.2 * 4.0] * 3)
+def test_read_step(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(step_log(-3))
+    run = study.read_step(path, -3)
+    assert run["27"] == pytest.approx(np.full(7, 6.0))
+    assert run["m40"] == pytest.approx(np.full(7, 0.9 * 6.0 - 0.5))
+    assert run["track"][-1] == pytest.approx(0.4)
+    with pytest.raises(study.StudyError, match="code"):
+        study.read_step(path, 3)
+    path.write_text(step_log(-3).replace("track_t15_mv = 0.4\n", ""))
+    with pytest.raises(study.StudyError):
+        study.read_step(path, -3)
+    path.write_text(step_log(-3).replace("retried = 0", "retried = 1"))
+    assert study.read_step(path, -3)["retried"]
+    path.write_text(step_log(-3).replace("retried = 0", "retried = 2"))
+    with pytest.raises(study.StudyError, match="retried"):
+        study.read_step(path, -3)
 
 
-def test_temperature_scale_leaves_the_threshold_share():
-    threshold = np.zeros((2, 1, 3))
-    threshold[1, 0, 0] = 4.5
-    model = study.SliceModel(0.3, [2.0, 4.0, 8.0])
-    share = 4.5 * 0.3 / 4.5
-    assert study.code_shift(np.array([-1]), model.at(np.full(7, 0.5)), None, threshold) == \
-        pytest.approx([1.0 - share])
-    scale = np.arange(1, 8) / 10
-    assert study.code_shift(np.array([-3, 5]), model.at(scale)) == pytest.approx([0.3 * 6.0, -0.5 * 10.0])
+def sense_log(tap, group, offset=0.25, scale=1.0):
+    """A sense run where each device's sensitivity is `scale` times a fixed value per path."""
+    lines = [f"tap = {tap}", "retried = 0"] + [f"idgm_{device}_mv = {60.0 if 'xm_' in device else 900.0}"
+                                for device in study.PREAMP_BIASED]
+    devices = study.read_devices(ROOT / "build" / "netlist" / "comparator.spice")
+    for index, (device, code) in enumerate(study.SENSE_GROUPS[group], start=1):
+        label = device or "none"
+        reference = offset - 2.0 * code
+        if device is None:
+            delta, threshold = 0.0, reference
+        else:
+            delta = 3 * study.kit_sigma(devices[device])[0]
+            threshold = reference + scale * sense_value(device) * delta
+        lines += [f"code_s{index}_{label} = {code}", f"delta_s{index}_{label}_mv = {delta}",
+                  f"threshold_s{index}_{label}_mv = {threshold}"]
+    return "\n".join(lines) + "\n"
 
 
-def test_mode_shift_moves_the_code():
-    rng = np.random.default_rng(5)
-    model = study.SliceModel(0.3, [2.0, 4.0, 8.0])
-    draws = study.comparator_draws(rng, 1, -0.5, 0.0, model, 3.0, model, model, 0.0, 0.0)
-    assert abs(draws["code"][0]) >= 1
+def sense_value(device):
+    if device in ("xpair.xm_in", "xpair.xm_ref"):
+        return 1.0 if device.endswith("in") else -1.0
+    if device.startswith("xpair.xs_"):
+        return 0.05
+    if device.startswith("xpair.xl_"):
+        return 0.1
+    if device.startswith("xlatch."):
+        return 0.02
+    return 0.0
 
 
-def test_failure_chances():
-    draws = {"residual": np.array([0.0, 4.5, -1.0, 0.0]),
-             "cold": np.array([0.0, 0.0, -9.0, 0.0]),
-             "hot": np.array([0.0, 0.0, 0.0, 8.5])}
-    chances = study.failure_chances(draws)
-    assert chances == {"residual": 0.25, "cold": 0.25, "hot": 0.25, "any": 0.75}
+def test_read_sense_checks_codes_and_moves(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(sense_log(1, 8))
+    rows, idgm, again = study.read_sense(path, 1, 8)
+    assert not again
+    assert rows[0] == (None, -3, 0.0, pytest.approx(6.25))
+    assert rows[1][0] == "xpair.xs_ref0" and rows[1][1] == -3
+    assert idgm["xpair.xl_in"] == 900.0
+    with pytest.raises(study.StudyError, match="tap"):
+        study.read_sense(path, 15, 8)
+    path.write_text(sense_log(1, 8).replace("code_s2_xpair.xs_ref0 = -3", "code_s2_xpair.xs_ref0 = 3"))
+    with pytest.raises(study.StudyError, match="code"):
+        study.read_sense(path, 1, 8)
+    path.write_text(sense_log(1, 8).replace("delta_s1_none_mv = 0.0", "delta_s1_none_mv = 1.0"))
+    with pytest.raises(study.StudyError):
+        study.read_sense(path, 1, 8)
 
 
-def test_slice_spread_follows_the_kit_coefficients():
-    factor, threshold = study.draw_slices(np.random.default_rng(6), 200_000, 0.3)
-    area = 0.3 * np.array([1, 2, 4]) * 0.6
-    assert threshold.std(axis=(0, 1)) == pytest.approx(3.9 / np.sqrt(area), rel=0.01)
-    expected = np.sqrt((0.004 / (0.3 * np.array([1, 2, 4]))) ** 2 + (0.002 / 0.6) ** 2
-                       + (0.005 / np.sqrt(area)) ** 2)
-    assert factor.std(axis=(0, 1)) == pytest.approx(expected, rel=0.01)
+# the trim runs and the csv
 
-
-# input files
-
-def write_run(folder, samples=30, broken=None, units=(0.3, 0.25, 0.2)):
+def write_run(folder, corner, samples=30, broken=None, blank=None, values=True):
     spec = folder / "spec"
     (spec / "trim").mkdir(parents=True)
-    (spec / "values.csv").write_text("name,value\n")
+    rows = ["row,where,value,unit,netlist"]
     for sample in range(1, samples + 1):
-        run = spec / "trim" / f"tt_1v20_27_temp_27_sample_{sample}"
+        run = spec / "trim" / f"{corner}_temp_27_sample_{sample}"
         run.mkdir()
         lines = ["Circuit: akacat trim"]
-        for tap in mismatch.TAPS:
-            lines += [f"trim_code_t{tap} = -1",
-                      f"offset_before_t{tap}_mv = {sample * 0.25 - 4}",
-                      f"offset_after_t{tap}_mv = -1.375",
-                      f"offset_cold_t{tap}_mv = -1.625",
-                      f"offset_hot_t{tap}_mv = -0.875"]
-        if broken == sample:
-            lines[3] = "offset_before_t1_mv = oops"
+        if sample == blank:
+            lines.append("trim: a bisection left its widest window no figure is printed")
+        else:
+            for tap in study.TAPS:
+                lines += [f"trim_code_t{tap} = -1",
+                          f"offset_before_t{tap}_mv = {sample * 0.25 - 4 + 0.01 * tap}",
+                          f"offset_after_t{tap}_mv = -1.375",
+                          f"offset_cold_t{tap}_mv = {-1.625 - 0.01 * tap}",
+                          f"offset_hot_t{tap}_mv = -0.875"]
+            if broken == sample:
+                lines[3] = "offset_before_t1_mv = oops"
+            worst = {"offset_untrimmed": max((sample * 0.25 - 4 + 0.01 * t for t in study.TAPS), key=abs),
+                     "offset_trimmed": -1.375, "offset_held_cold": -1.625 - 0.15, "offset_held_hot": -0.875}
+            for row, value in worst.items():
+                rows.append(f"{row},{corner} temp=27 sample {sample},{value:g},mV,schematic")
         (run / "run.log").write_text("\n".join(lines) + "\n")
-        (run / "run.sp").write_text(deck(mismatch.TAPS, units))
-    return spec
+    if values:
+        (spec / "values.csv").write_text("\n".join(rows) + "\n")
+    return folder
 
 
-def deck(taps, units):
-    rows = ["akacat trim"]
-    for tap in taps:
-        unit = units[(tap - 1) // 5]
-        rows += [f"vt{tap} ts{tap} 0 {{vrefn+{tap}*lsb}}",
-                 f"xc{tap} vin{tap} tap{tap} clk_cmp cal a b c d e f q{tap} avdd 0 comparator wu={unit}u"]
-    return "\n".join(rows) + "\n"
+def write_runs(tmp_path, **options):
+    return [f"{corner}={write_run(tmp_path / corner, corner, **options.get(corner, {}))}"
+            for corner in study.CORNERS]
 
 
 def test_mismatch_csv_round_trip(tmp_path):
-    spec = write_run(tmp_path)
-    output = tmp_path / "mismatch_tt.csv"
-    assert mismatch.main([str(spec), str(output)]) == 0
-    assert output.read_text().startswith("# written by budget/mismatch.py from ")
+    output = tmp_path / "mismatch.csv"
+    runs = write_runs(tmp_path, ss_1v08_125={"blank": 4})
+    assert mismatch.main(runs + ["--output", str(output)]) == 0
+    assert output.read_text().startswith("# generated by budget/mismatch.py from ")
     data = study.read_mismatch(output)
-    assert data["offset_before_mv"].size == 210
-    assert set(data["unit_um"][data["tap"] == 8]) == {0.25}
-    assert data["offset_before_mv"][data["sample"] == 2] == pytest.approx(np.full(7, -3.5))
+    tt = data["tt_1v20_27"]
+    assert tt["offset_before_mv"].size == 210
+    assert tt["offset_before_mv"][(tt["sample"] == 2) & (tt["tap"] == 15)] == pytest.approx([-3.35])
+    ss = data["ss_1v08_125"]
+    assert np.all(np.isnan(ss["offset_after_mv"][ss["sample"] == 4]))
+    assert np.sum(np.isnan(ss["trim_code"])) == 7
 
 
-def test_mismatch_needs_a_finished_run(tmp_path):
-    spec = write_run(tmp_path)
-    (spec / "values.csv").unlink()
-    output = tmp_path / "mismatch_tt.csv"
-    assert mismatch.main([str(spec), str(output)]) == 1
+def test_mismatch_needs_every_finished_run(tmp_path):
+    output = tmp_path / "mismatch.csv"
+    runs = write_runs(tmp_path, ff_1v32_m40={"values": False})
+    assert mismatch.main(runs + ["--output", str(output)]) == 1
     assert not output.exists()
-
-
-def test_mismatch_refuses_a_missing_run(tmp_path):
-    output = tmp_path / "mismatch_tt.csv"
-    assert mismatch.main([str(tmp_path / "absent"), str(output)]) == 1
+    assert mismatch.main(runs[:2] + ["--output", str(output)]) == 1
+    assert mismatch.main([f"tt_1v20_27={tmp_path / 'absent'}"] + runs[1:] + ["--output", str(output)]) == 1
     assert not output.exists()
 
 
 def test_mismatch_refuses_a_missing_sample(tmp_path):
     with pytest.raises(mismatch.RunError):
-        mismatch.read_run(write_run(tmp_path, samples=29), "tt_1v20_27", 30)
-
-
-def test_mismatch_refuses_a_deck_without_slices(tmp_path):
-    spec = write_run(tmp_path)
-    (spec / "trim" / "tt_1v20_27_temp_27_sample_3" / "run.sp").write_text("akacat trim\n")
-    with pytest.raises(mismatch.RunError):
-        mismatch.read_run(spec, "tt_1v20_27", 30)
-
-
-def test_deck_slices():
-    assert study.deck_slices(deck([1, 8, 15], (0.3, 0.25, 0.2))) == {1: 0.3, 8: 0.25, 15: 0.2}
-    text = deck([1], (0.3,)) + "vt2 ts2 0 {vrefn+1*lsb}\nxc2 v t c cal a b c d e f q avdd 0 comparator wu=0.2u\n"
-    with pytest.raises(study.StudyError):
-        study.deck_slices(text)
-    with pytest.raises(study.StudyError):
-        study.deck_slices("xc3 v t c cal a b c d e f q avdd 0 comparator wu=0.2u\n")
+        mismatch.read_run(write_run(tmp_path, "tt_1v20_27", samples=29), "tt_1v20_27", 30)
 
 
 def test_mismatch_refuses_a_garbled_log(tmp_path):
     with pytest.raises(mismatch.RunError, match="not a number"):
-        mismatch.read_run(write_run(tmp_path, broken=7), "tt_1v20_27", 30)
+        mismatch.read_run(write_run(tmp_path, "tt_1v20_27", broken=7), "tt_1v20_27", 30)
+
+
+def test_mismatch_refuses_a_silent_log(tmp_path):
+    folder = write_run(tmp_path, "tt_1v20_27")
+    (folder / "spec" / "trim" / "tt_1v20_27_temp_27_sample_5" / "run.log").write_text("Circuit: akacat trim\n")
+    with pytest.raises(mismatch.RunError, match="did not finish"):
+        mismatch.read_run(folder, "tt_1v20_27", 30)
+
+
+def test_mismatch_checks_the_runs_own_worst(tmp_path):
+    folder = write_run(tmp_path, "tt_1v20_27")
+    run = mismatch.read_run(folder, "tt_1v20_27", 30)
+    mismatch.check_values(folder, "tt_1v20_27", run)
+    path = folder / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("offset_held_cold,tt_1v20_27 temp=27 sample 3,-1.775",
+                                             "offset_held_cold,tt_1v20_27 temp=27 sample 3,-1.625"))
+    with pytest.raises(mismatch.RunError, match="sample 3"):
+        mismatch.check_values(folder, "tt_1v20_27", run)
+
+
+def test_mismatch_accepts_a_run_that_signoff_left_unmeasured(tmp_path):
+    folder = write_run(tmp_path, "tt_1v20_27", blank=6)
+    path = folder / "spec" / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n")
+    run = mismatch.read_run(folder, "tt_1v20_27", 30)
+    assert run[6] is None
+    mismatch.check_values(folder, "tt_1v20_27", run)
+    path.write_text("row,where,value,unit,netlist\noffset_trimmed,tt_1v20_27 temp=27 sample 6,1.5,mV,schematic\n")
+    with pytest.raises(mismatch.RunError, match="no figure"):
+        mismatch.check_values(folder, "tt_1v20_27", run)
 
 
 def good_csv(tmp_path):
-    spec = write_run(tmp_path)
-    output = tmp_path / "mismatch_tt.csv"
-    mismatch.main([str(spec), str(output)])
+    output = tmp_path / "mismatch.csv"
+    assert mismatch.main(write_runs(tmp_path) + ["--output", str(output)]) == 0
     return output
 
 
 @pytest.mark.parametrize("edit", [
     lambda lines: lines[1:],
-    lambda lines: [lines[0], "sample,tap,code"] + lines[2:],
-    lambda lines: lines[:5] + ["3,8,0.25,-1,x,-1.375,-1.625,-0.875"] + lines[6:],
-    lambda lines: lines[:5] + ["3,8,0.25,-1,nan,-1.375,-1.625,-0.875"] + lines[6:],
-    lambda lines: lines[:2] + [lines[2].replace(",0.3,", ",0.35,", 1)] + lines[3:],
+    lambda lines: [lines[0], "corner,sample,tap,code"] + lines[2:],
+    lambda lines: lines[:5] + ["tt_1v20_27,1,8,-1,x,-1.375,-1.625,-0.875"] + lines[6:],
+    lambda lines: lines[:5] + ["tt_1v20_27,1,8,-1,nan,-1.375,-1.625,-0.875"] + lines[6:],
+    lambda lines: lines[:5] + ["tt_9v99_27,1,8,-1,1,-1.375,-1.625,-0.875"] + lines[6:],
+    lambda lines: lines[:5] + ["tt_1v20_27,1,8,,,,,"] + lines[6:],
     lambda lines: lines[:-1],
     lambda lines: lines + [lines[-1]],
     lambda lines: lines[:5] + [lines[5].replace(",-1,", ",0.5,", 1)] + lines[6:],
@@ -349,202 +499,237 @@ def test_read_mismatch_refuses_a_missing_file(tmp_path):
         study.read_mismatch(tmp_path / "absent.csv")
 
 
-def test_read_figures(tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text("q_now               =  1.2\nstep_mv = 2.5\nother = 1\n")
-    assert study.read_figures(path, ["step_mv"]) == {"step_mv": 2.5}
-    with pytest.raises(study.StudyError, match="no line"):
-        study.read_figures(path, ["step_mv", "missing_mv"])
-    path.write_text("step_mv = 2.5\nstep_mv = 2.6\n")
-    with pytest.raises(study.StudyError, match="twice"):
-        study.read_figures(path, ["step_mv"])
-    path.write_text("step_mv = nan\n")
+def test_committed_csv_reads_and_names_its_runs():
+    path = ROOT / "budget" / "mismatch.csv"
+    data = study.read_mismatch(path)
+    first = path.read_text().splitlines()[0]
+    for corner in study.CORNERS:
+        assert corner in first
+        assert data[corner]["tap"].size == 210
+
+
+# the whole study on made-up runs
+
+def write_build(folder, scale=1.0):
+    for label, code in study.STEP_CODES.items():
+        for corner in study.CORNERS:
+            run = folder / "step" / corner / label
+            run.mkdir(parents=True)
+            (run / "run.log").write_text(step_log(code, offset=0.5))
+    for corner in study.CORNERS:
+        for tap in study.END_TAPS:
+            for group in study.SENSE_GROUPS:
+                run = folder / "sense" / corner / f"t{tap}_g{group}"
+                run.mkdir(parents=True)
+                (run / "run.log").write_text(sense_log(tap, group, scale=scale))
+
+
+def test_measured_combines_the_runs(tmp_path):
+    write_build(tmp_path / "build")
+    measured = study.Measured(tmp_path / "build", good_csv(tmp_path / "runs"), ROOT / "build" / "netlist")
+    table = measured.table["tt_1v20_27", "27"]
+    assert table[0] == pytest.approx(2.0 * np.arange(1, 8))
+    assert measured.ratio["ff_1v32_m40", "125"] == pytest.approx(np.full(7, -1.0))
+    assert study.temperature_factor(measured.table["ss_1v08_125", "125"], table) == pytest.approx(np.full(7, 1.2))
+    assert measured.zero["tt_1v20_27", "m40"] == pytest.approx(np.full(7, 0.0))
+    assert measured.sensitivity["tt_1v20_27", 1]["xpair.xm_ref", 0] == pytest.approx(-1.0)
+    assert measured.sensitivity["tt_1v20_27", 15]["xpair.xs_in2", 4] == pytest.approx(0.05)
+
+    devices = measured.devices
+    contributions = measured.contributions("tt_1v20_27", 1)
+    main = study.equivalent_sigma(devices["xpair.xm_in"], 60.0)
+    assert contributions["xpair.xm_in"] == pytest.approx(main)
+    assert contributions["xpair.xl_ref"] == pytest.approx(0.1 * study.equivalent_sigma(devices["xpair.xl_ref"], 900.0))
+    assert contributions["xpair.xs_in0"] == pytest.approx(0.05 * study.kit_sigma(devices["xpair.xs_in0"])[0])
+    assert contributions["xsr.xpa_q"] == 0.0
+    total = math.sqrt(sum(value ** 2 for value in contributions.values()))
+    assert measured.sensitivity_sigma("tt_1v20_27")[1][0] == pytest.approx(total)
+
+    slices = measured.slice_sigmas("tt_1v20_27")
+    expected = 0.05 * study.equivalent_sigma(devices["xpair.xs_ref2"], 60.0)
+    assert slices["ref"][3, 2] == pytest.approx(expected)
+
+    sigma, freedom = measured.measured_sigma("tt_1v20_27")
+    assert freedom == 7 * 29
+    assert sigma == pytest.approx(np.std(0.25 * np.arange(1, 31), ddof=1))
+
+
+def test_measured_sensitivity_follows_a_doubled_shift(tmp_path):
+    write_build(tmp_path / "one")
+    write_build(tmp_path / "two", scale=2.0)
+    csv = good_csv(tmp_path / "runs")
+    one = study.Measured(tmp_path / "one", csv, ROOT / "build" / "netlist")
+    two = study.Measured(tmp_path / "two", csv, ROOT / "build" / "netlist")
+    assert two.sensitivity_sigma("ff_1v32_m40")[1][1] == pytest.approx(2 * one.sensitivity_sigma("ff_1v32_m40")[1][1])
+
+
+def test_measured_refuses_a_move_that_is_not_three_kit_sigmas(tmp_path):
+    write_build(tmp_path / "build")
+    path = tmp_path / "build" / "sense" / "ss_1v08_125" / "t15_g1" / "run.log"
+    text = path.read_text()
+    move = re.search(r"delta_s2_xpair.xm_in_mv = (\S+)", text).group(1)
+    path.write_text(text.replace(f"delta_s2_xpair.xm_in_mv = {move}", f"delta_s2_xpair.xm_in_mv = {2 * float(move)}"))
+    with pytest.raises(study.StudyError, match="xm_in"):
+        study.Measured(tmp_path / "build", good_csv(tmp_path / "runs"), ROOT / "build" / "netlist")
+
+
+def test_measured_names_the_runs_done_again(tmp_path, capsys):
+    write_build(tmp_path / "build")
+    path = tmp_path / "build" / "step" / "ff_1v32_m40" / "m2" / "run.log"
+    path.write_text(path.read_text().replace("retried = 0", "retried = 1"))
+    path = tmp_path / "build" / "sense" / "tt_1v20_27" / "t15_g3" / "run.log"
+    path.write_text(path.read_text().replace("retried = 0", "retried = 1"))
+    measured = study.Measured(tmp_path / "build", good_csv(tmp_path / "runs"), ROOT / "build" / "netlist")
+    assert sorted(measured.retried) == ["sense/tt_1v20_27/t15_g3", "step/ff_1v32_m40/m2"]
+
+
+def test_measured_refuses_a_missing_run(tmp_path):
+    write_build(tmp_path / "build")
+    (tmp_path / "build" / "step" / "ff_1v32_m40" / "m4" / "run.log").unlink()
     with pytest.raises(study.StudyError):
-        study.read_figures(path, ["step_mv"])
+        study.Measured(tmp_path / "build", good_csv(tmp_path / "runs"), ROOT / "build" / "netlist")
 
 
-def test_read_design_slices(tmp_path):
-    path = tmp_path / "core.spice"
-    rows = [f"xcmp{k} vin_{k} tap_{k} clk_{k} cal a b c d e f thermo{k - 1} vdd vss comparator "
-            f"wu={0.3 if k <= 5 else 0.25 if k <= 10 else 0.2}u" for k in range(1, 16)]
-    path.write_text("\n".join(rows) + "\n")
-    slices = study.read_design_slices(path)
-    assert slices[1] == 0.3 and slices[8] == 0.25 and slices[15] == 0.2
-    path.write_text("\n".join(rows[:-1]) + "\n")
-    with pytest.raises(study.StudyError):
-        study.read_design_slices(path)
-
-
-# decks against the trim bench and the core
-
-def trial(text):
-    """Tolerance lines, and each read of q_now with the tran run just before it."""
-    options = re.findall(r"^\.options .*$", text, re.M)
-    runs = []
-    last = None
-    for line in text.splitlines():
-        line = line.strip()
-        if re.match(r"tran \S+ \S+$", line):
-            last = line
-        match = re.match(r"meas tran q_now find v\(q\S*\) at=(\S+)$", line)
-        if match:
-            runs.append((last, match.group(1)))
-    return options, runs
-
-
-@pytest.mark.parametrize("name", ["step.sp", "curve.sp", "mode.sp", "core.sp"])
-def test_decks_run_the_trial_of_the_trim_bench(name):
-    bench_options, bench_runs = trial((ROOT / "benches" / "trim.sp").read_text())
-    assert len(bench_options) == 1 and len(bench_runs) == 1
-    options, runs = trial((ROOT / "budget" / name).read_text())
-    assert options == bench_options
-    assert runs == bench_runs
-
-
-@pytest.mark.parametrize("name", ["step.sp", "curve.sp", "mode.sp"])
-def test_decks_start_every_latch_low(name):
-    text = (ROOT / "budget" / name).read_text()
-    outputs = {line.split()[11] for line in text.splitlines() if re.match(r"xc\d+ .* comparator ", line)}
-    held = set(re.findall(r"v\((q\d+)\)=0", "".join(re.findall(r"^\.ic .*$", text, re.M))))
-    assert outputs and held == outputs
-
-
-@pytest.mark.parametrize("name", ["step.sp", "curve.sp", "mode.sp"])
-def test_decks_use_the_slices_of_the_core(name):
-    design = study.read_design_slices(ROOT / "spice" / "akacat_core.spice")
-    slices = study.deck_slices((ROOT / "budget" / name).read_text())
-    assert sorted(slices) == [1, 15]
-    assert slices == {tap: design[tap] for tap in slices}
-
-
-def test_pair_deck_holds_each_group_slice_of_the_core():
-    design = study.read_design_slices(ROOT / "spice" / "akacat_core.spice")
-    text = (ROOT / "budget" / "pair.sp").read_text()
-    pairs = {int(group): float(unit) for group, unit in
-             re.findall(r"^xpair(\d) .* cat_pair wu=([0-9.]+)u\s*$", text, re.M)}
-    assert pairs == {group: design[taps[0]] for group, taps in study.GROUPS.items()}
-    for group, taps in study.GROUPS.items():
-        assert {design[tap] for tap in taps} == {pairs[group]}
-
-
-def test_candidates_hold_the_slices_of_the_core():
-    design = study.read_design_slices(ROOT / "spice" / "akacat_core.spice")
-    assert set(design.values()) <= set(study.CANDIDATES)
+def test_study_prints_every_table(tmp_path, capsys):
+    write_build(tmp_path / "build")
+    csv = good_csv(tmp_path / "runs")
+    assert study.main(["--build", str(tmp_path / "build"), "--mismatch", str(csv),
+                       "--netlist", str(ROOT / "build" / "netlist"), "--draws", "2000"]) == 0
+    out = capsys.readouterr().out
+    for title in ("## Trim step", "## Step from code 3 to code 4", "## Untrimmed offset", "## Offset split",
+                  "## Gate tracking", "## Trim failures"):
+        assert title in out
+    assert "| offset_held_cold | all three | 8 |" in out
 
 
 def test_study_fails_without_its_inputs(tmp_path):
     assert study.main(["--build", str(tmp_path), "--mismatch", str(tmp_path / "absent.csv"),
-                       "--core", str(ROOT / "spice" / "akacat_core.spice")]) == 1
+                       "--netlist", str(ROOT / "build" / "netlist")]) == 1
 
 
-def write_build(folder, core_text):
-    temps = ("m40", "27", "125")
-    step = ["window_mv = 48", "steps = 10"]
-    for tname, scale in zip(temps, (0.9, 1.0, 1.2)):
-        for tap, unit_step in ((1, 2.0), (15, 3.0)):
-            zero = {"m40": -1.0, "27": -0.5, "125": 0.5}[tname]
-            step += [f"threshold_t{tap}_cm4_{tname}_mv = {zero + 4 * unit_step * scale}",
-                     f"threshold_t{tap}_c0_{tname}_mv = {zero}",
-                     f"threshold_t{tap}_cp4_{tname}_mv = {zero - 4 * unit_step * scale}",
-                     f"decision_t{tap}_od1_{tname}_ns = {0.5 + 0.05 * math.log(10)}",
-                     f"decision_t{tap}_od10_{tname}_ns = 0.5",
-                     f"integration_t{tap}_{tname}_ns = 0.2"]
-        step.append(f"clock_high_{tname}_ns = 2.5")
-    (folder / "step").mkdir()
-    (folder / "step" / "run.log").write_text("\n".join(step) + "\n")
+# decks against the trim bench, the netlists and the signoff corners
 
-    curve = ["window_mv = 48", "steps = 10"]
-    for tname, scale in zip(temps, (0.9, 1.0, 1.2)):
-        zero = {"m40": -1.0, "27": -0.5, "125": 0.5}[tname]
-        for tap, unit_step in ((1, 2.0), (15, 3.0)):
-            curve += [f"threshold_t{tap}_cm{m}_{tname}_mv = {zero + m * unit_step * scale}"
-                      for m in (1, 2, 3, 5, 6, 7)]
-    (folder / "curve").mkdir()
-    (folder / "curve" / "run.log").write_text("\n".join(curve) + "\n")
-
-    (folder / "pair").mkdir()
-    pair = [f"idgm_t{tap}_{tname}_mv = {100 * scale}" for tap in range(1, 16)
-            for tname, scale in zip(temps, (0.9, 1.0, 1.2))]
-    (folder / "pair" / "run.log").write_text("\n".join(pair) + "\n")
-    frequency = np.geomspace(1e4, 1e11, 141)
-    for tap in (1, 15):
-        np.savetxt(folder / "pair" / f"noise_t{tap}.txt", np.column_stack([frequency, np.full(141, 1e-8)]))
-
-    (folder / "mode").mkdir()
-    (folder / "mode" / "run.log").write_text(
-        "window_mv = 16\nsteps = 8\noffset_normal_t1_mv = -0.5\noffset_cal_t1_mv = 0.5\n"
-        "offset_normal_t15_mv = -1.5\noffset_cal_t15_mv = 1.5\n")
-
-    (folder / "ladder").mkdir()
-    rows = []
-    for tname in temps:
-        for sign in (1, -1) * 60:
-            rows.append(f"ladder_error_{tname}_uv = " + " ".join(str(sign * 100.0 * (1 + (k == 7)))
-                                                                for k in range(15)))
-    (folder / "ladder" / "run.log").write_text("\n".join(rows) + "\n")
-
-    (folder / "core").mkdir()
-    core = ["window_mv = 16", "steps = 8"]
-    core += [f"core_threshold_t{tap}_{tname}_mv = {shift}" for tap, shift in ((1, 1.0), (15, -2.0))
-             for tname in temps]
-    (folder / "core" / "run.log").write_text("\n".join(core) + "\n")
-
-    (folder / "decks").mkdir()
-    for name in ("step.sp", "curve.sp", "mode.sp"):
-        (folder / "decks" / name).write_text(deck([1, 15], (0.3, 0.25, 0.2)))
-
-    netlist = folder / "core.spice"
-    netlist.write_text(core_text)
-    return netlist
+def body(text, start, end):
+    lines = text.split(start, 1)[1].split(end, 1)[0].splitlines()
+    return [line.strip() for line in lines if line.strip() and not line.startswith("*")]
 
 
-def test_measured_reads_and_combines_the_deck_logs(tmp_path):
-    rows = [f"xcmp{k} v t c cal a b c d e f q vdd vss comparator "
-            f"wu={0.3 if k <= 5 else 0.25 if k <= 10 else 0.2}u" for k in range(1, 16)]
-    netlist = write_build(tmp_path, "\n".join(rows) + "\n")
-    measured = study.Measured(tmp_path, good_csv(tmp_path / "run"), netlist, tmp_path / "decks")
-
-    assert measured.step[1, "27"] == pytest.approx(2.0)
-    assert measured.step[15, "125"] == pytest.approx(3.6)
-    assert measured.table[15, "27"] == pytest.approx(3.0 * np.arange(1, 8))
-    assert measured.table[15, "125"] == pytest.approx(3.6 * np.arange(1, 8))
-    assert measured.temperature_scale(8, "m40") == pytest.approx(np.full(7, 0.9))
-    assert measured.model(8, 0.4, "125").table() == pytest.approx(1.2 * 4.0 * np.arange(1, 8))
-    assert measured.model(1).shifts == pytest.approx([2.0, 4.0, 8.0])
-    assert measured.model(15).shifts == pytest.approx([3.0, 6.0, 12.0])
-    assert measured.model(8).shifts == pytest.approx([2.5, 5.0, 10.0])
-    assert measured.model(8, 0.4).shifts == pytest.approx([4.0, 8.0, 16.0])
-    assert measured.model(1).gamma == pytest.approx(0.0, abs=0.002)
-    assert measured.k(8, "m40") == pytest.approx(0.9)
-    assert measured.k(8, "125") == pytest.approx(1.2)
-    assert measured.k_idgm(8, "125") == pytest.approx(1.2)
-    assert measured.drift(8, "125") == pytest.approx(1.0)
-    assert measured.mode_shift == {1: pytest.approx(1.0), 15: pytest.approx(3.0)}
-    assert measured.shift_at(8) == pytest.approx(2.0)
-    assert measured.kickback[1, "m40"] == pytest.approx(2.0)
-    assert measured.kickback[15, "125"] == pytest.approx(-2.5)
-    assert measured.tau[1, "27"] == pytest.approx(0.05)
-    assert measured.band[1, "27"] == pytest.approx(math.exp(-(2.5 - 0.5 - 0.05 * math.log(10)) / 0.05))
-    assert measured.ladder_sigma["27"][7] == pytest.approx(0.2, rel=0.01)
-    assert measured.noise[1] == pytest.approx(1e3 * 1e-8 * math.sqrt(1 / 0.4e-9), rel=0.05)
+BENCH = (ROOT / "benches" / "trim.sp").read_text()
 
 
-def test_measured_refuses_a_pinned_threshold(tmp_path):
-    rows = [f"xcmp{k} v t c cal a b c d e f q vdd vss comparator wu=0.3u" for k in range(1, 16)]
-    netlist = write_build(tmp_path, "\n".join(rows) + "\n")
-    path = tmp_path / "core" / "run.log"
-    path.write_text(path.read_text().replace("core_threshold_t1_27_mv = 1.0", "core_threshold_t1_27_mv = 15.9375"))
-    with pytest.raises(study.StudyError, match="edge"):
-        study.Measured(tmp_path, good_csv(tmp_path / "run"), netlist, tmp_path / "decks")
+def test_step_deck_holds_the_bench_netlist():
+    deck = (ROOT / "budget" / "step.sp").read_text()
+    assert body(deck, "vsup avdd 0 {vdd}", "* the latch starts low") == \
+        body(BENCH, "vsup avdd 0 {vdd}", "* the latch starts low")
 
 
-def test_held_slopes_fit_the_bench_drift():
-    from types import SimpleNamespace
-    before = np.linspace(-10, 10, 21)
-    after = np.full(21, -1.0)
-    data = {"offset_before_mv": before, "offset_after_mv": after,
-            "offset_cold_mv": after + 0.2 + 0.3 * (before - after),
-            "offset_hot_mv": after - 0.1 - 0.4 * (before - after)}
-    slopes = study.held_slopes(SimpleNamespace(mismatch=data))
-    assert slopes["m40"] == pytest.approx([0.2, 0.3])
-    assert slopes["125"] == pytest.approx([-0.1, -0.4])
+def bench_tap_lines(tap):
+    return [line.strip() for line in BENCH.splitlines()
+            if re.match(rf"^(vt|xrt|xct|vv|rv|cv|xc|xl){tap} ", line) or re.match(rf"^ve{tap}_", line)]
+
+
+def test_sense_deck_copies_the_bench_networks_at_taps_1_and_15():
+    deck = (ROOT / "budget" / "sense.sp").read_text()
+    assert body(deck, "vsup avdd 0 {vdd}", "vt1 ") == body(BENCH, "vsup avdd 0 {vdd}", "* seven taps")
+    for tap in study.END_TAPS:
+        expected = []
+        for line in bench_tap_lines(tap):
+            line = re.sub(rf"\b(vt|xrt|xct|vv|rv|cv|xc|xl|ts|tap|vs|vin|q|ql){tap}\b", r"\g<1>K", line)
+            line = re.sub(rf"\b(ve|e){tap}_", r"\g<1>K_", line)
+            line = line.replace(f"{{vrefn+{tap}*lsb}}", "{vrefn+TAP*lsb}")
+            line = re.sub(r"l=\{(\d+)/2\*r_seg_l\}", lambda m: f"l={{{int(m.group(1)) / 2:g}*r_seg_l}}", line)
+            expected.append(line)
+        for slot in range(1, 8):
+            lines = []
+            for line in deck.splitlines():
+                if re.match(rf"^(vt|xrt|xct|vv|rv|cv|xc|xl){slot} ", line) or re.match(rf"^ve{slot}_", line):
+                    line = re.sub(rf"\b(vt|xrt|xct|vv|rv|cv|xc|xl|ts|tap|vs|vin|q|ql){slot}\b", r"\g<1>K", line.strip())
+                    line = re.sub(rf"\b(ve|e){slot}_", r"\g<1>K_", line)
+                    line = line.replace("{vrefn+tap*lsb}", "{vrefn+TAP*lsb}")
+                    line = line.replace("{tap*(16-tap)/2*r_seg_l}", f"{{{tap * (16 - tap) / 2:g}*r_seg_l}}")
+                    lines.append(line)
+            assert lines == expected, f"slot {slot} at tap {tap}"
+
+
+@pytest.mark.parametrize("name", ["step.sp", "sense.sp"])
+def test_decks_run_the_trial_of_the_trim_bench(name):
+    deck = (ROOT / "budget" / name).read_text()
+    bench_options = re.findall(r"^\.options .*$", BENCH, re.M)
+    options = re.findall(r"^\.options .*$", deck, re.M)
+    assert options == bench_options
+    for line in ("set num_threads=1", "let period = 5e-9", "let t_read = 3.2e-9", "tran 100p 2u", "resume",
+                 "delete all", "stop when time = $&t_stop", "let t_stop = cycle * period + t_read",
+                 "let steps = 7", "let max_rounds = 4", "let above[i] = x gt vh / 2",
+                 "if abs(time[n_read] - t_stop) gt 1e-11"):
+        assert re.search(rf"^\s*{re.escape(line)}\s*$", BENCH, re.M), line
+        assert re.search(rf"^\s*{re.escape(line)}\s*$", deck, re.M), line
+    assert body(deck, "let live = 1 - done", "if vecmax(rounds)") == \
+        body(BENCH, "let live = 1 - done", "if vecmax(rounds)")
+    again = r"^\s*(option (?:reltol|method|trtol)=\S+)\s*$"
+    assert set(re.findall(again, deck, re.M)) == set(re.findall(again, BENCH, re.M)) != set()
+
+
+@pytest.mark.parametrize("name, outputs", [("step.sp", study.TAPS), ("sense.sp", range(1, 8))])
+def test_decks_start_every_latch_low(name, outputs):
+    deck = (ROOT / "budget" / name).read_text()
+    comparators = {line.split()[11] for line in deck.splitlines() if re.match(r"xc\d+ .* comparator$", line)}
+    held = set(re.findall(r"v\((q\d+)\)=0", "".join(re.findall(r"^\.ic .*$", deck, re.M))))
+    assert comparators == {f"q{n}" for n in outputs} == held
+
+
+def test_sense_groups_match_the_deck_and_cover_the_netlist():
+    deck = (ROOT / "budget" / "sense.sp").read_text()
+    devices = study.read_devices(ROOT / "build" / "netlist" / "comparator.spice")
+    groups = re.findall(r"^if group = (\d+)\n\s+set moves = \( (.*) \)\n\s+set kinds = \( (.*) \)\n"
+                        r"\s+set codes = \( (.*) \)", deck, re.M)
+    assert [int(group) for group, *_ in groups] == list(study.SENSE_GROUPS)
+    for group, moves, kinds, codes in groups:
+        expected = study.SENSE_GROUPS[int(group)]
+        assert [None if move == "none" else move for move in moves.split()] == [d for d, _ in expected]
+        assert [int(code) for code in codes.split()] == [c for _, c in expected]
+        for move, kind in zip(moves.split(), kinds.split()):
+            assert kind == ("0" if move == "none" else "1" if devices[move].kind == "nmos" else "2")
+    moved = {device for slots in study.SENSE_GROUPS.values() for device, _ in slots if device}
+    assert moved == {device for device in devices if study.is_budgeted(device)}
+    assert set(study.PREAMP_BIASED) <= moved
+
+
+def test_step_deck_runs_every_budget_code():
+    makefile = (ROOT / "budget" / "budget.mk").read_text()
+    codes = re.search(r"^budget_codes := (.*)$", makefile, re.M).group(1).split()
+    assert codes == list(study.STEP_CODES)
+    groups = re.search(r"^budget_groups := (.*)$", makefile, re.M).group(1).split()
+    assert groups == [f"g{group}" for group in study.SENSE_GROUPS]
+    sides = re.search(r"^budget_sides := (.*)$", makefile, re.M).group(1).split()
+    assert sides == [f"t{tap}" for tap in study.END_TAPS]
+
+
+def test_budget_corners_are_those_of_the_signoff_limits():
+    makefile = (ROOT / "budget" / "budget.mk").read_text()
+    limits = tomllib.loads((ROOT / "signoff" / "akacat.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    trim = next(spec for spec in limits["spec"] if spec["name"] == "offset_trimmed")
+    assert tuple(trim["corners"]) == study.CORNERS
+    assert re.search(r"^budget_corners := (.*)$", makefile, re.M).group(1).split() == list(study.CORNERS)
+    for name in study.CORNERS:
+        corner = corners[name]
+        setting = lambda key: re.search(rf"^budget_{key}_{name} := (.*)$", makefile, re.M).group(1)
+        assert setting("mos") == corner["process"]
+        assert setting("passive") == corner.get("res", "typ") == corner.get("cap", "typ")
+        assert float(setting("vdd")) == corner["vdd"]
+        assert corner["params"] == {"vrefp": 1.05, "vrefn": 0.65}
+    limits_by_row = {spec["name"]: spec for spec in limits["spec"]}
+    for row, _, _, limit in study.ROWS:
+        assert limits_by_row[row]["max"] == limit == -limits_by_row[row]["min"]
+        assert limits_by_row[row]["samples"] == study.SAMPLES
+
+
+def test_kit_mismatch_constants_are_the_kits():
+    library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
+    text = library.read_text()
+    value = lambda name: float(re.search(rf"^\.param {name}\s*=\s*(\S+)", text, re.M).group(1))
+    for kind in ("nmos", "pmos"):
+        assert value(f"sg13g2_lv_{kind}_delvto_mm") * 1e3 == pytest.approx(study.KIT[kind]["delvto"])
+        assert value(f"sg13g2_lv_{kind}_factuo_mm") * 1e2 == pytest.approx(study.KIT[kind]["factuo"])
+        assert value(f"sg13g2_lv_{kind}_dw_mm") * 1e6 == pytest.approx(study.SIGMA_W_UM)
+        assert value(f"sg13g2_lv_{kind}_dl_mm") * 1e6 == pytest.approx(study.SIGMA_L_UM)
