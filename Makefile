@@ -2,7 +2,7 @@ CORNER ?= tt_1v20_27
 CONFIG := signoff/akacat.toml
 
 .PHONY: all typ cal test clean
-all: netlist cosim layout
+all: netlist cosim layout extraction
 
 include xschem/netlist.mk
 include rtl/cosim.mk

@@ -77,10 +77,31 @@ Disabled slices left on at the top taps
 
 A 6-sample trim run at ss_1v08_125 (signoff sim, schematic) gave a residual of -7.81 mV at tap 15 in a sample whose search had ended at code 0 from an offset of +4.875 mV, and -15.9 mV in another. A disabled slice's gate was pulled to the source node by a 0.15 um NMOS whose gate sat at vdd. At tap 15 at ss and 1.08 V the source node sits at 0.53 to 0.63 V, 50 to 94 mV short of that switch's threshold, so a slice switched off by the last steps of the search kept its gate charge for up to a microsecond, and the residual was read with stale slices on. A 0.6 um PMOS in parallel makes each kill switch a transmission gate to the source node. The same 6 samples then gave residuals of -2.19 to 2.44 mV after the trim, -1.69 to 1.94 mV held at -40 C and -3.19 to 4.31 mV held at 125 C. Pulling the gate to vss instead gave -2.81 mV and was not kept, because a slice gate at the source node is off by exactly zero volts at every tap.
 
-Transients stopped by the clock buffer
+Transients stopped as the latches fire
 --------------------------------------
 
-In the first 30-sample trim run at tt_1v20_27 with one transient a temperature, 9 of 30 samples stopped with 'timestep too small' at the inner node of the kit's sg13g2_buf_4 that fed the clock driver, about half a nanosecond after a rising clock edge. With 100 ps source edges in place of 50 ps, 6 of 30 still stopped, at other samples. One sample also missed its stop condition after a failed Newton iteration and ran to the end of its transient. The benches printed no figure in both cases, as they must, but each such sample fails its row. Tighter tolerances (reltol 1e-4 or trtol 1) cured the samples tried at twice the run time. The trim bench now feeds the clock driver straight from a source with 100 ps edges, which cured every sample tried at about the same run time, and every bench that stops and resumes a transient checks that the transient ended exactly at its stop.
+In the first 30-sample trim run at tt_1v20_27 with one transient a temperature, 9 of 30 samples stopped with 'timestep too small' about half a nanosecond after a rising clock edge, as the seven latches fired. The node named was the inner node of the kit's sg13g2_buf_4 that fed the clock driver. With 100 ps source edges in place of 50 ps, 6 of 30 still stopped, and with the buffer removed the trouble moved to the first inverter of the clock driver. One sample also missed its stop condition after a failed Newton iteration and ran to the end of its transient. The benches printed no figure in every such case, as they must, but each such sample failed its row.
+
+Trapezoidal integration at reltol 1e-3 cured tt_1v20_27 (30 of 30) but still stopped 11 of 30 samples at ff_1v32_m40, and at reltol 5e-4 it stopped 3 of 30 there. Gear at reltol 1e-4 cured every stopped sample tried, at twice the run time. The trim bench therefore runs trapezoidal at 5e-4 and runs a stopped sample once more from the start with gear at 1e-4, and every bench that stops and resumes a transient checks that the transient ended exactly at its stop.
+
+Input steps that did not settle
+-------------------------------
+
+The first converter run of the redesigned comparator (signoff sim, converter, tt_1v20_27, schematic) failed its own check that vin sits within 1 mV of its level at each clock edge, with 1.34 mV at the first ramp sample. That sample follows the marker step of about 0.4 V, and the fifteen grown input pairs load the line several times more than the first build's. The step was placed 1.25 ns before the clock edge. It now comes 2 ns before the edge, early in the reset phase.
+
+Hysteresis and slow decisions from the drawn wiring
+---------------------------------------------------
+
+The first drawn comparator decided in 2.68 ns at tt_1v20_27 against 0.47 ns on its schematic (signoff/comparator.toml, decision bench, extraction). Its channel wiring put about 80 fF on each SR latch net and 42 fF on each StrongARM output. The wiring was cut to 1256 fF in all, and then to 719 fF with the SR latch placed beside the StrongARM and each net's track spanning only its own pins.
+
+The extraction also showed a hysteresis that the schematic does not have. The threshold after a high decision sat 14 mV (tap 1) and 9 mV (tap 15) below the threshold after a low one at ss_1v08_125, against 0.5 mV on the schematic. It was measured with a copy of the decision bench that also prints its two thresholds. The latch kicks the preamplifier outputs at every decision, and the kick decays through the triode loads. With the drawn wiring on d_in and d_ref the decay was still a few percent at the next clock edge. The coupling between partner tracks (g_in to g_ref 55 fF, d_in to d_ref 20 fF) made about half of it. Grounded shield tracks cut the coupling to 1 fF but added so much capacitance that the hysteresis stayed, so empty slots were left beside each pair track instead (5.25 and 3.0 mV). The preamplifier loads then doubled to 2.4 um, which halves the decay time, and the SR latch devices doubled against their wiring. The hysteresis fell to 1.0 and 0.75 mV and the slowest decision to 1.57 ns at ss_1v08_125.
+
+The wider loads halve the preamplifier's gain, so more of the latch's offset reaches the input. In a 2-sample trim run at tt_1v20_27 on the extraction the offset before the trim reached -14.4 mV at tap 1, beyond the seven steps of the trim, and the residual was -6.06 mV.
+
+Extraction that slows the converter
+-----------------------------------
+
+Magic extracts each finger of a multi-finger device as a device of its own, so the drawn comparator has 150 devices against the schematic's 86. One converter run at tt_1v20_27 on that extraction had not finished after 90 minutes, against 22 minutes on the schematic (signoff sim, converter, one thread each, run side by side). layout/merge.py merges the parallel fingers of Magic's extraction back into one device each and keeps every capacitor, and signoff/akacat.toml simulates that netlist. A 2-sample trim run at tt_1v20_27 then took about as long as on the schematic.
 
 Crossings
 ---------

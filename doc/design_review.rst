@@ -110,12 +110,12 @@ The first build's results were read again against its waveforms and against a pr
    * - R17
      - While the source node fell at the clock edge, the main gates dipped 30 to 44 mV and an enabled 4-unit slice's gate 67 to 114 mV behind its 0.3/0.6 um transmission gate, so the step bent with the code and followed temperature.
      - high
-     - The input pair became a static preamplifier. Its source node sits on a mirrored tail current (6/1 um, 4:1 from a 1.5/1 um diode), so it no longer moves with the clock and the gates see no kick to follow. Each slice's transmission gate scales with its weight (0.3/0.6 um for one unit up to 1.2/2.4 um for four).
+     - The input pair became a static preamplifier. Its source node sits on a mirrored tail current (6/1 um, 4:1 from a 1.5/1 um diode), so it no longer falls at the clock edge. Each slice's transmission gate scales with its weight (0.3/0.6 um for one unit up to 1.2/2.4 um for four). The gates still dip 7 to 18 mV as the StrongARM fires, through the pair's gate-drain capacitance (make budget), so the 1 mV tracking rule is not met yet.
      - make budget (gate tracking), offset_held_cold, offset_held_hot
    * - R18
      - The untrimmed sigma of 4.0 to 7.2 mV was about twice what the pair alone gives, because the latch added as much as the pair.
      - high
-     - The pair grew to 28 unit fingers of 0.6/0.6 um a side (10.1 um2), and the latch sits behind the preamplifier's gain of 2.9 to 4.5, which divides its offset at the input.
+     - The pair grew to 28 unit fingers of 0.6/0.6 um a side (10.1 um2), and the latch sits behind the preamplifier's gain, which divides its offset at the input. With the loads widened to 2.4 um against the drawn wiring (see the design notes) the gain halved, and make budget puts 1.8 mV of sigma on the pair against 3.9 to 4.6 mV on the StrongARM, so the untrimmed sigma is 4.4 to 5.0 mV by sensitivity. The case is open.
      - make budget (split between pair and latch), offset_untrimmed (printed), offset_trimmed
    * - R19
      - The search truncates, so the residual lies anywhere up to one step, and steps reached 3.8 mV.
@@ -150,7 +150,7 @@ The first build's results were read again against its waveforms and against a pr
    * - R25
      - A 15 % dip rule allowed more step error than the targets it served.
      - medium
-     - The rule is an enabled slice's gate within 1 mV of its main gate and the two main gates' dips within 1 mV of each other, which the static preamplifier meets by construction because its source node stays still.
+     - The rule is an enabled slice's gate within 1 mV of its main gate and the two main gates' dips within 1 mV of each other. It is not met yet. make budget measures 0.9 to 5.2 mV between a slice's gate and its main gate and 1.0 to 6.2 mV between the two dips, from the StrongARM's kick through the pair's gate-drain capacitance.
      - make budget (gate tracking)
    * - R26
      - Once the comparator is drawn its benches simulate the extraction, so a circuit fault in its schematic moves no figure.
@@ -205,7 +205,7 @@ The static preamplifier, the clocked-tail latch and the single cell changed the 
    * - R33
      - At ss_1v08_125 the preamplifier's gain falls to 2.9, so the latch's offset may be more than half of the pair's at the input.
      - medium
-     - The budget prints the split between pair and latch by sensitivity.
+     - The budget prints the split between pair and latch by sensitivity. With the present 2.4 um loads the StrongARM carries 3.9 to 4.6 mV of sigma at the input against 1.8 mV for the pair, so the case stands and is open.
      - make budget, offset_untrimmed (printed)
    * - R34
      - With a unit step of 1.7 to 2.4 mV, seven steps cover about 13.6 mV, or 3.4 sigma only if sigma is at most 4 mV. With r of about 0.12 the worst residual is about s (1 + 2.5 sqrt(7) r), 3.6 mV.
@@ -225,8 +225,8 @@ The static preamplifier, the clocked-tail latch and the single cell changed the 
    * - R37
      - The comparator's noise is not printed anywhere.
      - low
-     - The input-referred noise is about 0.45 to 0.61 mV rms from .noise, an estimate because the devices are silent in transient. It is printed beside the budget.
-     - make budget
+     - The reviewer's .noise runs estimate 0.45 to 0.61 mV rms at the input, an estimate because the devices are silent in transient. The budget study does not print it yet.
+     - none yet
    * - R38
      - Settling of the taps and the skew of the sampling instant over the taps.
      - low
