@@ -103,6 +103,13 @@ Extraction that slows the converter
 
 Magic extracts each finger of a multi-finger device as a device of its own, so the drawn comparator has 150 devices against the schematic's 86. One converter run at tt_1v20_27 on that extraction had not finished after 90 minutes, against 22 minutes on the schematic (signoff sim, converter, one thread each, run side by side). layout/merge.py merges the parallel fingers of Magic's extraction back into one device each and keeps every capacitor, and signoff/akacat.toml simulates that netlist. A 2-sample trim run at tt_1v20_27 then took about as long as on the schematic.
 
+Trim rows on the drawn comparator
+---------------------------------
+
+The whole signoff run of signoff/akacat.toml on the merged extraction met every converter row, the decision rows (1.57 ns at ss_1v08_125), the ladder row, power (2.49 mW) and offset_held_cold. It missed offset_trimmed at every trim corner (-6.06 mV at worst, 89 of 90 samples), offset_held_hot at ff_1v32_m40 (9.06 mV in 2 of 90 samples) and the project's own core_kick row (-1.9 to -3.9 mV at every corner). The residuals after the trim fall on a few values just below the bisection's trial points (-4.06 mV for 76 of the 210 tap values at tt_1v20_27, then -2.06 and -6.06 mV), and the core kick bench finds about -3 mV at code 0 at comparators 1, 8 and 15 alike. Two causes remain open: a difference of about -3 mV between calibration and conversion in the drawn comparator, and decisions that depend on the one before.
+
+The budget study (make budget) shows a third problem that the wider loads brought. With half the preamplifier's gain, the StrongARM carries 3.9 to 4.6 mV of the offset's sigma at the input against 1.8 mV for the pair, so the untrimmed sigma is 4.4 to 5.0 mV by sensitivity, and seven steps cover only 2.8 to 3.2 sigma. The untrimmed offset reached -17.9 mV at ff_1v32_m40, beyond the trim. The gates still dip 7 to 18 mV as the StrongARM fires, through the pair's gate-drain capacitance. The fix must remove the latch's kick from the preamplifier's outputs and gates at its source, so that the loads can return to a higher gain.
+
 Crossings
 ---------
 

@@ -15,45 +15,58 @@ clk ---> clock_driver ---> clk_cmp (comparators, logic)    akacat_logic: thermom
                                                            trim search -> cal, en_in[44:0], en_ref[44:0], cal_done
 ```
 
-The analog blocks are xschem leaves in xschem/ (ladder, cat_pair, strongarm, sr_latch, clock_driver). The comparator and the core that instantiate them are SPICE in spice/, with the estimated wire loads. The encoder and the trim search are SystemVerilog in rtl/, and the benches co-simulate them with the transistors through ngspice's d_cosim and Verilator.
+The analog blocks are xschem leaves in xschem/ (ladder, cat_pair, strongarm, sr_latch, clock_driver). Each comparator is a static preamplifier (cat_pair) in front of a StrongARM latch with a clocked tail and an SR latch. The comparator and the core that instantiate the leaves are SPICE in spice/. The encoder and the trim search are SystemVerilog in rtl/, and the benches co-simulate them with the transistors through ngspice's d_cosim and Verilator.
+
+The comparator and the clock driver are drawn by one Magic Tcl script, layout/comparator.tcl, which reads every device and size from the comparator's netlist. The main devices and slices of both sides stand in one common-centroid column with dummies at its ends. Every bench simulates the comparator from its extraction, with Magic's parallel fingers merged back into the schematic's devices by layout/merge.py. The ladder, the clock driver and the kit cells of the benches are simulated from their schematics. layout/rules.py measures two rules of the kit (LU.b and the wide-metal spacing) on every drawn cell. doc/comparator_layout.png is drawn from the layout by layout/plot.py (make layout-plot).
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 (.ci/run on a fresh clone, `signoff run signoff/akacat.toml`), on the schematic with estimated wire loads. Rows that name the extracted comparator are judged on the schematic until the comparator is drawn. The verdict was SIGNOFF OPEN: every row that is missed or not built yet stands in signoff/pending.
+Every figure below comes from the CI run of 2026-12-25 that landed with this version (.ci/run on a fresh clone, `signoff run` on both configurations). The comparator is simulated from its extraction with merged fingers, and the other cells from their schematics, which is why signoff labels the rows "on the schematic". The verdict of signoff/akacat.toml was SIGNOFF OPEN, with every missed row and every part not yet built in signoff/pending. signoff/comparator.toml ended SIGNOFF PASS.
 
 | Row | Limit | Result | Worst at | Status |
 | --- | --- | --- | --- | --- |
 | trim_cycles_typical (2 mismatch samples) | at most 64 cycles | 39 | tt_1v20_27 | met |
 | missing_codes_typical (2 mismatch samples) | 0 codes | 0 | tt_1v20_27 | met |
-| code_error_typical (2 mismatch samples) | at most 1 LSB | 0.32 LSB | tt_1v20_27 sample 1 | met |
+| code_error_typical (2 mismatch samples) | at most 1 LSB | 0.18 LSB | tt_1v20_27 sample 1 | met |
 | trim_cycles, every corner | at most 64 cycles | 39 | every corner | met |
 | missing_codes, every corner | 0 codes | 0 | every corner | met |
-| code_error, every corner | at most 1 LSB | 0.45 LSB (0.20 to 0.45) | ff_1v32_m40 | met |
-| power | at most 2.5 mW | 0.60 mW | tt_1v20_27 | met |
-| decision_time_low | at most 1.8 ns | 1.69 ns | ss_1v08_125 | met |
-| decision_time_high | at most 1.8 ns | 1.94 ns | ss_1v08_125 | missed, pending |
-| ladder_current | at most 250 uA | 232 uA | ff_1v32_m40 | met |
-| offset_trimmed (30 samples, three corners) | within 4 mV | -7.75 mV, 41 of 90 samples outside | ss_1v08_125 | missed, pending |
-| offset_held_cold | within 8 mV | -15.5 mV, 15 of 90 outside | ss_1v08_125 | missed, pending |
-| offset_held_hot | within 8 mV | -15.5 mV, 22 of 90 outside | ss_1v08_125 | missed, pending |
-| offset_untrimmed (printed) | none | -31.5 to 29.5 mV | three corners | printed |
+| code_error, every corner | at most 1 LSB | 0.18 LSB (0.06 to 0.18) | tt_1v20_27, ff_1v32_m40 | met |
+| power | at most 2.5 mW | 2.49 mW | tt_1v20_27 | met |
+| decision_time_low | at most 1.8 ns | 1.57 ns | ss_1v08_125 | met |
+| decision_time_high | at most 1.8 ns | 1.56 ns | ss_1v08_125 | met |
+| decision_time, comparator configuration (drawn comparator and clock driver) | at most 1.8 ns | 1.57 ns (0.51 at ff_1v32_m40, 0.91 at tt_1v20_27, 1.46 at ss_1v08_m40) | ss_1v08_125 | met |
+| ladder_current | at most 250 uA | 231 uA | ff_1v32_m40 | met |
+| offset_trimmed (30 samples, three corners) | within 4 mV | -6.06 mV, 89 of 90 samples outside | every trim corner | missed, pending |
+| offset_held_cold | within 8 mV | -4.44 mV | tt_1v20_27 | met |
+| offset_held_hot | within 8 mV | 9.06 mV, 2 of 90 samples outside | ff_1v32_m40 | missed, pending |
+| offset_untrimmed (printed) | none | -17.9 to 10.4 mV | ff_1v32_m40 | printed |
+| core_kick (the project's own row) | within 2 mV | -3.85 mV | ff_1v32_m40 | missed, pending |
 | model_agreement, model_sndr, model_dnl | 6 mV, 23 dB, 0.25 LSB | model not built | | pending |
 | logic bench, reset test, flow | 0, 0, 0 | not built | | pending |
 
-The sine bench also prints a transistor-level SNDR of 25.6 dB at tt_1v20_27 for a 96.9 MHz full-scale sine (64 samples, 31 cycles), which has no row. In the same run the ramp transitions at tt_1v20_27 without mismatch lie 1.75 mV below their tap at tap 1 and 7.85 mV above it at tap 15.
+The sine bench also prints a transistor-level SNDR of 25.3 dB at tt_1v20_27 for a 96.9 MHz full-scale sine (64 samples, 31 cycles), which has no row. The two planted faults (a stuck clock driver and a layout slip in the comparator's script) were caught. The drawn comparator is 8836 um2 with 721 fF of extracted wiring, the clock driver 296 um2 with 41 fF. It has zero DRC errors and matches its schematic in LVS, and the rule script finds the farthest N+ point 6.85 um from a substrate tie and no wide-metal spacing below its rule.
+
+On the schematic, before the preamplifier loads were widened against the drawn wiring, the trim rows were met: the residual after the trim was within -3.06 to 2.31 mV at tt_1v20_27 and -2.56 to 2.06 mV at ss_1v08_125 over 30 samples each, and -3.31 mV at worst at ff_1v32_m40 over 27 of 30 samples (`signoff sim signoff/akacat.toml trim --samples 30`, one corner a run). The extraction's failures and their causes are in doc/design_notes.rst and signoff/pending.
 
 ## Use
 
     make typ      the whole converter in ngspice at typical: trim, then a near-Nyquist sine, with power and SNDR
-    make test     builds the netlists and the co-simulation library, and runs the measurement and logic tests
+    make test     builds the netlists, the layout, its extraction and the co-simulation library, and runs every test
 
-`make cal CORNER=ss_1v08_125` runs the start-up trim on transistors with the logic co-simulated, and prints each comparator's code and the distance of its transition from its tap. `make budget` prints the error budget and the slice study. `make netlist` and `make cosim` build the netlists from the schematics and the d_cosim library.
+`make cal CORNER=ss_1v08_125` runs the start-up trim on transistors with the logic co-simulated, and prints each comparator's code and the distance of its transition from its tap. `make budget` prints the offset budget and the slice study (budget/README.md). `make netlist`, `make cosim`, `make layout` and `make extraction` build the netlists from the schematics, the d_cosim library, the GDS of the drawn cells and the merged extraction. `make layout-rules` prints the rule script's figures for every drawn cell.
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command that must be installed on the machine (`signoff help`). `signoff run signoff/akacat.toml` runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. CI (.ci/run) builds everything from source, runs `make test`, then `signoff run` whole, and prints signoff/pending.
+The project is judged by `signoff`, a sign-off command that must be installed on the machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. There are two configurations:
 
-Other tools needed: ngspice 45, xschem, Verilator (through ngspice's vlnggen), Icarus Verilog, GNU make, and Python 3 with numpy, pytest and matplotlib. The IHP SG13G2 kit must be under $PDK_ROOT.
+| Configuration | Kind | Contents |
+| --- | --- | --- |
+| signoff/akacat.toml | models | every row of the specification, every bench at every corner, the clock driver fault |
+| signoff/comparator.toml | analog | DRC, LVS and extraction of the drawn comparator and clock driver, their decision time at every corner, the layout fault |
+
+CI (.ci/run) builds everything from source, runs `make test` and `make layout-rules`, then `signoff run` on every configuration in signoff/, fails if any of them fails, and prints signoff/pending.
+
+Other tools needed: ngspice 45, xschem, Magic, Verilator (through ngspice's vlnggen), Icarus Verilog, GNU make, and Python 3 with numpy, pytest and matplotlib. The klayout Python module must be in $PYTHON_EXE. The IHP SG13G2 kit must be under $PDK_ROOT.
 
 ## Run time
 
@@ -61,8 +74,10 @@ CPU time on this machine (8 cores), ngspice on one thread a run:
 
 | Run | CPU time |
 | --- | --- |
-| one converter run (trim and 128-sample ramp, 875 ns, schematic, no mismatch) | 981 s at ss_1v08_125, 1145 s at ss_1v08_m40, 1103 s at ff_1v32_m40 |
-| one trim run (seven comparators, 25 two-cycle trials, tt_1v20_27, no mismatch) | 109 s |
-| the whole CI run (.ci/run on a fresh clone, 2026-12-25) | 286 minutes, 37 minutes of wall time |
+| one converter run (trim and 128-sample ramp, merged extraction, no mismatch) | 1451 s at ss_1v08_125 to 1635 s at ss_1v08_m40 |
+| one converter run at tt_1v20_27, schematic | 1202 s |
+| one converter run at tt_1v20_27, Magic's extraction with every finger a device | not finished after 90 minutes |
+| one trim run (seven comparators, one transient a temperature, mismatch, merged extraction) | 77 s on average over 90 runs |
+| the whole CI run (.ci/run on a fresh clone, empty HOME, 2026-12-25) | 308 minutes, 41.6 minutes of wall time |
 
-The converter and trim times come from `signoff sim` runs of each bench alone at that corner, timed with /usr/bin/time. The CI time is what .ci/run printed at its end. The whole run misses the aim of 30 minutes of wall time. The 90 trim runs (30 samples at three corners) and the six converter runs take most of it.
+The per-run times of the merged extraction are the wall times of the runs in a whole `signoff run signoff/akacat.toml -j 7`, which ran one thread a run. The schematic and the unmerged converter times come from `signoff sim` runs of the bench alone, side by side. The whole CI run misses the aim of 30 minutes of wall time. The seven converter runs, which start together and take about 26 minutes, and the 90 trim runs take most of it.
