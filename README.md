@@ -46,14 +46,14 @@ Every figure below comes from the CI run of 2026-12-25 that landed with this ver
 
 The sine bench also prints a transistor-level SNDR of 25.3 dB at tt_1v20_27 for a 96.9 MHz full-scale sine (64 samples, 31 cycles), which has no row. The two planted faults (a stuck clock driver and a layout slip in the comparator's script) were caught. The drawn comparator is 8836 um2 with 721 fF of extracted wiring, the clock driver 296 um2 with 41 fF. It has zero DRC errors and matches its schematic in LVS, and the rule script finds the farthest N+ point 6.85 um from a substrate tie and no wide-metal spacing below its rule.
 
-On the schematic, before the preamplifier loads were widened against the drawn wiring, the trim rows were met: the residual after the trim was within -3.06 to 2.31 mV at tt_1v20_27 and -2.56 to 2.06 mV at ss_1v08_125 over 30 samples each, and -3.31 mV at worst at ff_1v32_m40 over 27 of 30 samples (`signoff sim signoff/akacat.toml trim --samples 30`, one corner a run). The extraction's failures and their causes are in doc/design_notes.rst and signoff/pending.
+On the schematic, before the preamplifier loads were widened against the drawn wiring, the trim rows were met: the residual after the trim was within -3.06 to 2.31 mV at tt_1v20_27 and -2.56 to 2.06 mV at ss_1v08_125 over 30 samples each, and -3.31 mV at worst at ff_1v32_m40 over 27 of 30 samples (`signoff sim signoff/akacat.toml trim --samples 30`, one corner a run). The extraction's failures and their causes are described in the design notes (Trim rows on the drawn comparator) and listed in signoff/pending.
 
 ## Use
 
     make typ      the whole converter in ngspice at typical: trim, then a near-Nyquist sine, with power and SNDR
     make test     builds the netlists, the layout, its extraction and the co-simulation library, and runs every test
 
-`make cal CORNER=ss_1v08_125` runs the start-up trim on transistors with the logic co-simulated, and prints each comparator's code and the distance of its transition from its tap. `make budget` prints the offset budget and the slice study (budget/README.md). `make netlist`, `make cosim`, `make layout` and `make extraction` build the netlists from the schematics, the d_cosim library, the GDS of the drawn cells and the merged extraction. `make layout-rules` prints the rule script's figures for every drawn cell.
+`make cal CORNER=ss_1v08_125` runs the start-up trim on transistors with the logic co-simulated, and prints each comparator's code and the distance of its transition from its tap. `make budget` prints the offset budget and the slice study (see the budget's own README). `make netlist`, `make cosim`, `make layout` and `make extraction` build the netlists from the schematics, the d_cosim library, the GDS of the drawn cells and the merged extraction. `make layout-rules` prints the rule script's figures for every drawn cell.
 
 ## Sign-off
 
