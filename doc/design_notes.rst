@@ -108,7 +108,7 @@ Trim rows on the drawn comparator
 
 The whole signoff run of signoff/akacat.toml on the merged extraction met every converter row, the decision rows (1.57 ns at ss_1v08_125), the ladder row, power (2.49 mW) and offset_held_cold. It missed offset_trimmed at every trim corner (-6.06 mV at worst, 89 of 90 samples), offset_held_hot at ff_1v32_m40 (9.06 mV in 2 of 90 samples) and the project's own core_kick row (-1.9 to -3.9 mV at every corner). The residuals after the trim fall on a few values just below the bisection's trial points (-4.06 mV for 76 of the 210 tap values at tt_1v20_27, then -2.06 and -6.06 mV), and the core kick bench finds about -3 mV at code 0 at comparators 1, 8 and 15 alike. Two causes remain open: a difference of about -3 mV between calibration and conversion in the drawn comparator, and decisions that depend on the one before.
 
-A probe of the trim bench that held every bisection trial for two evaluations and read the second (signoff sim, trim, tt_1v20_27, 2 samples, extraction, not kept) gave the same kind of result, with residuals of -4.06, -2.06, -1.06 and -0.06 mV. The memory is therefore not of the last decision alone. A residual just below a trial point means that the trial there read above and every later trial below it read below, as if the threshold followed the inputs of the last few trials. The schematic shows a trace of the same effect (21 of 210 residuals at -0.06 mV at tt_1v20_27). The tap node settles through the ladder's resistance into its decoupling capacitor over tens of nanoseconds, and the kick that each decision leaves on it depends on the input. A second probe fed each tap through 1 ohm instead of its share of the ladder (same run otherwise, not kept). Its residuals spread over -2.56 to 1.56 mV with no cluster at a trial point, and both samples met 4 mV. The taps' memory of the last inputs is therefore the cause, and it must be cut at the comparator, for example by a smaller kick on the tap-side gate or a path from the gate to the tap that the kick cannot charge, because the taps of the core have the same resistance and capacitance.
+A probe of the trim bench that held every bisection trial for two evaluations and read the second (signoff sim, trim, tt_1v20_27, 2 samples, extraction, not kept) gave the same kind of result, with residuals of -4.06, -2.06, -1.06 and -0.06 mV. The memory is therefore not of the last decision alone. A residual just below a trial point means that the trial there read above and every later trial below it read below, as if the threshold followed the inputs of the last few trials. The schematic shows a trace of the same effect (21 of 210 residuals at -0.06 mV at tt_1v20_27). The tap node settles through the ladder's resistance into its decoupling capacitor over tens of nanoseconds, and the kick that each decision leaves on it depends on the input. A second probe fed each tap through 1 ohm instead of its share of the ladder (same run otherwise, not kept). Its residuals spread over -2.56 to 1.56 mV with no cluster at a trial point, and both samples met 4 mV. A third probe added 5 fF from each preamplifier output to the other side's gate in the merged extraction (ideal capacitors, not kept), which cancels the decision's differential kick through the pair's gate-drain capacitance. The clustering stayed (-4.06 mV at three taps of each sample), so that path is not the main one. The taps' memory of the last inputs is the cause, and it must be cut at the comparator, for example by a smaller kick on the tap-side gate or a path from the gate to the tap that the kick cannot charge, because the taps of the core have the same resistance and capacitance.
 
 The budget study (make budget) shows a third problem that the wider loads brought. With half the preamplifier's gain, the StrongARM carries 3.9 to 4.6 mV of the offset's sigma at the input against 1.8 mV for the pair, so the untrimmed sigma is 4.4 to 5.0 mV by sensitivity, and seven steps cover only 2.8 to 3.2 sigma. The untrimmed offset reached -17.9 mV at ff_1v32_m40, beyond the trim. The gates still dip 7 to 18 mV as the StrongARM fires, through the pair's gate-drain capacitance. The fix must remove the latch's kick from the preamplifier's outputs and gates at its source, so that the loads can return to a higher gain.
 
