@@ -140,15 +140,16 @@ foreach n $taps
   let i = i + 1
 end
 
+let temps = vector(5)
+let temps[0] = 27
+let temps[3] = -40
+let temps[4] = 125
+
 * every cycle is one evaluation. The run stops 3.2 ns after each clock edge, once the
 * decision sits in the sr latch and the comparator is in reset, reads the decisions,
 * sets the next cycle's inputs and resumes. The cycle after any change of code, cal
 * or temperature is discarded, as the logic does. Without noise the logic's eight
 * decisions of a step are equal, so one is counted.
-let temps = vector(5)
-let temps[0] = 27
-let temps[3] = -40
-let temps[4] = 125
 
 * a sample whose transient stops short (timestep too small as the latches fire) is run
 * once more from the start with gear at a tighter tolerance, which costs twice the time

@@ -112,6 +112,16 @@ A probe of the trim bench that held every bisection trial for two evaluations an
 
 The budget study (make budget) shows a third problem that the wider loads brought. With half the preamplifier's gain, the StrongARM carries 3.9 to 4.6 mV of the offset's sigma at the input against 1.8 mV for the pair, so the untrimmed sigma is 4.4 to 5.0 mV by sensitivity, and seven steps cover only 2.8 to 3.2 sigma. The untrimmed offset reached -17.9 mV at ff_1v32_m40, beyond the trim. The gates still dip 7 to 18 mV as the StrongARM fires, through the pair's gate-drain capacitance. The fix must remove the latch's kick from the preamplifier's outputs and gates at its source, so that the loads can return to a higher gain.
 
+Widened windows that bounced
+----------------------------
+
+On an early drawn cut the decision bench printed no figure at ss_1v08_125. The threshold lay within one bisection step of a window's edge, and a widened window overlapped the old one by only 1/64 of its width, about two bisection steps, so the threshold could fall in the new window's edge step as well, and the search bounced between the two windows until it gave up. Every widened window of the trim, decision and kick benches now overlaps the old edge by 1/16 of its width.
+
+Layout views that signoff could not use
+---------------------------------------
+
+signoff judged the comparator configuration's decision row as having no layout, because the decision bench also holds the clock driver. The clock driver is therefore drawn by the same script and listed with its layout in signoff/comparator.toml, while signoff/akacat.toml keeps its schematic so that the planted clock driver fault is still simulated. When the merged extraction was first made by the layout target, the planted layout fault's build ran the extraction on a layout that fails LVS and stopped, which signoff counts as no catch. The extraction now has a target of its own (make extraction), and the fault builds only the layout.
+
 Crossings
 ---------
 

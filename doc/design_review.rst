@@ -120,7 +120,7 @@ The first build's results were read again against its waveforms and against a pr
    * - R19
      - The search truncates, so the residual lies anywhere up to one step, and steps reached 3.8 mV.
      - high
-     - The unit slice is one finger of the main device (1 of 28), for a step of about 1.7 to 2.4 mV.
+     - The unit slice is one finger of the main device (1 of 28). make budget measures a unit step of 1.875 to 2.5 mV over the bench taps and the three trim corners.
      - make budget, offset_trimmed
    * - R20
      - In the core the transitions ran from 1.75 mV below tap 1 to 7.85 mV above tap 15 with every code at 0, a kick that the trim cannot see.
@@ -130,7 +130,7 @@ The first build's results were read again against its waveforms and against a pr
    * - R21
      - decision_time_high was 1.94 ns at ss_1v08_125 with a 0.5/0.5 um tail.
      - medium
-     - The latch is driven by the preamplifier's outputs and has a 1/0.13 um clocked tail. The decision bench gave 0.42 to 0.47 ns at tt_1v20_27 and 0.72 to 0.81 ns at ss_1v08_125 on the schematic.
+     - The latch is driven by the preamplifier's outputs and has a 1/0.13 um clocked tail, and the SR latch devices are 2 um against the drawn wiring. On the extracted comparator the slowest decision is 1.57 ns at ss_1v08_125 (the CI run of the drawn comparator, both configurations).
      - decision_time_low, decision_time_high, the comparator configuration's decision_time
    * - R22
      - The whole CI run took 286 CPU minutes, 37 minutes on 8 cores, before any extraction.
