@@ -8,6 +8,8 @@ include xschem/netlist.mk
 include rtl/cosim.mk
 include budget/budget.mk
 include layout/layout.mk
+include flow/flow.mk
+include model/model.mk
 
 typ: all
 	signoff sim $(CONFIG) sine --corner tt_1v20_27

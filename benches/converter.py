@@ -10,6 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as measure_module  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "benches" / "measure.py"
 COSIM = ROOT / "build" / "cosim" / "akacat_cosim.so"
@@ -22,7 +25,7 @@ FULL_CODE = 15
 PERIOD = 5e-9
 FIRST_EDGE = 1e-9
 RESET_EDGES = 4
-TRIM_EDGES = 39
+TRIM_EDGES = 56
 FIRST_EVALUATION = TRIM_EDGES + 1
 STEP_TIME = 100e-12
 BRIDGE_DELAY = 10e-12
@@ -79,6 +82,7 @@ class Stimulus:
     count: int
     sine_start: float = None
     settled: list = field(default_factory=list)
+    lead: int = 1
 
     @property
     def last(self):
@@ -86,7 +90,7 @@ class Stimulus:
 
     @property
     def before(self):
-        return self.first - 1
+        return self.first - self.lead
 
     @property
     def after(self):
@@ -120,10 +124,12 @@ def ramp_levels(samples):
 
 def converter_stimulus(samples):
     ramp = ramp_levels(samples)
-    levels = {FIRST_EVALUATION - 1: HIGH_MARKER}
+    # the marker comes two evaluations ahead, so that the 0.5 V step down to the ramp has a
+    # whole cycle more to settle through the line into fifteen input pairs
+    levels = {FIRST_EVALUATION - 2: HIGH_MARKER, FIRST_EVALUATION - 1: ramp[0]}
     levels |= {FIRST_EVALUATION + n: level for n, level in enumerate(ramp)}
     levels[FIRST_EVALUATION + samples] = LOW_MARKER
-    return Stimulus("converter", RAMP_START, levels, FIRST_EVALUATION, samples, settled=ramp)
+    return Stimulus("converter", RAMP_START, levels, FIRST_EVALUATION, samples, settled=ramp, lead=2)
 
 
 def sine_stimulus():
@@ -425,6 +431,53 @@ def measure(*arguments):
     return lines
 
 
+def vin_source(stimulus, times):
+    """The input source behind the 100 ohm resistor at the given times: the steps and the sine."""
+    points = [(0.0, stimulus.initial)]
+    level = stimulus.initial
+    for evaluation in sorted(stimulus.levels):
+        start = step_time(evaluation)
+        points += [(start, level), (start + STEP_TIME, stimulus.levels[evaluation])]
+        level = stimulus.levels[evaluation]
+    points = np.asarray(points)
+    values = np.interp(times, points[:, 0], points[:, 1])
+    if stimulus.sine_start is not None:
+        late = times > stimulus.sine_start
+        values[late] -= SINE_AMPLITUDE * np.sin(2 * math.pi * sine_frequency() * (times[late] - stimulus.sine_start))
+    return values
+
+
+def model_figures(stimulus, corner, record, codes):
+    """The model at the same corner, from its own block runs: its transitions against the ramp's,
+    or its codes against the sine's. A mismatch sample is left out, because the block runs draw
+    other mismatch than the core."""
+    import model
+
+    if model.read_header(corner.header).mismatch:
+        return []
+    folder = corner.folder / "model"
+    try:
+        if stimulus.mode == "converter":
+            transistor = measure_module.ramp_transitions(stimulus.settled, codes)
+            if np.any(~np.isfinite(transistor)):
+                raise BenchError("the transistor ramp misses a transition, so the model is not compared")
+            modelled = model.model_transitions(corner.header, corner.netlist, folder)
+            error = np.max(np.abs(np.asarray(modelled) - transistor))
+            return [f"model_error_mv = {error * 1e3:.4f}"]
+        parameters = model.block_runs(corner.header, corner.netlist, folder)
+        edges = record.edge(stimulus.first) + PERIOD * np.arange(stimulus.count)
+        times = np.arange(0.0, edges[-1] + 2 * PERIOD, 10e-12)
+        waveform = np.column_stack([times, vin_source(stimulus, times)])
+        modelled = model.model_codes(parameters, waveform, edges, folder / "sine")
+        (corner.folder / "model_sine.txt").write_text("".join(f"{code}\n" for code in modelled))
+        differences = int(np.count_nonzero(np.asarray(modelled) != np.asarray(codes)))
+        return [f"model_code_differences = {differences}"] + \
+            [line.replace("sndr_db", "model_sndr_db") for line in
+             measure("sndr", corner.folder / "model_sine.txt", "--fin", sine_frequency(), "--fs", 1 / PERIOD)]
+    except (model.BenchError, measure_module.MeasureError) as error:
+        raise BenchError(f"model: {error}") from error
+
+
 def analyse(stimulus, corner, supply, logic):
     record = read_record(logic, corner.vdd)
     figures = []
@@ -452,6 +505,7 @@ def analyse(stimulus, corner, supply, logic):
         record_file = corner.folder / "sine.txt"
         record_file.write_text("".join(f"{code}\n" for code in codes))
         figures += measure("sndr", record_file, "--fin", sine_frequency(), "--fs", 1 / PERIOD)
+    figures += model_figures(stimulus, corner, record, codes)
     return figures
 
 

@@ -3,10 +3,17 @@ akacat decision: time from clock to output at 5 mV beyond the threshold, lowest 
 .param lsb={(vrefp-vrefn)/16}
 .param r_seg_l=21.3u
 
+* overdrive of the timed cycles, which the model bench also sets smaller
+.csparam overdrive=0.005
+
 vsup avdd 0 {vdd}
 
 * clock through a kit buffer and the clock driver, loaded as in the core
 vclk clk_src 0 pulse(0 {vdd} 0.2n 100p 100p 2.4n 5n)
+* a breakpoint at every read time, because one trim sample stepped over its stop and
+* ran to the end of the transient
+vmark mark 0 pulse(0 1 3.2n 10p 10p 1n 5n)
+rmark mark 0 1k
 xbuf clk_buf clk_src avdd 0 sg13g2_buf_4
 xdrv clk_buf clk_cmp avdd 0 clock_driver
 cw_clk clk_cmp 0 0.3p
@@ -153,11 +160,11 @@ while phase lt 4
     let vin = half * vt + (1 - half) * (vt + 0.04 * side)
   end
   if phase = 2
-    let vin = half * (th_rise + 0.005) + (1 - half) * (th_rise - 0.04)
+    let vin = half * (th_rise + overdrive) + (1 - half) * (th_rise - 0.04)
     let start_rise = cycle * period
   end
   if phase = 3
-    let vin = half * (th_fall - 0.005) + (1 - half) * (th_fall + 0.04)
+    let vin = half * (th_fall - overdrive) + (1 - half) * (th_fall + 0.04)
     let start_fall = cycle * period
   end
 end

@@ -11,6 +11,10 @@ rrefn vrefn_source vrefn 10
 vcal cal 0 dc 0
 
 vclk clk_source 0 pulse(0 {vdd} 0.2n 100p 100p 2.4n 5n)
+* a breakpoint at every read time, because one trim sample stepped over its stop and
+* ran to the end of the transient
+vmark mark 0 pulse(0 1 3.2n 10p 10p 1n 5n)
+rmark mark 0 1k
 xclk clk clk_source avdd 0 sg13g2_buf_4
 
 * vin from the 100 ohm line

@@ -3,12 +3,22 @@ akacat trim: offset, start-up search at 27 C, residual, and the held code at -40
 .param lsb={(vrefp-vrefn)/16}
 .param r_seg_l=21.3u
 
+* trim temperature, last phase and the code of the first phase, which the model bench
+* sets for its own runs
+.csparam trim_temp=27
+.csparam last_phase=4
+.csparam first_code=0
+
 vsup avdd 0 {vdd}
 
 * clock driver loaded as in the core, fed straight from the source. With the kit's
 * buffer in front, its inner node stopped the transient (timestep too small) in 6 to 9
 * of 30 mismatch samples at tt_1v20_27
 vclk clk_src 0 pulse(0 {vdd} 0.2n 100p 100p 2.4n 5n)
+* a breakpoint at every read time, because one trim sample stepped over its stop and
+* ran to the end of the transient
+vmark mark 0 pulse(0 1 3.2n 10p 10p 1n 5n)
+rmark mark 0 1k
 xdrv clk_src clk_cmp avdd 0 clock_driver
 cw_clk clk_cmp 0 0.3p
 vcal cal 0 dc 0
@@ -141,7 +151,7 @@ foreach n $taps
 end
 
 let temps = vector(5)
-let temps[0] = 27
+let temps[0] = trim_temp
 let temps[3] = -40
 let temps[4] = 125
 
@@ -158,7 +168,7 @@ let again = 1
 while again gt 0
   let again = 0
 
-  let code = 0 * tap
+  let code = 0 * tap + first_code
   let above = 0 * tap
   let first = 0 * tap
   let sgn = 0 * tap
@@ -193,7 +203,7 @@ while again gt 0
   let t_read = 3.2e-9
   let n_read = 0
 
-  while phase lt 5
+  while phase le last_phase
 
     * a new temperature starts a new transient; reset ends the paused one, whose time
     * would make the first stop lie in the past, and drops every alter, so the inputs
@@ -240,7 +250,11 @@ while again gt 0
     delete all
     stop when time = $&t_stop
     if cycle = 0
-      tran 100p 2u
+      if attempt lt 2
+        tran 100p 2u
+      else
+        tran 100p 2u 0 30p
+      end
     else
       resume
     end
@@ -254,8 +268,17 @@ while again gt 0
         let attempt = 1
         let again = 1
       else
-        echo trim: the transient did not end at its stop, no figure is printed
-        let failed = 1
+        if attempt = 1
+          * a stop stepped over with both methods, at the same cycle, was reached with
+          * other time points
+          echo trim: the transient did not end at its stop, run again with a 30 ps step limit
+          reset
+          let attempt = 2
+          let again = 1
+        else
+          echo trim: the transient did not end at its stop, no figure is printed
+          let failed = 1
+        end
       end
       break
     end
@@ -297,7 +320,10 @@ while again gt 0
           let hi0 = hi
           let done = 0 * tap
           let rounds = 0 * tap
-          let skip = 1
+          * the residual is read after the logic's wait: cal_done rises two windows
+          * (18 cycles) after cal falls, once the taps have settled from the last
+          * code's and the cal switches' charge
+          let skip = 18
         end
       else
         let live = 1 - done
@@ -326,6 +352,7 @@ while again gt 0
               let before = result + 0
               let phase = 1
               let sub = 0
+              let code = 0 * tap
               alter vcal dc = $&vh
             end
             if phase = 4
@@ -365,16 +392,24 @@ if failed = 0
   let hot = 1000 * hot
   let i = 0
   foreach n $taps
-    let x = final[i]
-    echo trim_code_t{$n} = $&x
+    if last_phase ge 1
+      let x = final[i]
+      echo trim_code_t{$n} = $&x
+    end
     let x = before[i]
     echo offset_before_t{$n}_mv = $&x
-    let x = after[i]
-    echo offset_after_t{$n}_mv = $&x
-    let x = cold[i]
-    echo offset_cold_t{$n}_mv = $&x
-    let x = hot[i]
-    echo offset_hot_t{$n}_mv = $&x
+    if last_phase ge 2
+      let x = after[i]
+      echo offset_after_t{$n}_mv = $&x
+    end
+    if last_phase ge 3
+      let x = cold[i]
+      echo offset_cold_t{$n}_mv = $&x
+    end
+    if last_phase ge 4
+      let x = hot[i]
+      echo offset_hot_t{$n}_mv = $&x
+    end
     let i = i + 1
   end
 end

@@ -20,6 +20,10 @@ vsup avdd 0 {vdd}
 * buffer in front, its inner node stopped the transient (timestep too small) in 6 to 9
 * of 30 mismatch samples at tt_1v20_27
 vclk clk_src 0 pulse(0 {vdd} 0.2n 100p 100p 2.4n 5n)
+* a breakpoint at every read time, because one trim sample stepped over its stop and
+* ran to the end of the transient
+vmark mark 0 pulse(0 1 3.2n 10p 10p 1n 5n)
+rmark mark 0 1k
 xdrv clk_src clk_cmp avdd 0 clock_driver
 cw_clk clk_cmp 0 0.3p
 vcal cal 0 dc 0

@@ -84,6 +84,8 @@ In the first 30-sample trim run at tt_1v20_27 with one transient a temperature, 
 
 Trapezoidal integration at reltol 1e-3 cured tt_1v20_27 (30 of 30) but still stopped 11 of 30 samples at ff_1v32_m40, and at reltol 5e-4 it stopped 3 of 30 there. Gear at reltol 1e-4 cured every stopped sample tried, at twice the run time. The trim bench therefore runs trapezoidal at 5e-4 and runs a stopped sample once more from the start with gear at 1e-4, and every bench that stops and resumes a transient checks that the transient ended exactly at its stop.
 
+A 30-sample run at tt_1v20_27 on the drawn comparator with 1.2 um loads (signoff sim, trim) still printed nothing for one sample, both with trapezoidal integration and with gear. Its transient at -40 C passed the read time of its seventh cycle without stopping and ran to the end, in both attempts at the same cycle. A pulse source whose corners fall on every read time now gives the simulator a breakpoint there, and the same sample then stopped at every read and met every row. The trim, decision and kick benches and the budget's decks carry that source. The next 30-sample run at ss_1v08_125 still lost one sample in the same way, at 125 C, with both methods. The trim bench now runs such a sample a third time with a 30 ps limit on the time step, which gives the simulator other time points.
+
 Input steps that did not settle
 -------------------------------
 
@@ -101,7 +103,7 @@ The wider loads halve the preamplifier's gain, so more of the latch's offset rea
 Extraction that slows the converter
 -----------------------------------
 
-Magic extracts each finger of a multi-finger device as a device of its own, so the drawn comparator has 150 devices against the schematic's 86. One converter run at tt_1v20_27 on that extraction had not finished after 90 minutes, against 22 minutes on the schematic (signoff sim, converter, one thread each, run side by side). layout/merge.py merges the parallel fingers of Magic's extraction back into one device each and keeps every capacitor, and signoff/akacat.toml simulates that netlist. A 2-sample trim run at tt_1v20_27 then took about as long as on the schematic.
+Magic extracts each finger of a multi-finger device as a device of its own, so the drawn comparator has 150 devices against the schematic's 86. One converter run at tt_1v20_27 on that extraction had not finished after 90 minutes, against 20 minutes (1202 s) on the schematic (signoff sim, converter, one thread each, run side by side). layout/merge.py merges the parallel fingers of Magic's extraction back into one device each and keeps every capacitor, and signoff/akacat.toml simulates that netlist. A 2-sample trim run at tt_1v20_27 then took about as long as on the schematic.
 
 Trim rows on the drawn comparator
 ---------------------------------
@@ -111,6 +113,30 @@ The whole signoff run of signoff/akacat.toml on the merged extraction met every 
 A probe of the trim bench that held every bisection trial for two evaluations and read the second (signoff sim, trim, tt_1v20_27, 2 samples, extraction, not kept) gave the same kind of result, with residuals of -4.06, -2.06, -1.06 and -0.06 mV. The memory is therefore not of the last decision alone. A residual just below a trial point means that the trial there read above and every later trial below it read below, as if the threshold followed the inputs of the last few trials. The schematic shows a trace of the same effect (21 of 210 residuals at -0.06 mV at tt_1v20_27). The tap node settles through the ladder's resistance into its decoupling capacitor over tens of nanoseconds, and the kick that each decision leaves on it depends on the input. A second probe fed each tap through 1 ohm instead of its share of the ladder (same run otherwise, not kept). Its residuals spread over -2.56 to 1.56 mV with no cluster at a trial point, and both samples met 4 mV. A third probe added 5 fF from each preamplifier output to the other side's gate in the merged extraction (ideal capacitors, not kept), which cancels the decision's differential kick through the pair's gate-drain capacitance. The clustering stayed (-4.06 mV at three taps of each sample), so that path is not the main one. The taps' memory of the last inputs is the cause, and it must be cut at the comparator, for example by a smaller kick on the tap-side gate or a path from the gate to the tap that the kick cannot charge, because the taps of the core have the same resistance and capacitance.
 
 The budget study (make budget) shows a third problem that the wider loads brought. With half the preamplifier's gain, the StrongARM carries 3.9 to 4.6 mV of the offset's sigma at the input against 1.8 mV for the pair, so the untrimmed sigma is 4.4 to 5.0 mV by sensitivity, and seven steps cover only 2.8 to 3.2 sigma. The untrimmed offset reached -17.9 mV at ff_1v32_m40, beyond the trim. The gates still dip 7 to 18 mV as the StrongARM fires, through the pair's gate-drain capacitance. The fix must remove the latch's kick from the preamplifier's outputs and gates at its source, so that the loads can return to a higher gain.
+
+Latch outputs beside the gates, and taps that had not settled
+--------------------------------------------------------------
+
+The clustering of the residuals after the trim on the drawn comparator had two causes, both found in the extraction and the trim bench.
+
+The track order of the Tcl script put the SR latch outputs' spines and tracks beside the preamplifier's gates, with 4.37 fF from q_n to the tap-side gate and 4.08 fF from q to the vin-side gate. Each change of decision put about 5 fC on the tap-side gate, which the tap's decoupling capacitor took and its share of the ladder returned over tens of nanoseconds, so the threshold followed the last decisions. The script now places the SR latch's nets nearest the middle and the preamplifier's gates outermost. The largest coupling from a net that switches with the decision to a gate is now 0.74 fF (a StrongARM node). With the new order, core_kick came to -0.48 to 0.23 mV at tt_1v20_27 and -0.85 to 0.13 mV at ff_1v32_m40 (signoff sim, kick, extraction), against about -3 mV before. A first reorder put the SR latch's inverted input copy (s_x) beside out_in and slowed the decision at ss_1v08_125 from 1.57 to 1.63 ns, so neighbours are now nets that move the same way as a decision resolves, which gave 1.53 ns.
+
+The residual after the trim was still read 2 to 3 mV low against the same samples held at -40 C in a fresh transient (-6.06 mV at worst in 3 samples at tt_1v20_27, signoff sim, trim, extraction). The bench read the residual one cycle after cal fell, as the logic then raised cal_done. At that moment each tap still carried the charge of the last code change (a slice's gate charged from the source node to the tap) and of the cal switches, which the tap returns through its share of the ladder in about 35 ns at the middle tap when all fifteen comparators switch together. Probes of the trim bench that skipped 9 and 27 cycles after cal fell gave -3.06 and -2.44 mV at worst on the same samples. The logic now waits two search windows (18 cycles) with cal low before cal_done, so trim_cycles is 56 against the limit of 64, and the trim bench reads the residual after the same wait. A 30-sample run at ff_1v32_m40 then met offset_trimmed (-3.06 to 1.69 mV) and offset_held_cold (-3.94 mV), and missed offset_held_hot with 9.46 mV in 3 of 30 samples (signoff sim, trim, extraction).
+
+Held codes that drifted when hot
+--------------------------------
+
+With the preamplifier loads at 2.4 um, its gain was about half of the first redesign's, so the StrongARM's offset reached the input at about twice its share, and the StrongARM's offset drifts with temperature in a way that the slices, which act in the pair, do not follow. offset_held_hot missed 8 mV at ff_1v32_m40 in this way (9.46 mV, above). The loads had been widened against a hysteresis of the drawn comparator, and most of that hysteresis came from the SR latch outputs beside the gates, which the new track order removed. The loads returned to 1.2 um. The same 30 samples at ff_1v32_m40 then gave -2.56 to 2.44 mV after the trim, -2.94 mV at worst held at -40 C and 4.81 mV at worst held at 125 C, with the untrimmed offset within -8.38 to 3.88 mV against -11.4 to 13.4 mV (signoff sim, trim, extraction). The decision at ss_1v08_125 became faster with the higher gain, 1.45 ns against 1.53 ns, and core_kick stays within -1.65 to 0.13 mV at every corner (signoff sim, decision and kick, extraction).
+
+Sampling instants that moved with the tap
+-----------------------------------------
+
+The first model runs at ss_1v08_m40 gave 22.36 to 22.44 dB of SNDR over four mismatch samples and 22.39 dB without mismatch, against 23 dB (signoff sim, model, extraction). Its sampling deck put the comparator at tap 1 0.74 ns (rising) and 0.78 ns (falling) ahead of the clock edge, against 0.51 and 0.47 ns at taps 8 and 15. With every instant set to the mean, the same parameters gave 25.30 dB, so the skew over the taps was the whole loss, since a near-Nyquist full-scale sine moves about 5 mV in 40 ps. At tap 1 (0.675 V) at 1.08 V and -40 C the NMOS of the vin mux switch is off and its 8 um PMOS conducts with little overdrive, so the vin gate's RC is largest there. The PMOS of all four mux switches (vin, cal, and the tap side's switch and its off copy, which keep the two gates' loads equal) grew to 24 um in three fingers. The skew fell to 0.11 ns (0.58 ns at tap 1, 0.47 ns at tap 15) and the SNDR to 24.80 dB at ss_1v08_m40 without mismatch (same bench).
+
+Model runs that cost too much
+-----------------------------
+
+One model run first took 6 to 8 CPU minutes, of which the trim deck of fifteen comparators took about 190 s, the kick deck 108 s and the decision and sampling decks another 90 s. The kick, its references, the decision times and the sampling instants are taken without mismatch, so they are the same for the four samples of a corner. The first sample's run now keeps its log in build/model/shared under the hash of the deck and of every file that it includes, and the others wait for it and read it. The plain header drops the sample's title and seed, which otherwise made every sample's hash differ.
 
 Widened windows that bounced
 ----------------------------
@@ -154,3 +180,31 @@ Each block's shortest bench was run once at the crossings of slow and cold, fast
      - -0.18, 0.13, 0.18
 
 Every block works at every crossing, on the schematic. The decision time and the ladder current meet their limits with wide margin. Comparator 15 misses the 2 mV of the project's own core_kick row at ff_1v08_125 with -2.63 mV. The trim bench at that corner, run from its deck with the corner's models, no mismatch and its first temperature set to 125 C, gives -3.375 mV at tap 15 and -1.875 mV at tap 13 at code 0 in conversion, while the search in calibration ends at code 0. The offset is therefore a difference between calibration and conversion that grows towards the top of the range at high temperature and low supply, and not a kick of the other comparators. It is listed in signoff/pending under the project's own key crossing_ff_1v08_125 until its cause is found.
+
+The same benches were run again on the drawn comparator, after the track order and the load width changed (the sections above), with the same command:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision time (ns)
+     - Ladder current (uA)
+     - Core kick, comparators 1, 8, 15 (mV)
+   * - ss_1v08_m40 (ss, 1.08 V, -40 C, wcs)
+     - 1.18 to 1.27
+     - 177.8
+     - -1.18, 0.13, -0.82
+   * - ff_1v08_125 (ff, 1.08 V, 125 C, bcs)
+     - 0.90 to 0.98
+     - 141.1
+     - -0.61, 0.13, -0.13
+   * - ss_1v08_125_bcs (ss, 1.08 V, 125 C, bcs)
+     - 1.37 to 1.45
+     - 141.1
+     - -1.11, 0.12, -0.64
+   * - ff_1v32_m40_wcs (ff, 1.32 V, -40 C, wcs)
+     - 0.49 to 0.52
+     - 177.8
+     - -1.68, 0.13, -1.32
+
+Every block works at every crossing on the drawn comparator and meets its rows, and comparator 15 at ff_1v08_125 now sits -0.13 mV from its tap. The crossing is therefore no longer pending. Its -2.63 mV on the schematic was not traced to a cause before the comparator changed.

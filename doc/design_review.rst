@@ -25,7 +25,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
    * - R3
      - A width trim follows I_D/g_m, which moves with temperature, so a held code drifts by the correction times (1 - k).
      - high
-     - The pair keeps 2.5 um2 a side (4.2 um by 0.6 um). The study takes k from runs at -40, 27 and 125 C.
+     - The pair is 28 unit fingers of 0.6/0.6 um a side (10.1 um2), and each slice is one to four more such fingers. The study takes k from runs at -40, 27 and 125 C.
      - offset_held_cold, offset_held_hot, make budget
    * - R4
      - The step grows from the lowest tap to the highest, so one slice size cannot meet both the range and the step limit.
@@ -50,7 +50,7 @@ The plan was reviewed once before any design work, by reviewers who had no part 
    * - R8
      - When cal falls, the gates return their tap charge to the vin line and corrupt the first conversion.
      - medium
-     - One cycle is discarded after cal falls, and cal_done rises at edge 39.
+     - cal_done rises two search windows (18 cycles) after cal falls, at edge 56, so that vin and the taps recover before the first conversion (see R42).
      - the logic testbench, trim_cycles
    * - R9
      - The current through the 10 ohm reference sources moves the end taps by about 2 mV.
@@ -115,7 +115,7 @@ The first build's results were read again against its waveforms and against a pr
    * - R18
      - The untrimmed sigma of 4.0 to 7.2 mV was about twice what the pair alone gives, because the latch added as much as the pair.
      - high
-     - The pair grew to 28 unit fingers of 0.6/0.6 um a side (10.1 um2), and the latch sits behind the preamplifier's gain, which divides its offset at the input. With the loads widened to 2.4 um against the drawn wiring (see the design notes) the gain halved, and make budget puts 1.8 mV of sigma on the pair against 3.9 to 4.6 mV on the StrongARM, so the untrimmed sigma is 4.4 to 5.0 mV by sensitivity. The case is open.
+     - The pair grew to 28 unit fingers of 0.6/0.6 um a side (10.1 um2), and the latch sits behind the preamplifier's gain, which divides its offset at the input. The loads were widened to 2.4 um against the drawn wiring for a while, which halved the gain, and returned to 1.2 um once the SR latch outputs no longer ran beside the gates (see the design notes). make budget then puts 1.77 mV of sigma on the pair against 1.5 to 1.8 mV on the StrongARM, and the untrimmed sigma is 2.2 to 2.7 mV, within the 4 mV target. The latch still adds about as much as the pair.
      - make budget (split between pair and latch), offset_untrimmed (printed), offset_trimmed
    * - R19
      - The search truncates, so the residual lies anywhere up to one step, and steps reached 3.8 mV.
@@ -205,7 +205,7 @@ The static preamplifier, the clocked-tail latch and the single cell changed the 
    * - R33
      - At ss_1v08_125 the preamplifier's gain falls to 2.9, so the latch's offset may be more than half of the pair's at the input.
      - medium
-     - The budget prints the split between pair and latch by sensitivity. With the present 2.4 um loads the StrongARM carries 3.9 to 4.6 mV of sigma at the input against 1.8 mV for the pair, so the case stands and is open.
+     - The budget prints the split between pair and latch by sensitivity. With the 1.2 um loads the StrongARM carries 1.5 to 1.8 mV of sigma at the input against 1.77 mV for the pair (44 to 51 % of the variance on the pair), more than half of the pair's part. The trim rows are met with that split, so the sizes stand.
      - make budget, offset_untrimmed (printed)
    * - R34
      - With a unit step of 1.7 to 2.4 mV, seven steps cover about 13.6 mV, or 3.4 sigma only if sigma is at most 4 mV. With r of about 0.12 the worst residual is about s (1 + 2.5 sqrt(7) r), 3.6 mV.
@@ -230,8 +230,8 @@ The static preamplifier, the clocked-tail latch and the single cell changed the 
    * - R38
      - Settling of the taps and the skew of the sampling instant over the taps.
      - low
-     - None needed. The reviewer's estimate puts the taps' settling well within the period and the skew at about 4 mV equivalent at full-scale slope, inside the code error rows.
-     - code_error, the converter bench
+     - The skew needed nothing, at about 4 mV equivalent at full-scale slope, inside the code error rows. The taps settle within the period from a conversion's kick, but not from the charge that the end of the trim leaves on them, which takes tens of nanoseconds (R42).
+     - code_error, the converter bench, offset_trimmed
    * - R39
      - The trim bench widened its window asymmetrically at its high edge, so a second widening could skip a stretch of offsets.
      - medium
@@ -247,3 +247,49 @@ The static preamplifier, the clocked-tail latch and the single cell changed the 
      - low
      - None needed. The PMOS current source of the diode has no second stable state, so the branch starts with the supply.
      - every transient bench, each of which starts from the operating point
+
+Review of the wait after the trim
+---------------------------------
+
+The residual after the trim on the drawn comparator read 2 to 3 mV low because the taps had not settled when it was read, and the sequencer was changed to wait two search windows with cal low before cal_done. A reviewer who had no part in the change read it against the specification and the plan. It ran the logic testbench in Icarus on the changed logic and a numpy model of the ladder against the trim bench's tap networks, and no SPICE. It found no locked row at risk and raised R42 to R47.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R42
+     - Eighteen cycles give the middle tap only 2.1 time constants at wcs and 27 C, so about 0.3 mV (typical) to 0.8 mV (trimmed at 125 C) of the charge is left at the first conversion, always on the negative side.
+     - medium
+     - The wait cannot exceed 26 cycles within the 64 of trim_cycles. The remainder was measured instead: the 30-sample trim runs on the drawn comparator meet offset_trimmed with 0.8 mV or more to spare at every trim corner.
+     - offset_trimmed
+   * - R43
+     - The trim bench's single tap resistor settles the outer taps faster than the ladder does.
+     - low
+     - None needed. The difference is at most 0.15 mV after 90 ns, and the bench is slightly pessimistic at the middle tap. Its search also changes codes every two cycles against the logic's nine, which leaves the taps more charge when cal falls.
+     - the design notes
+   * - R44
+     - The documents still gave the old count of 39 cycles with one cycle of recovery.
+     - medium
+     - The README, the design notes, R8, R38 and the datasheet give 56 cycles. The model runs the logic itself and waits for cal_done. The plan's own count is not the project's to edit.
+     - logic_bench, trim_cycles
+   * - R45
+     - CI run time grows, by about 10 % for a converter run, 17 % for a sine run and 17 more evaluations for each trim sample.
+     - medium
+     - Measured in the CI run and given in the README's run-time table. The benches keep the wait, because they must mirror the product.
+     - the README's run-time table
+   * - R46
+     - The cause was not separated from the layout fix made at the same time.
+     - low
+     - The design notes give the trim runs with one, nine and 27 cycles of wait on the same extraction with the new track order, so the remaining cause after the layout fix is the taps' settling.
+     - offset_trimmed, the design notes
+   * - R47
+     - The logic testbench did not invert the tie comparator after cal fell, and the co-simulation test read the codes only before cal_done.
+     - low
+     - The logic testbench inverts every comparator's answer from the fall of cal on, and the co-simulation test reads the codes again at 375 ns and requires them unchanged.
+     - tests/test_logic.py, tests/test_logic_cosim.py
+

@@ -665,20 +665,25 @@ proc comparator {} {
         if {![dict exists $entry row]} {fail "cell $cell is placed in no row"}
     }
 
-    # mirrored net pairs, latch nodes first so that they get the shortest
-    # spines. the preamplifier's outputs and gates are spaced because the kick
-    # of each decision decays on them with their wiring capacitance and is
-    # still there at the next one, which shows as hysteresis. the latch nodes
-    # and the sr outputs are spaced because coupling between them slows
-    # regeneration
+    # mirrored net pairs, the sr latch's nodes nearest the middle and the
+    # preamplifier's gates outermost, so that no net that switches with the
+    # decision runs beside a gate: with the sr outputs beside the gates' spines
+    # the drawn cut had 4.4 fF from q_n to the tap-side gate, and each change
+    # of decision left its charge on the tap's slow rc. neighbours move the
+    # same way as a decision resolves (q beside s_x, s_nb beside out), since
+    # out_in beside s_x, its inverted copy, slowed the decision by 55 ps at
+    # ss_1v08_125. the preamplifier's
+    # outputs and gates are spaced because the kick of each decision decays on
+    # them with their wiring capacitance and is still there at the next one,
+    # which shows as hysteresis. the latch nodes and the sr outputs are spaced
+    # because coupling between them slows regeneration
     set nets [lsort -unique [concat {*}[lmap {name device} $devices {dict values [dict filter $device key d g s]}]]]
-    set pairs [lmap net {out_in latch_x_in d_in pair_g_in} {
+    set analog [lmap net {out_in latch_x_in d_in pair_g_in} {
         if {$net ni $nets || [regsub {_in$} $net _ref] ni $nets} continue
         list $net [regsub {_in$} $net _ref]
     }]
-    lappend pairs {q q_n}
-    set spaced $pairs
-    lappend pairs {sr_s_nb sr_r_nb} {sr_s_x sr_r_x}
+    set pairs [list {q q_n} {sr_s_x sr_r_x} {sr_s_nb sr_r_nb} {*}$analog]
+    set spaced [list {q q_n} {*}$analog]
     foreach net $nets {
         if {[regexp {^(.*)_in([0-9]*(_.*)?)$} $net -> stem tail] && "${stem}_ref$tail" in $nets} {
             set pair [list $net ${stem}_ref$tail]

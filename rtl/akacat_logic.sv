@@ -52,13 +52,18 @@ module akacat_logic (
         end
     end
 
-    // trim sequencer: step 0 settles, 1 sign, 2 to 4 bits 2 to 0, 5 waits.
-    // A window has nine edges, slot 0 discards the settling evaluation and
-    // slot 8 decides. Reset loads slot 7 so that step 0 covers edges 1 and 2.
+    // trim sequencer: step 0 settles, 1 sign, 2 to 4 bits 2 to 0, 5 and 6
+    // wait with cal low. A window has nine edges, slot 0 discards the settling
+    // evaluation and slot 8 decides. Reset loads slot 7 so that step 0 covers
+    // edges 1 and 2. The two waiting windows (90 ns) let each tap settle from
+    // the charge of the slices and the cal switches, which its decoupling
+    // capacitor takes and its share of the ladder returns in about 35 ns at the
+    // middle tap when every comparator switches at once; with one cycle of
+    // wait, the residual after the trim read 2 to 3 mV low.
     localparam logic [2:0] STEP_SIGN = 3'd1;
     localparam logic [2:0] STEP_BIT0 = 3'd4;
-    localparam logic [2:0] STEP_WAIT = 3'd5;
-    localparam logic [2:0] STEP_DONE = 3'd6;
+    localparam logic [2:0] STEP_LAST = 3'd6;
+    localparam logic [2:0] STEP_DONE = 3'd7;
 
     logic [2:0] step;
     logic [3:0] slot;
@@ -80,10 +85,7 @@ module akacat_logic (
             slot <= (slot == 4'd8) ? 4'd0 : slot + 4'd1;
             if (slot == 4'd8) step <= step + 3'd1;
             if (decide && step == STEP_BIT0) cal <= 1'b0;
-            if (step == STEP_WAIT) begin
-                cal_done <= 1'b1;
-                step     <= STEP_DONE;
-            end
+            if (step == STEP_LAST && slot == 4'd8) cal_done <= 1'b1;
         end
     end
 

@@ -26,7 +26,7 @@ def square(time, rising, vdd=1.2, width=2.5e-9):
     return values
 
 
-def synthetic_record(stimulus, codes_by_evaluation, trim=None, done_edge=39):
+def synthetic_record(stimulus, codes_by_evaluation, trim=None, done_edge=56):
     """A logic.txt table as the deck writes it, with a clock 150 ps behind its source."""
     time = np.arange(0, converter.stop_time(stimulus), 10e-12)
     vdd = CORNER.vdd
@@ -186,11 +186,11 @@ def ramp_codes(stimulus, latency_shift=0):
     return codes
 
 
-def test_record_counts_39_trim_edges(tmp_path):
+def test_record_counts_56_trim_edges(tmp_path):
     stimulus = converter.converter_stimulus(8)
     table = synthetic_record(stimulus, ramp_codes(stimulus))
     record = converter.read_record(write_table(tmp_path / "logic.txt", table), CORNER.vdd)
-    assert record.trim_cycles() == 39
+    assert record.trim_cycles() == 56
     converter.check_clock(record, stimulus)
     converter.check_settled(record, stimulus)
 

@@ -41,9 +41,10 @@ def test_logic_cosim():
         assert bad not in log, log
 
     assert "cal falls at edge 38" in log, log
-    assert "cal_done rises at edge 39" in log, log
+    assert "cal_done rises at edge 56" in log, log
     assert "dout leaves 0 at edge 50" in log, log
     for k, code in enumerate(CODES, 1):
         assert _measure(log, f"code{k}") == code, f"comparator {k}"
+        assert _measure(log, f"held{k}") == code, f"comparator {k} after cal_done"
     for i, level in enumerate(DOUT):
         assert _measure(log, f"dout{i}") == level, f"step {i}"

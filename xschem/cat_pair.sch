@@ -114,7 +114,8 @@ N 1450 1200 1480 1200 {lab=en_ref2_b}
 N 1520 1170 1520 1140 {lab=gs_ref2}
 N 1520 1230 1520 1260 {lab=sp}
 N 1520 1200 1600 1200 {lab=vss}
-T {input mux, pmos carries the low taps when slow and cold} -120 1370 0 0 0.3 0.3 {}
+T {input mux, pmos carries the low taps when slow and cold; at 8 um it set tap 1's
+sampling instant 0.27 ns ahead of tap 15 at ss_1v08_m40, 24 um leaves 0.11 ns} -120 1370 0 0 0.3 0.3 {}
 N -50 1500 -20 1500 {lab=cal_b}
 N 20 1470 20 1440 {lab=vin}
 N 20 1530 20 1560 {lab=g_in}
@@ -161,8 +162,8 @@ N 550 2100 580 2100 {lab=vss}
 N 620 2070 620 2040 {lab=vdd}
 N 620 2130 620 2160 {lab=nbias}
 N 620 2100 700 2100 {lab=vdd}
-T {triode loads, short and wide so the outputs forget the kick within the reset phase,
-with the drawn wiring on d_in and d_ref} -120 2270 0 0 0.3 0.3 {}
+T {triode loads, short so the outputs forget the kick within the reset phase; 1.2 um keeps
+the gain that divides the latch's offset, which 2.4 um halved} -120 2270 0 0 0.3 0.3 {}
 N -50 2400 -20 2400 {lab=vss}
 N 20 2370 20 2340 {lab=vdd}
 N 20 2430 20 2460 {lab=d_in}
@@ -388,7 +389,7 @@ C {lab_pin.sym} -50 1500 0 0 {name=l105 sig_type=std_logic lab=cal_b}
 C {lab_pin.sym} 20 1440 0 1 {name=l106 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 20 1560 0 1 {name=l107 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 100 1500 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=mp_vin l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=mp_vin l=0.13u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 250 1500 0 0 {name=l109 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 320 1440 0 1 {name=l110 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 320 1560 0 1 {name=l111 sig_type=std_logic lab=vin}
@@ -398,7 +399,7 @@ C {lab_pin.sym} 550 1500 0 0 {name=l113 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 620 1440 0 1 {name=l114 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 620 1560 0 1 {name=l115 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 700 1500 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=mp_cal l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=mp_cal l=0.13u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 850 1500 0 0 {name=l117 sig_type=std_logic lab=cal_b}
 C {lab_pin.sym} 920 1440 0 1 {name=l118 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 920 1560 0 1 {name=l119 sig_type=std_logic lab=tap}
@@ -408,7 +409,7 @@ C {lab_pin.sym} -50 1800 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1740 0 1 {name=l122 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 20 1860 0 1 {name=l123 sig_type=std_logic lab=g_ref}
 C {lab_pin.sym} 100 1800 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=mp_tap l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=mp_tap l=0.13u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 250 1800 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1740 0 1 {name=l126 sig_type=std_logic lab=g_ref}
 C {lab_pin.sym} 320 1860 0 1 {name=l127 sig_type=std_logic lab=tap}
@@ -418,7 +419,7 @@ C {lab_pin.sym} 550 1800 0 0 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1740 0 1 {name=l130 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 620 1860 0 1 {name=l131 sig_type=std_logic lab=g_ref}
 C {lab_pin.sym} 700 1800 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=dp_tap l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=dp_tap l=0.13u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 850 1800 0 0 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1740 0 1 {name=l134 sig_type=std_logic lab=g_ref}
 C {lab_pin.sym} 920 1860 0 1 {name=l135 sig_type=std_logic lab=tap}
@@ -438,12 +439,12 @@ C {lab_pin.sym} 550 2100 0 0 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 2040 0 1 {name=l146 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 2160 0 1 {name=l147 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 700 2100 0 1 {name=l148 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=l_in l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=l_in l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -50 2400 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2340 0 1 {name=l150 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2460 0 1 {name=l151 sig_type=std_logic lab=d_in}
 C {lab_pin.sym} 100 2400 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=l_ref l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=l_ref l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 250 2400 0 0 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 2340 0 1 {name=l154 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 2460 0 1 {name=l155 sig_type=std_logic lab=d_ref}

@@ -15,12 +15,13 @@
 * Clocks: clk 200 MHz, 50 % duty, first rising edge at 2.5 ns; clk_cmp is
 * clk delayed by 0.3 ns.  rst_n rises at 21 ns, so rising clk edge n after
 * reset release is at 17.5 ns + 5 ns * n.  Expected: cal falls at edge 38
-* (207.5 ns), cal_done rises at edge 39 (212.5 ns), each plus the d_cosim
+* (207.5 ns), cal_done rises at edge 56 (297.5 ns), each plus the d_cosim
 * output delay; final codes
 *   +7 +6 +5 +3 +1 0 0 +7 0 0 -1 -2 -4 -6 -7
 * and dout equal to the staircase level two cycles after each step.  The
 * first step (260 ns) comes just before clk_cmp falls in cycle 48, so
-* evaluation 48 sees it and dout leaves 0 at edge 50 (267.5 ns).
+* evaluation 48 sees it and dout leaves 0 at edge 50 (267.5 ns).  The codes are read
+* again at 375 ns, after cal_done, while the staircase runs, and must not have moved.
 
 .param x1=-10
 .param x2=-6.9
@@ -134,6 +135,22 @@ echo "cal_done rises at edge" $&edge_done
 meas tran t_dout when v(dval)=1.5 rise=1 td=230n
 let edge_dout = floor((t_dout - 17.5n) / 5n + 0.5)
 echo "dout leaves 0 at edge" $&edge_dout
+* read first, because a measure's result shadows the node of the same name
+meas tran held1 find v(code1) at=375n
+meas tran held2 find v(code2) at=375n
+meas tran held3 find v(code3) at=375n
+meas tran held4 find v(code4) at=375n
+meas tran held5 find v(code5) at=375n
+meas tran held6 find v(code6) at=375n
+meas tran held7 find v(code7) at=375n
+meas tran held8 find v(code8) at=375n
+meas tran held9 find v(code9) at=375n
+meas tran held10 find v(code10) at=375n
+meas tran held11 find v(code11) at=375n
+meas tran held12 find v(code12) at=375n
+meas tran held13 find v(code13) at=375n
+meas tran held14 find v(code14) at=375n
+meas tran held15 find v(code15) at=375n
 meas tran code1 find v(code1) at=230n
 meas tran code2 find v(code2) at=230n
 meas tran code3 find v(code3) at=230n

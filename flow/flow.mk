@@ -1,0 +1,3 @@
+.PHONY: flow
+flow:
+	python3 flow/run.py

@@ -1,0 +1,14 @@
+* The cells of bench converter
+* comparator, extracted by the project
+* comparator
+.subckt comparator vin tap clk cal en_in0 en_in1 en_in2 en_ref0 en_ref1 en_ref2 q vdd vss
+.ends comparator
+* ladder
+.subckt ladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss
+.ends ladder
+* clock_driver
+.subckt clock_driver clk clk_cmp vdd vss
+.ends clock_driver
+* sg13g2_inv_1
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends sg13g2_inv_1

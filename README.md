@@ -17,6 +17,8 @@ clk ---> clock_driver ---> clk_cmp (comparators, logic)    akacat_logic: thermom
 
 The analog blocks are xschem leaves in xschem/ (ladder, cat_pair, strongarm, sr_latch, clock_driver). Each comparator is a static preamplifier (cat_pair) in front of a StrongARM latch with a clocked tail and an SR latch. The comparator and the core that instantiate the leaves are SPICE in spice/. The encoder and the trim search are SystemVerilog in rtl/, and the benches co-simulate them with the transistors through ngspice's d_cosim and Verilator.
 
+model/akacat_model.sv is a real-number model of the converter for Icarus Verilog. It instantiates akacat_logic itself and takes every comparator's offset, step, kick, decision time and sampling instant, and the ladder's taps, from short block runs at the corner and mismatch sample under test (benches/model.py). tb/ holds the logic's own testbench and its reset test, and flow/ takes the logic through the kit's stock OpenROAD flow. doc/datasheet.rst is the datasheet.
+
 The comparator and the clock driver are drawn by one Magic Tcl script, layout/comparator.tcl, which reads every device and size from the comparator's netlist. The main devices and slices of both sides stand in one common-centroid column with dummies at its ends. Every bench simulates the comparator from its extraction, with Magic's parallel fingers merged back into the schematic's devices by layout/merge.py. The ladder, the clock driver and the kit cells of the benches are simulated from their schematics. layout/rules.py measures two rules of the kit (LU.b and the wide-metal spacing) on every drawn cell. doc/comparator_layout.png is drawn from the layout by layout/plot.py (make layout-plot).
 
 ## Results
@@ -53,6 +55,8 @@ On the schematic, before the preamplifier loads were widened against the drawn w
     make typ      the whole converter in ngspice at typical: trim, then a near-Nyquist sine, with power and SNDR
     make test     builds the netlists, the layout, its extraction and the co-simulation library, and runs every test
 
+`make flow` takes akacat_logic through the kit's stock OpenROAD flow (flow/run.py) at the slow and fast corners with a 5 % derate and prints its route violations and its worst setup and hold slack; its work lands in build/flow. `python3 tb/run.py logic` and `python3 tb/run.py reset` run the logic's own testbench and its reset test in Icarus Verilog.
+
 `make cal CORNER=ss_1v08_125` runs the start-up trim on transistors with the logic co-simulated, and prints each comparator's code and the distance of its transition from its tap. `make budget` prints the offset budget and the slice study (see the budget's own README). `make netlist`, `make cosim`, `make layout` and `make extraction` build the netlists from the schematics, the d_cosim library, the GDS of the drawn cells and the merged extraction. `make layout-rules` prints the rule script's figures for every drawn cell.
 
 ## Sign-off
@@ -61,12 +65,12 @@ The project is judged by `signoff`, a sign-off command that must be installed on
 
 | Configuration | Kind | Contents |
 | --- | --- | --- |
-| signoff/akacat.toml | models | every row of the specification, every bench at every corner, the clock driver fault |
+| signoff/akacat.toml | models | every row of the specification, every bench at every corner, the logic testbench, the reset test and the OpenROAD flow, the clock driver and logic faults |
 | signoff/comparator.toml | analog | DRC, LVS and extraction of the drawn comparator and clock driver, their decision time at every corner, the layout fault |
 
 CI (.ci/run) builds everything from source, runs `make test` and `make layout-rules`, then `signoff run` on every configuration in signoff/, fails if any of them fails, and prints signoff/pending.
 
-Other tools needed: ngspice 45, xschem, Magic, Verilator (through ngspice's vlnggen), Icarus Verilog, GNU make, and Python 3 with numpy, pytest and matplotlib. The klayout Python module must be in $PYTHON_EXE. The IHP SG13G2 kit must be under $PDK_ROOT.
+Other tools needed: ngspice 45, xschem, Magic, Verilator (through ngspice's vlnggen), Icarus Verilog, Yosys, OpenROAD and KLayout with the OpenROAD flow scripts under $FLOW_HOME, GNU make, and Python 3 with numpy, pytest and matplotlib. The klayout Python module must be in $PYTHON_EXE. The IHP SG13G2 kit must be under $PDK_ROOT.
 
 ## Run time
 
