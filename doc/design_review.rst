@@ -251,7 +251,7 @@ The static preamplifier, the clocked-tail latch and the single cell changed the 
 Review of the wait after the trim
 ---------------------------------
 
-The residual after the trim on the drawn comparator read 2 to 3 mV low because the taps had not settled when it was read, and the sequencer was changed to wait two search windows with cal low before cal_done. A reviewer who had no part in the change read it against the specification and the plan. It ran the logic testbench in Icarus on the changed logic and a numpy model of the ladder against the trim bench's tap networks, and no SPICE. It found no locked row at risk and raised R42 to R47.
+The residual after the trim on the drawn comparator read 2 to 3 mV low because the taps had not settled when it was read, and the sequencer was changed to wait two search windows with cal low before cal_done. A reviewer who had no part in the change read it against the specification and the plan. It ran the logic testbench in Icarus on the changed logic and a numpy model of the ladder against the trim bench's tap networks, and no SPICE. It found no locked row at risk and raised R42 to R47. R48 came from the flow of the logic.
 
 .. list-table::
    :header-rows: 1
@@ -292,4 +292,8 @@ The residual after the trim on the drawn comparator read 2 to 3 mV low because t
      - low
      - The logic testbench inverts every comparator's answer from the fall of cal on, and the co-simulation test reads the codes again at 375 ns and requires them unchanged.
      - tests/test_logic.py, tests/test_logic_cosim.py
-
+   * - R48
+     - The logic has no reset synchroniser, so an asynchronous release of rst_n can free its registers in different cycles.
+     - low
+     - None in the logic. rst_n is asserted asynchronously and must be released synchronously to clk, which the datasheet requires of the integrator. The flow bounds rst_n's path with a maximum delay.
+     - the datasheet, the flow

@@ -23,32 +23,28 @@ The comparator and the clock driver are drawn by one Magic Tcl script, layout/co
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 that landed with this version (.ci/run on a fresh clone, `signoff run` on both configurations). The comparator is simulated from its extraction with merged fingers, and the other cells from their schematics, which is why signoff labels the rows "on the schematic". The verdict of signoff/akacat.toml was SIGNOFF OPEN, with every missed row and every part not yet built in signoff/pending. signoff/comparator.toml ended SIGNOFF PASS.
+The figures below come from `signoff sim` runs of single benches made while this version was built (2026-12-25), each on the drawn comparator's merged extraction with the other cells from their schematics, which is why signoff labels the rows "on the schematic". The last column names the run and the design it ran on. "Final" is the design of this version. "8 um mux" is the same design with the vin mux PMOS at 8 um, before the last change, and is given where the final design was not run. The CI run of this version (.ci/run on a fresh clone with an empty HOME, every configuration) was started on 2026-12-25, and its result is in the closing note of the landing, not here.
 
-| Row | Limit | Result | Worst at | Status |
-| --- | --- | --- | --- | --- |
-| trim_cycles_typical (2 mismatch samples) | at most 64 cycles | 39 | tt_1v20_27 | met |
-| missing_codes_typical (2 mismatch samples) | 0 codes | 0 | tt_1v20_27 | met |
-| code_error_typical (2 mismatch samples) | at most 1 LSB | 0.18 LSB | tt_1v20_27 sample 1 | met |
-| trim_cycles, every corner | at most 64 cycles | 39 | every corner | met |
-| missing_codes, every corner | 0 codes | 0 | every corner | met |
-| code_error, every corner | at most 1 LSB | 0.18 LSB (0.06 to 0.18) | tt_1v20_27, ff_1v32_m40 | met |
-| power | at most 2.5 mW | 2.49 mW | tt_1v20_27 | met |
-| decision_time_low | at most 1.8 ns | 1.57 ns | ss_1v08_125 | met |
-| decision_time_high | at most 1.8 ns | 1.56 ns | ss_1v08_125 | met |
-| decision_time, comparator configuration (drawn comparator and clock driver) | at most 1.8 ns | 1.57 ns (0.51 at ff_1v32_m40, 0.91 at tt_1v20_27, 1.46 at ss_1v08_m40) | ss_1v08_125 | met |
-| ladder_current | at most 250 uA | 231 uA | ff_1v32_m40 | met |
-| offset_trimmed (30 samples, three corners) | within 4 mV | -6.06 mV, 89 of 90 samples outside | every trim corner | missed, pending |
-| offset_held_cold | within 8 mV | -4.44 mV | tt_1v20_27 | met |
-| offset_held_hot | within 8 mV | 9.06 mV, 2 of 90 samples outside | ff_1v32_m40 | missed, pending |
-| offset_untrimmed (printed) | none | -17.9 to 10.4 mV | ff_1v32_m40 | printed |
-| core_kick (the project's own row) | within 2 mV | -3.85 mV | ff_1v32_m40 | missed, pending |
-| model_agreement, model_sndr, model_dnl | 6 mV, 23 dB, 0.25 LSB | model not built | | pending |
-| logic bench, reset test, flow | 0, 0, 0 | not built | | pending |
+| Row | Limit | Result | Worst at | Status | Run |
+| --- | --- | --- | --- | --- | --- |
+| trim_cycles | at most 64 cycles | 56 | every corner run | met | converter, ss_1v08_m40, final |
+| missing_codes | 0 codes | 0 | ss_1v08_m40 | met | converter, ss_1v08_m40, final |
+| code_error | at most 1 LSB | 0.058 LSB | ss_1v08_m40 | met | converter, ss_1v08_m40, final |
+| model_agreement | at most 6 mV | 0.725 mV | ss_1v08_m40 | met | converter, ss_1v08_m40, final |
+| power | at most 2.5 mW | 2.455 mW | tt_1v20_27 | met | sine, tt_1v20_27, 8 um mux |
+| decision_time_low and _high | at most 1.8 ns | 1.45 ns | ss_1v08_125 | met | decision, every corner, 8 um mux |
+| core_kick (the project's own row) | within 2 mV | -1.90 mV (ff_1v32_m40), -1.77 mV (tt_1v20_27) | ff_1v32_m40 | met | kick, two corners, final |
+| offset_trimmed (30 samples) | within 4 mV | -2.44 to 2.81 mV (ff_1v32_m40), -1.56 to 2.44 mV (ss_1v08_125, 29 samples), -2.31 to 2.06 mV (tt_1v20_27) | ff_1v32_m40 | met | trim, final at ff and ss, 8 um mux at tt |
+| offset_held_cold (30 samples) | within 8 mV | 3.06 mV (ff), 2.81 mV (ss, 29 samples), -2.81 mV (tt) | ff_1v32_m40 | met | as above |
+| offset_held_hot (30 samples) | within 8 mV | -4.94 mV (ff), 2.81 mV (ss, 29 samples), 4.31 mV (tt) | ff_1v32_m40 | met | as above |
+| model_sndr | at least 23 dB | 24.80 dB without mismatch; 24.76 to 24.91 dB over 4 samples at tt_1v20_27 before the change of the mux | ss_1v08_m40 | met | model, final at ss_1v08_m40 |
+| model_dnl (stretch) | at most 0.25 LSB | 0.013 LSB without mismatch, 0.07 to 0.15 LSB with mismatch | | met | model, as above |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown bits | | met | logic and reset benches |
+| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations, 0.375 ns (slow), 0.176 ns (fast) | | met | flow |
 
-The sine bench also prints a transistor-level SNDR of 25.3 dB at tt_1v20_27 for a 96.9 MHz full-scale sine (64 samples, 31 cycles), which has no row. The two planted faults (a stuck clock driver and a layout slip in the comparator's script) were caught. The drawn comparator is 8836 um2 with 721 fF of extracted wiring, the clock driver 296 um2 with 41 fF. It has zero DRC errors and matches its schematic in LVS, and the rule script finds the farthest N+ point 6.85 um from a substrate tie and no wide-metal spacing below its rule.
+One sample of the 30 at ss_1v08_125 printed no figure, because its transient stepped over a read time with both integration methods. The trim bench now runs such a sample a third time with a 30 ps step limit (design notes, Transients stopped as the latches fire). The sine bench also prints a transistor-level SNDR of 25.0 dB at tt_1v20_27 for a 96.9 MHz full-scale sine (64 samples), and the model's codes for the same record, 24.83 dB with 25 of 64 codes one code apart, which have no row. The drawn comparator is 8987 um2 (8 um mux) with zero DRC errors and an LVS match, and the rule script finds the farthest N+ point 6.85 um from a substrate tie and no wide-metal spacing below its rule.
 
-On the schematic, before the preamplifier loads were widened against the drawn wiring, the trim rows were met: the residual after the trim was within -3.06 to 2.31 mV at tt_1v20_27 and -2.56 to 2.06 mV at ss_1v08_125 over 30 samples each, and -3.31 mV at worst at ff_1v32_m40 over 27 of 30 samples (`signoff sim signoff/akacat.toml trim --samples 30`, one corner a run). The extraction's failures and their causes are described in the design notes (Trim rows on the drawn comparator) and listed in signoff/pending.
+The offset budget (make budget) meets every sizing target except the gate-tracking ones, which stand in signoff/pending.
 
 ## Use
 
@@ -82,6 +78,10 @@ CPU time on this machine (8 cores), ngspice on one thread a run:
 | one converter run at tt_1v20_27, schematic | 1202 s |
 | one converter run at tt_1v20_27, Magic's extraction with every finger a device | not finished after 90 minutes |
 | one trim run (seven comparators, one transient a temperature, mismatch, merged extraction) | 77 s on average over 90 runs |
-| the whole CI run (.ci/run on a fresh clone, empty HOME, 2026-12-25) | 308 minutes, 41.6 minutes of wall time |
+| one model run (block runs and the model, one mismatch sample, before the runs without mismatch were shared) | 360 to 480 s on a loaded machine, of which the fifteen-comparator trim deck took about 190 s |
+| four model runs of one corner with the shared runs (signoff sim, ss_1v08_m40, before the seed was left out of the shared hash) | 30.7 CPU minutes |
+| the OpenROAD flow of the logic (two threads) | 130 to 151 s |
+| the logic testbench and the reset test | under 1 s each |
+| the whole CI run of the previous version (.ci/run on a fresh clone, empty HOME, 2026-12-25) | 308 minutes, 41.6 minutes of wall time |
 
-The per-run times of the merged extraction are the wall times of the runs in a whole `signoff run signoff/akacat.toml -j 7`, which ran one thread a run. The schematic and the unmerged converter times come from `signoff sim` runs of the bench alone, side by side. The whole CI run misses the aim of 30 minutes of wall time. The seven converter runs, which start together and take about 26 minutes, and the 90 trim runs take most of it.
+The per-run times of the merged extraction are the wall times of the runs in a whole `signoff run signoff/akacat.toml -j 7`, which ran one thread a run. The schematic and the unmerged converter times come from `signoff sim` runs of the bench alone, side by side. The whole CI run misses the aim of 30 minutes of wall time. The seven converter runs, which start together and take about 26 minutes, and the 90 trim runs take most of it. This version adds the model's 16 runs, their 16 reruns under the ladder fault, the converter's block runs for the model and 17 evaluations to every trim sample, so its CI run takes longer; its time is given in the closing note of the landing.
