@@ -23,26 +23,30 @@ The comparator and the clock driver are drawn by one Magic Tcl script, layout/co
 
 ## Results
 
-The converter, sine and trim figures below come from the CI run of f36fefe (.ci/run on a fresh clone with an empty HOME, 2026-12-25), read from its run folders while the run went on. The other figures come from `signoff sim` runs of single benches made while this version was built (2026-12-25), each on the drawn comparator's merged extraction with the other cells from their schematics, which is why signoff labels the rows "on the schematic". The last column names the run and the design it ran on. "Final" is the design of this version. "8 um mux" is the same design with the vin mux PMOS at 8 um, before the last change, and is given where the final design was not run. The verdict of that CI run is in the closing note of the landing, not here. At the time of writing, the 30th sample at ss_1v08_125 was in its third attempt (below), so the trim rows there count 29 samples.
+Every figure below comes from the CI run of f36fefe on 2026-12-25 (.ci/run on a fresh clone with an empty HOME), read from its spec table, in which every one of the 21 rows passed. The comparator is simulated from its extraction with merged fingers and the other cells from their schematics, which is why signoff labels the rows "on the schematic". The model rows are the real-number model's, with its parameters from block runs on the same views. The faults check and the comparator configuration had not ended when these figures were taken, so the verdicts of both configurations are given in the closing note of the landing.
 
-| Row | Limit | Result | Worst at | Status | Run |
-| --- | --- | --- | --- | --- | --- |
-| trim_cycles | at most 64 cycles | 56 | every corner and both samples | met | CI run of f36fefe, final |
-| missing_codes | 0 codes | 0 | every corner and both samples | met | CI run of f36fefe, final |
-| code_error | at most 1 LSB | 0.058 LSB at every corner, 0.154 LSB in tt_1v20_27 sample 2 | tt_1v20_27 sample 2 | met | CI run of f36fefe, final |
-| model_agreement | at most 6 mV | 2.18 mV (0.73 at ss_1v08_m40, 1.93 at tt_1v20_27, 1.98 at ss_1v08_125) | ff_1v32_m40 | met | CI run of f36fefe, final |
-| power | at most 2.5 mW | 2.453 mW | tt_1v20_27 | met | CI run of f36fefe, final |
-| decision_time_low and _high | at most 1.8 ns | 1.45 ns | ss_1v08_125 | met | decision, every corner, 8 um mux |
-| core_kick (the project's own row) | within 2 mV | -1.90 mV (ff_1v32_m40), -1.77 mV (tt_1v20_27) | ff_1v32_m40 | met | kick, two corners, final |
-| offset_trimmed (30 samples) | within 4 mV | -2.44 to 2.81 mV (ff_1v32_m40), -1.56 to 2.44 mV (ss_1v08_125, 29 samples), -2.06 to 2.44 mV (tt_1v20_27) | ff_1v32_m40 | met in 89 samples | CI run of f36fefe, final |
-| offset_held_cold (30 samples) | within 8 mV | 3.06 mV (ff), 2.81 mV (ss, 29 samples), 2.44 mV (tt) | ff_1v32_m40 | met in 89 samples | as above |
-| offset_held_hot (30 samples) | within 8 mV | -4.94 mV (ff), 2.81 mV (ss, 29 samples), 4.69 mV (tt) | ff_1v32_m40 | met in 89 samples | as above |
-| model_sndr | at least 23 dB | 24.80 dB without mismatch; 24.76 to 24.91 dB over 4 samples at tt_1v20_27 before the change of the mux | ss_1v08_m40 | met | model, final at ss_1v08_m40 |
-| model_dnl (stretch) | at most 0.25 LSB | 0.013 LSB without mismatch, 0.07 to 0.15 LSB with mismatch | | met | model, as above |
-| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown bits | | met | logic and reset benches |
-| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations, 0.375 ns (slow), 0.176 ns (fast) | | met | flow |
+| Row | Limit | Result | Worst at | Status |
+| --- | --- | --- | --- | --- |
+| trim_cycles, typical (2 samples) and every corner | at most 64 cycles | 56 | every run | met |
+| missing_codes, typical (2 samples) and every corner | 0 codes | 0 | every run | met |
+| code_error, typical (2 samples) and every corner | at most 1 LSB | 0.154 LSB (0.058 at every corner) | tt_1v20_27 sample 2 | met |
+| model_agreement | at most 6 mV | 2.18 mV (0.73 to 2.18) | ff_1v32_m40 | met |
+| power | at most 2.5 mW | 2.453 mW | tt_1v20_27 | met |
+| decision_time_low | at most 1.8 ns | 1.450 ns (0.487 at best) | ss_1v08_125 | met |
+| decision_time_high | at most 1.8 ns | 1.452 ns | ss_1v08_125 | met |
+| ladder_current | at most 250 uA | 231 uA | ff_1v32_m40 | met |
+| offset_trimmed (30 samples, three corners) | within 4 mV | -2.44 to 2.81 mV | ff_1v32_m40 sample 6 | met |
+| offset_held_cold | within 8 mV | -2.69 to 3.06 mV | ff_1v32_m40 sample 6 | met |
+| offset_held_hot | within 8 mV | -4.94 to 4.69 mV | ff_1v32_m40 sample 11 | met |
+| offset_untrimmed (printed) | none | -8.88 to 3.63 mV | | printed |
+| core_kick (the project's own row) | within 2 mV | -1.90 to 0.13 mV | ff_1v32_m40 | met |
+| model_sndr (4 corners, 4 samples each, from the model) | at least 23 dB | 24.70 to 25.39 dB | ss_1v08_m40 sample 1 | met |
+| model_sndr_stretch | at least 24.5 dB | 24.70 dB | ss_1v08_m40 sample 1 | met (stretch) |
+| model_dnl (stretch, from the model) | at most 0.25 LSB | 0.160 LSB | tt_1v20_27 sample 1 | met (stretch) |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown bits | | met |
+| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations, 0.375 ns (slow), 0.176 ns (fast) | | met |
 
-One sample of the 30 at ss_1v08_125 printed no figure, because its transient stepped over a read time with both integration methods. The trim bench now runs such a sample a third time with a 30 ps step limit (design notes, Transients stopped as the latches fire). The sine bench of the CI run also prints a transistor-level SNDR of 25.66 dB at tt_1v20_27 for a 96.9 MHz full-scale sine (64 samples), and the model's codes for the same record, 25.08 dB with 26 of 64 codes one code apart, which have no row. The drawn comparator is 8987 um2 (8 um mux) with zero DRC errors and an LVS match, and the rule script finds the farthest N+ point 6.85 um from a substrate tie and no wide-metal spacing below its rule.
+One sample of the 30 at ss_1v08_125 stepped over a read time with both integration methods and was measured on its third attempt, with a 30 ps step limit (design notes, Transients stopped as the latches fire). The sine bench of the CI run also prints a transistor-level SNDR of 25.66 dB at tt_1v20_27 for a 96.9 MHz full-scale sine (64 samples), and the model's codes for the same record, 25.08 dB with 26 of 64 codes one code apart, which have no row. The drawn comparator with the 8 um mux was 8987 um2, with zero DRC errors and an LVS match, and the rule script finds the farthest N+ point 6.85 um from a substrate tie and no wide-metal spacing below its rule.
 
 The offset budget (make budget) meets every sizing target except the gate-tracking ones, which stand in signoff/pending.
 
