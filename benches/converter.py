@@ -139,14 +139,18 @@ def sine_stimulus():
                     sine_start=step_time(FIRST_EVALUATION))
 
 
-def pwl(initial, levels):
+def step_points(initial, levels):
     points = [(0.0, initial)]
     level = initial
     for evaluation in sorted(levels):
         start = step_time(evaluation)
         points += [(start, level), (start + STEP_TIME, levels[evaluation])]
         level = levels[evaluation]
-    return " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
+    return points
+
+
+def pwl(initial, levels):
+    return " ".join(f"{time:.6e} {value:.6f}" for time, value in step_points(initial, levels))
 
 
 def continued(words, width=100):
@@ -433,13 +437,7 @@ def measure(*arguments):
 
 def vin_source(stimulus, times):
     """The input source behind the 100 ohm resistor at the given times: the steps and the sine."""
-    points = [(0.0, stimulus.initial)]
-    level = stimulus.initial
-    for evaluation in sorted(stimulus.levels):
-        start = step_time(evaluation)
-        points += [(start, level), (start + STEP_TIME, stimulus.levels[evaluation])]
-        level = stimulus.levels[evaluation]
-    points = np.asarray(points)
+    points = np.asarray(step_points(stimulus.initial, stimulus.levels))
     values = np.interp(times, points[:, 0], points[:, 1])
     if stimulus.sine_start is not None:
         late = times > stimulus.sine_start

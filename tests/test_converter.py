@@ -249,3 +249,17 @@ def test_bench_needs_the_signoff_environment(monkeypatch):
     for name in ("CORNER", "VDD", "VREFP", "VREFN", "DIR", "HEADER", "NETLIST"):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     assert converter.main(["converter"]) == 1
+
+
+def test_vin_source_follows_the_steps_and_the_sine():
+    stimulus = converter.sine_stimulus()
+    start = stimulus.sine_start
+    quarter = 1 / converter.sine_frequency() / 4
+    times = np.array([converter.step_time(stimulus.before) - 1e-9, start - 1e-12, start + quarter,
+                      start + 3 * quarter])
+    values = converter.vin_source(stimulus, times)
+    assert values[0] == pytest.approx(converter.SINE_CENTRE)
+    assert values[1] == pytest.approx(converter.HIGH_MARKER)
+    # the source is sin(0 -A ...), so the first quarter period goes down
+    assert values[2] == pytest.approx(converter.SINE_CENTRE - converter.SINE_AMPLITUDE, abs=2e-3)
+    assert values[3] == pytest.approx(converter.SINE_CENTRE + converter.SINE_AMPLITUDE, abs=2e-3)
