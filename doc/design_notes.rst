@@ -138,6 +138,16 @@ Model runs that cost too much
 
 One model run first took 6 to 8 CPU minutes, of which the trim deck of fifteen comparators took about 190 s, the kick deck 108 s and the decision and sampling decks another 90 s. The kick, its references, the decision times and the sampling instants are taken without mismatch, so they are the same for the four samples of a corner. The first sample's run now keeps its log in build/model/shared under the hash of the deck and of every file that it includes, and the others wait for it and read it. The plain header drops the sample's title and seed, which otherwise made every sample's hash differ.
 
+A ramp step that settled too slowly
+-----------------------------------
+
+With the 1.2 um loads, a short converter run at tt_1v20_27 (signoff sim, converter with a 16-sample ramp, extraction) failed the bench's own check that vin lies within 1 mV of its level at each clock edge, with 1.16 mV at the first ramp sample. That sample follows the 0.5 V step down from the full-scale marker, and the preamplifier's higher gain adds Miller capacitance to each vin gate. The marker now comes two evaluations ahead of the ramp, with the ramp's first level in between, so the big step has a whole cycle more to settle. The alignment check still fails a dout that is one edge early or late, because the evaluation between the marker and the ramp reads code 0.
+
+Control language traps, again
+-----------------------------
+
+ngspice's control language has no elseif: a line 'elseif a = 1' was taken as part of the else branch, so the wrong branch ran. The trim bench's third attempt uses a nested if. A model run in the sine bench first stopped because its own working folder did not exist yet, and the model now creates it.
+
 Widened windows that bounced
 ----------------------------
 
