@@ -246,7 +246,10 @@ def deck(stimulus, corner):
         lines.append(f"bcode{k} code{k} 0 V = ({positive} - {negative}) / {vdd}")
     lines.append("")
 
-    lines += [".control", "set num_threads=1", "set wr_singlescale",
+    # with any XSPICE device in the deck ngspice lowers trtol from its default 7 to 1 for the
+    # whole circuit, which doubled the time points; xtrtol keeps the default of the analog
+    # benches (the ramp's trim codes and transitions were checked against trtol 1)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set xtrtol=7",
               "save i(vcore) " + " ".join(LOGIC_VECTORS),
               f"tran 100p {stop_time(stimulus):.6e}",
               "wrdata supply.txt i(vcore)",

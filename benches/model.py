@@ -249,20 +249,50 @@ def simulate(name, text, folder):
 INCLUDE_LINE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.MULTILINE | re.IGNORECASE)
 
 
+SUBCKT_BLOCK = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.MULTILINE | re.IGNORECASE | re.DOTALL)
+WORD = re.compile(r"[\w.\-]+")
+
+
+def reached_text(text, included):
+    """The parts of the included files that a deck can read: every line outside a subcircuit,
+    and the subcircuits that the deck instantiates, directly or through another subcircuit."""
+    blocks, rest = [], []
+    for content in included:
+        rest.append(SUBCKT_BLOCK.sub("", content))
+        blocks += [(match.group(1).lower(), match.group(0)) for match in SUBCKT_BLOCK.finditer(content)]
+    words = set(WORD.findall(text.lower())) | set(WORD.findall("".join(rest).lower()))
+    reached = set()
+    while True:
+        new = {index for index, (name, _) in enumerate(blocks) if name in words} - reached
+        if not new:
+            break
+        reached |= new
+        for index in new:
+            words |= set(WORD.findall(blocks[index][1].lower()))
+    return rest + [blocks[index][1] for index in sorted(reached)]
+
+
 def shared_key(text):
-    """Hash of a deck and of the files that it includes, whatever their paths."""
-    digest = hashlib.sha256()
+    """Hash of a deck and of what it reads from the files that it includes, whatever their paths:
+    a subcircuit that the deck never instantiates leaves the key as it is."""
+    included = []
     for path in INCLUDE_LINE.findall(text):
         if not Path(path).is_file():
-            raise BenchError(f"{path}, included by a shared run, does not exist")
-        digest.update(Path(path).read_bytes())
+            raise BenchError(f"{path}, included by a kept run, does not exist")
+        included.append(Path(path).read_text(errors="replace"))
+    digest = hashlib.sha256()
+    for part in reached_text(text, included):
+        digest.update(part.encode())
+        digest.update(b"\0")
     digest.update(INCLUDE_LINE.sub(".include", text).encode())
     return digest.hexdigest()[:24]
 
 
 def simulate_shared(name, text, folder, shared=SHARED):
-    """A run without mismatch is the same for every sample of a corner, so the first run of a
-    deck keeps its log under its hash and the others read it. A run that failed keeps nothing."""
+    """Every block run keeps its log under the hash of all that it reads, and a run whose hash is
+    kept reads the log: a run without mismatch is the same for every sample of a corner, and a
+    planted fault in one block reruns only the decks that reach that block. A run that failed
+    keeps nothing."""
     shared = Path(shared)
     shared.mkdir(parents=True, exist_ok=True)
     key = shared_key(text)
@@ -507,10 +537,7 @@ def block_runs(header, netlist, folder):
     plain = plain_header(header, folder)
 
     def run(name, text, corner_header):
-        deck = with_includes(text, corner_header, netlist)
-        if corner_header == plain or not header.mismatch:
-            return simulate_shared(name, deck, folder)
-        return simulate(name, deck, folder)
+        return simulate_shared(name, with_includes(text, corner_header, netlist), folder)
 
     taps = read_ladder(run("ladder", ladder_deck(), header.path))
     trim = read_trim(run("trim", trim_deck(TAPS, header.temperature, 2), header.path), TAPS, 2)
@@ -779,6 +806,8 @@ def main(argv=None):
 
         parameters = block_runs(names["HEADER"], names["NETLIST"], folder)
         conversion = convert(parameters, read_header(names["HEADER"]), folder, about)
+        # the sine's codes, one a line, for the datasheet's spectrum
+        (folder / "model_sine.txt").write_text("".join(f"{code}\n" for code in conversion.sine_codes))
     except BenchError as error:
         print(f"model.py: error: {error}", file=sys.stderr)
         return 1

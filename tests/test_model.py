@@ -517,6 +517,43 @@ def test_shared_key_fails_on_a_missing_include(tmp_path):
         model.shared_key(f'title\n.include "{tmp_path / "absent.spice"}"\n')
 
 
+NETLIST = """* cells
+.param unit=1
+.subckt comparator a b q
+xinv q a inverter
+.ends
+.subckt inverter y a
+r1 y a 1k
+.ends
+.subckt ladder t1 t2
+r1 t1 t2 21.3
+.ends
+"""
+
+
+def netlist_deck(tmp_path, netlist, instance="x1 a b q comparator"):
+    path = tmp_path / "cells.spice"
+    path.write_text(netlist)
+    return f'title\n.include "{path}"\n{instance}\n'
+
+
+def test_shared_key_ignores_a_subcircuit_that_the_deck_never_reaches(tmp_path):
+    key = model.shared_key(netlist_deck(tmp_path, NETLIST))
+    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("21.3", "213"))) == key
+
+
+def test_shared_key_follows_a_subcircuit_that_the_deck_reaches(tmp_path):
+    key = model.shared_key(netlist_deck(tmp_path, NETLIST))
+    # the inverter is reached through the comparator only
+    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("r1 y a 1k", "r1 y a 2k"))) != key
+    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("xinv q a", "xinv a q"))) != key
+    # a line outside every subcircuit is read by every deck
+    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("unit=1", "unit=2"))) != key
+    # a deck that instantiates the ladder follows it
+    ladder = model.shared_key(netlist_deck(tmp_path, NETLIST, "x1 a b ladder"))
+    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("21.3", "213"), "x1 a b ladder")) != ladder
+
+
 def test_shared_run_is_simulated_once(tmp_path, monkeypatch):
     calls = []
 

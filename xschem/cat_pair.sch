@@ -38,7 +38,9 @@ N 1450 300 1480 300 {lab=gs_ref2}
 N 1520 270 1520 240 {lab=d_ref}
 N 1520 330 1520 360 {lab=sp}
 N 1520 300 1600 300 {lab=vss}
-T {vin-side slice switches, scaled with the weight} -120 470 0 0 0.3 0.3 {}
+T {vin-side slice switches, scaled with the weight, fingers of 1.5 um (nmos) and 2 um (pmos);
+at these widths an enabled slice's gate stays within 1 mV of its main gate while the
+StrongARM kicks, where a tenth of them left it 7.4 mV off at ff_1v32_m40} -120 470 0 0 0.3 0.3 {}
 N -50 600 -20 600 {lab=en_in0}
 N 20 570 20 540 {lab=g_in}
 N 20 630 20 660 {lab=gs_in0}
@@ -294,62 +296,62 @@ C {lab_pin.sym} 1450 300 0 0 {name=l29 sig_type=std_logic lab=gs_ref2}
 C {lab_pin.sym} 1520 240 0 1 {name=l30 sig_type=std_logic lab=d_ref}
 C {lab_pin.sym} 1520 360 0 1 {name=l31 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1600 300 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=tn_in0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=tn_in0 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -50 600 0 0 {name=l33 sig_type=std_logic lab=en_in0}
 C {lab_pin.sym} 20 540 0 1 {name=l34 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 20 660 0 1 {name=l35 sig_type=std_logic lab=gs_in0}
 C {lab_pin.sym} 100 600 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=tp_in0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=tp_in0 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 250 600 0 0 {name=l37 sig_type=std_logic lab=en_in0_b}
 C {lab_pin.sym} 320 540 0 1 {name=l38 sig_type=std_logic lab=gs_in0}
 C {lab_pin.sym} 320 660 0 1 {name=l39 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 400 600 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=tn_in1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=tn_in1 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 550 600 0 0 {name=l41 sig_type=std_logic lab=en_in1}
 C {lab_pin.sym} 620 540 0 1 {name=l42 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 620 660 0 1 {name=l43 sig_type=std_logic lab=gs_in1}
 C {lab_pin.sym} 700 600 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=tp_in1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=tp_in1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 850 600 0 0 {name=l45 sig_type=std_logic lab=en_in1_b}
 C {lab_pin.sym} 920 540 0 1 {name=l46 sig_type=std_logic lab=gs_in1}
 C {lab_pin.sym} 920 660 0 1 {name=l47 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 1000 600 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=tn_in2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=tn_in2 l=0.13u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1150 600 0 0 {name=l49 sig_type=std_logic lab=en_in2}
 C {lab_pin.sym} 1220 540 0 1 {name=l50 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 1220 660 0 1 {name=l51 sig_type=std_logic lab=gs_in2}
 C {lab_pin.sym} 1300 600 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=tp_in2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=tp_in2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1450 600 0 0 {name=l53 sig_type=std_logic lab=en_in2_b}
 C {lab_pin.sym} 1520 540 0 1 {name=l54 sig_type=std_logic lab=gs_in2}
 C {lab_pin.sym} 1520 660 0 1 {name=l55 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 1600 600 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=tn_ref0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=tn_ref0 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -50 900 0 0 {name=l57 sig_type=std_logic lab=en_ref0}
 C {lab_pin.sym} 20 840 0 1 {name=l58 sig_type=std_logic lab=g_ref}
 C {lab_pin.sym} 20 960 0 1 {name=l59 sig_type=std_logic lab=gs_ref0}
 C {lab_pin.sym} 100 900 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 900 0 0 {name=tp_ref0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 900 0 0 {name=tp_ref0 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 250 900 0 0 {name=l61 sig_type=std_logic lab=en_ref0_b}
 C {lab_pin.sym} 320 840 0 1 {name=l62 sig_type=std_logic lab=gs_ref0}
 C {lab_pin.sym} 320 960 0 1 {name=l63 sig_type=std_logic lab=g_ref}
 C {lab_pin.sym} 400 900 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=tn_ref1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=tn_ref1 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 550 900 0 0 {name=l65 sig_type=std_logic lab=en_ref1}
 C {lab_pin.sym} 620 840 0 1 {name=l66 sig_type=std_logic lab=g_ref}
 C {lab_pin.sym} 620 960 0 1 {name=l67 sig_type=std_logic lab=gs_ref1}
 C {lab_pin.sym} 700 900 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=tp_ref1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=tp_ref1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 850 900 0 0 {name=l69 sig_type=std_logic lab=en_ref1_b}
 C {lab_pin.sym} 920 840 0 1 {name=l70 sig_type=std_logic lab=gs_ref1}
 C {lab_pin.sym} 920 960 0 1 {name=l71 sig_type=std_logic lab=g_ref}
 C {lab_pin.sym} 1000 900 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=tn_ref2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=tn_ref2 l=0.13u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1150 900 0 0 {name=l73 sig_type=std_logic lab=en_ref2}
 C {lab_pin.sym} 1220 840 0 1 {name=l74 sig_type=std_logic lab=g_ref}
 C {lab_pin.sym} 1220 960 0 1 {name=l75 sig_type=std_logic lab=gs_ref2}
 C {lab_pin.sym} 1300 900 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=tp_ref2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=tp_ref2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1450 900 0 0 {name=l77 sig_type=std_logic lab=en_ref2_b}
 C {lab_pin.sym} 1520 840 0 1 {name=l78 sig_type=std_logic lab=gs_ref2}
 C {lab_pin.sym} 1520 960 0 1 {name=l79 sig_type=std_logic lab=g_ref}
