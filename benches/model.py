@@ -250,7 +250,21 @@ INCLUDE_LINE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.MULTILINE | re.I
 
 
 SUBCKT_BLOCK = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.MULTILINE | re.IGNORECASE | re.DOTALL)
-WORD = re.compile(r"[\w.\-]+")
+CONTROL_BLOCK = re.compile(r"^\.control\b.*?^\.endc\b", re.MULTILINE | re.IGNORECASE | re.DOTALL)
+
+
+def instantiated(text):
+    """Names of the subcircuits that the X lines of a netlist instantiate: the last word of each
+    X line that is not a parameter, after continuation lines are joined."""
+    text = CONTROL_BLOCK.sub("", re.sub(r"\n\+", " ", text))
+    names = set()
+    for line in text.splitlines():
+        if not line[:1] in ("x", "X"):
+            continue
+        words = [word for word in line.split()[1:] if "=" not in word and word.lower() != "params:"]
+        if words:
+            names.add(words[-1].lower())
+    return names
 
 
 def reached_text(text, included):
@@ -260,26 +274,30 @@ def reached_text(text, included):
     for content in included:
         rest.append(SUBCKT_BLOCK.sub("", content))
         blocks += [(match.group(1).lower(), match.group(0)) for match in SUBCKT_BLOCK.finditer(content)]
-    words = set(WORD.findall(text.lower())) | set(WORD.findall("".join(rest).lower()))
+    wanted = instantiated(text) | instantiated("\n".join(rest))
     reached = set()
     while True:
-        new = {index for index, (name, _) in enumerate(blocks) if name in words} - reached
+        new = {index for index, (name, _) in enumerate(blocks) if name in wanted} - reached
         if not new:
             break
         reached |= new
         for index in new:
-            words |= set(WORD.findall(blocks[index][1].lower()))
+            wanted |= instantiated(blocks[index][1])
     return rest + [blocks[index][1] for index in sorted(reached)]
+
+
+COMMENT_LINE = re.compile(r"^\*.*\n?", re.MULTILINE)
 
 
 def shared_key(text):
     """Hash of a deck and of what it reads from the files that it includes, whatever their paths:
-    a subcircuit that the deck never instantiates leaves the key as it is."""
+    a subcircuit that the deck never instantiates, or a comment line of an included file (such
+    as the bench name that signoff writes at the top of its cells), leaves the key as it is."""
     included = []
     for path in INCLUDE_LINE.findall(text):
         if not Path(path).is_file():
             raise BenchError(f"{path}, included by a kept run, does not exist")
-        included.append(Path(path).read_text(errors="replace"))
+        included.append(COMMENT_LINE.sub("", Path(path).read_text(errors="replace")))
     digest = hashlib.sha256()
     for part in reached_text(text, included):
         digest.update(part.encode())

@@ -81,7 +81,10 @@ xcf15 vinf15 tapf15 clk_cmp cal en_off en_off en_off en_off en_off en_off qf15 a
 xlf15 qlf15 qf15 avdd 0 sg13g2_inv_1
 
 .ic v(qr1)=0 v(qf1)=0 v(qr8)=0 v(qf8)=0 v(qr15)=0 v(qf15)=0
-.options reltol=5e-4 method=trap
+* 1 Tohm from every node to ground: with the tenfold slice switches the operating point at
+* ss_1v08_m40 went to NaN in gmin and source stepping, and the shunt's 1 pA at 1 V is far
+* below every current of the comparator
+.options reltol=5e-4 method=trap rshunt=1e12
 .control
 set num_threads=1
 set slots = ( r1 f1 r8 f8 r15 f15 )

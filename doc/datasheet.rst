@@ -275,3 +275,8 @@ A row marked pending stands on the project's pending list with its reason.
    :alt: residual offset by tap and corner
 
    Residual offset of the trim bench's seven taps over every mismatch sample of the three trim corners, from the |run|. The panels give the offset after the trim at 27 C and with the codes held at -40 C and 125 C. The dashed lines are the limits of offset_trimmed, offset_held_cold and offset_held_hot.
+
+.. figure:: comparator_layout.png
+   :alt: layout of one comparator
+
+   Layout of one comparator, drawn by layout/comparator.tcl from the comparator's netlist and plotted by layout/plot.py (make layout-plot) from the layout of the same commit as the |run|. The long nmos row is the matched column of main devices and slices with each slice's switches beside it, and the preamplifier's loads and the slices' pmos switches stand above it. The two short rows below hold the StrongARM and the SR latch, with the input mux switches at their ends. The cell is about 10100 um2, with zero DRC errors and an LVS match in the comparator configuration's run.

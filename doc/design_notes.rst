@@ -224,7 +224,7 @@ A CI run over its hour
 
 The whole CI run of the version with the model (.ci/run on a fresh clone, empty HOME, 2026-12-25) spent 4790 s in the spec check alone and was stopped in the faults check. Three causes came out of a profile of the converter deck's first 250 ns at tt_1v20_27 (ngspice's rusage, six runs side by side). With any XSPICE device in a deck ngspice lowers trtol from its default 7 to 1 for the whole circuit, which doubled the time points of the converter and sine decks (12263 against 6389); `set xtrtol=7` keeps the default that the analog benches use, and took the run from 455 s to 253 s. KLU in place of Sparse 1.3 solves the same matrices about a fifth faster (352 s), and both together took 188 s with a 1 ns step limit. The step limit gained only a few percent and was not kept. KLU gave the same figures to the last digit in a 4-sample trim run at tt_1v20_27 (140 figures against the CI run's). With trtol at 7, whole converter runs at tt_1v20_27 and ss_1v08_m40 without mismatch gave the CI run's transitions at ss_1v08_m40 and two transitions one ramp step (3.1 mV) lower at tt_1v20_27, and the sine at tt_1v20_27 gave 2.4532 mW and 25.68 dB against 2.453 mW and 25.66 dB (signoff sim, converter and sine, extraction). Without mismatch every comparator sits on its tap, so its first search decision is a tie, and the fifteen trim codes ended at 0 where the CI run had -1; the two transitions that moved follow from that code. The CI run's own decks of the two mismatch samples at tt_1v20_27, run again with xtrtol and KLU on the same cells, gave the same fifteen trim codes and the same 128 ramp codes in both samples. The converter runs took about 14 minutes of wall time on a loaded machine against about 35 minutes in the CI run.
 
-The third cause was the planted ladder fault. signoff reruns the model row's sixteen runs in a copy of the project on a share of the cores, and every run did its fifteen-comparator trim deck again, although that deck never instantiates the ladder. Every block run of the model now keeps its log under a hash of the deck, its header and the subcircuits that it reaches, so a run with the same inputs reads the kept log, and a fault in the ladder reruns only the decks that reach the ladder.
+The third cause was the planted ladder fault. signoff reruns the model row's sixteen runs in a copy of the project on a share of the cores, and every run did its fifteen-comparator trim deck again, although that deck never instantiates the ladder. Every block run of the model now keeps its log under a hash of the deck, its header and the subcircuits that it reaches, so a run with the same inputs reads the kept log, and a fault in the ladder reruns only the decks that reach the ladder. The first version of that key took a subcircuit as reached when its name appeared anywhere in the deck, and the trim deck's comments name the ladder, so the ladder fault's rerun in the next CI run still did every trim deck again; the key now follows the X lines alone. The same run showed that the converter's block runs and the model's runs without mismatch did not share their logs, because signoff writes the bench's name in a comment at the top of the cells; comment lines of an included file are left out of the key.
 
 Slice gates behind small switches, and dips that differ
 -------------------------------------------------------
@@ -232,3 +232,8 @@ Slice gates behind small switches, and dips that differ
 The budget study of the drawn comparator with the 24 um mux PMOS (make budget, step runs, schematic) found an enabled slice's gate up to 7.4 mV from its main gate at ff_1v32_m40 while the StrongARM fires, against the plan's 1 mV. The StrongARM's kick reaches each slice's gate through the slice's gate-drain capacitance, and the slice's transmission gate, 0.3/0.6 um for the unit slice, was too weak to hold the gate on its main gate. Probes with every slice switch four and eight times wider (step runs, ff_1v32_m40, hand-scaled netlist, not kept) gave 1.87 and 0.85 mV at worst. Eight times wider in fingers of 1.2 and 2.4 um then gave 1.10 mV at tap 1 at tt_1v20_27, and the switches were made ten times wider (1.5 um nmos and 2 um pmos fingers). A first try with 3 um pmos fingers stopped the Tcl script, because the kit's generator then drew the clock driver's 2 um fingers off the even spacing that the script checks. The study then gave 0.84 mV at worst over the three trim corners and seven taps, the drawn comparator grew from 8987 to about 10100 um2 with zero DRC errors and an LVS match, and its decision time at ss_1v08_125 stayed at 1.454 ns (signoff run signoff/comparator.toml). A 4-sample trim run at ff_1v32_m40 gave -1.94 to 1.69 mV over its taps after the trim and -2.19 to 2.56 mV with the codes held (signoff sim, trim, extraction).
 
 The two main gates dip by 5 to 10 mV as the StrongARM fires, and the vin-side gate's dip is larger by 1.4 to 6.0 mV, against the plan's 1 mV. The vin-side gate sees its 1.5 kohm share of the 100 ohm input line, the tap-side gate a tap held by its decoupling capacitor. A resistor in series with the comparator's tap pin brings the two together in the budget's bench (step runs, ff_1v32_m40, not kept): 750 ohm left 2.6 to 3.1 mV, 1.5 kohm 2.0 to 2.2 mV and 3 kohm 0.5 to 1.07 mV. Such a resistor matches the dips only for the source impedance that it was chosen for, which the IP does not set, and it needs a drawn resistor in the comparator; it was not kept. The threshold shift that the difference leaves, which the trim cannot see, is what core_kick measures in the full core, and that row and code_error are met. The target stays on the pending list with its three attempts.
+
+Operating points that went to NaN
+---------------------------------
+
+In the CI run of the tenfold slice switches (2026-12-26) the sampling deck stopped at ss_1v08_m40 before its first time point: gmin stepping and source stepping both ended with NaN on every node, so the converter bench at that corner and the four model runs there printed no figure. The same deck on the comparator of the run before had needed source stepping too, and had just passed. With 1 Tohm from every node to ground (rshunt) the operating point was found and the deck gave its figures (sampling instants 0.56 to 0.71 ns before the clock edge, against 0.47 to 0.60 ns with the narrower switches). The shunt carries 1 pA at 1 V, far below any current of the comparator, and the sampling deck keeps it.

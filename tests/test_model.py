@@ -542,6 +542,24 @@ def test_shared_key_ignores_a_subcircuit_that_the_deck_never_reaches(tmp_path):
     assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("21.3", "213"))) == key
 
 
+def test_shared_key_reads_instances_not_words(tmp_path):
+    # the ladder is named in a comment and in the control section, but no x line instantiates it
+    deck = "x1 a b q comparator\n* taps across the ladder\n.control\necho ladder\n.endc\n"
+    key = model.shared_key(netlist_deck(tmp_path, NETLIST, deck))
+    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("21.3", "213"), deck)) == key
+    # an instance continued on the next line, with a parameter after the subcircuit's name
+    continued = "x1 a\n+ b ladder m=1\n"
+    key = model.shared_key(netlist_deck(tmp_path, NETLIST, continued))
+    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("21.3", "213"), continued)) != key
+
+
+def test_shared_key_ignores_comment_lines_of_an_included_file(tmp_path):
+    key = model.shared_key(netlist_deck(tmp_path, NETLIST))
+    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("* cells", "* the cells of bench model"))) == key
+    # a comment after a card is part of the card's line and still counts
+    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("r1 y a 1k", "r1 y a 1k $ note"))) != key
+
+
 def test_shared_key_follows_a_subcircuit_that_the_deck_reaches(tmp_path):
     key = model.shared_key(netlist_deck(tmp_path, NETLIST))
     # the inverter is reached through the comparator only
