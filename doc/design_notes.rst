@@ -237,3 +237,13 @@ Operating points that went to NaN
 ---------------------------------
 
 In the CI run of the tenfold slice switches (2026-12-26) the sampling deck stopped at ss_1v08_m40 before its first time point: gmin stepping and source stepping both ended with NaN on every node, so the converter bench at that corner and the four model runs there printed no figure. The same deck on the comparator of the run before had needed source stepping too, and had just passed. With 1 Tohm from every node to ground (rshunt) the operating point was found and the deck gave its figures (sampling instants 0.56 to 0.71 ns before the clock edge, against 0.47 to 0.60 ns with the narrower switches). The shunt carries 1 pA at 1 V, far below any current of the comparator, and the sampling deck keeps it.
+
+Sampling skew from the wider slice switches
+-------------------------------------------
+
+The CI run of the tenfold slice switches (d12c4a6, 2026-12-26) met every row, and the model's SNDR at ss_1v08_m40 fell to 24.48 to 24.56 dB over the four samples, so the stretch row of 24.5 dB was missed in one sample. The switches' diffusion loads each main gate, and the vin gate's RC at tap 1, where only the mux PMOS conducts when slow and cold, set tap 1's sampling instant 0.13 ns ahead of tap 15 in the merged extraction (sampling deck, ss_1v08_m40), against 0.11 ns before. The four mux PMOS grew from 24 to 36 um (four 9 um fingers). The sampling deck on the new extraction gave a spread of 0.09 ns, and the model fed with those instants and the CI run's other parameters of sample 1 gave 24.96 dB against 24.48 dB (a probe of the model, not a bench). The decision time at ss_1v08_125 is 1.469 ns and core_kick at ff_1v32_m40 stays at -1.897 mV (signoff run signoff/comparator.toml; signoff sim, kick).
+
+Faults check that waited on its own runs
+----------------------------------------
+
+The same CI run took 3607 s of wall time, just over the hour: 48.1 minutes in the spec check, 9.8 in the faults check and 1.5 in the comparator configuration. The ladder fault's rerun had 2 of the 8 cores, and its four samples of a corner waited for one another's kick deck, which reaches the ladder, so the four corners' kick decks ran one after another. The own row core_kick ran the same deck again at the end of the spec check. The kick row is now a command (benches/kick.py) that runs the deck as one of the model's kept block runs, so it reads the log that the converter's block runs left at each corner, with the same figures (-1.8971 mV at ff_1v32_m40 with the deck and with the command).

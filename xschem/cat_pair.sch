@@ -117,7 +117,8 @@ N 1520 1170 1520 1140 {lab=gs_ref2}
 N 1520 1230 1520 1260 {lab=sp}
 N 1520 1200 1600 1200 {lab=vss}
 T {input mux, pmos carries the low taps when slow and cold; at 8 um it set tap 1's
-sampling instant 0.27 ns ahead of tap 15 at ss_1v08_m40, 24 um leaves 0.11 ns} -120 1370 0 0 0.3 0.3 {}
+sampling instant 0.27 ns ahead of tap 15 at ss_1v08_m40, and 24 um 0.11 ns until the
+tenfold slice switches loaded the gates (0.13 ns); 36 um takes back about 0.03 ns} -120 1370 0 0 0.3 0.3 {}
 N -50 1500 -20 1500 {lab=cal_b}
 N 20 1470 20 1440 {lab=vin}
 N 20 1530 20 1560 {lab=g_in}
@@ -391,7 +392,7 @@ C {lab_pin.sym} -50 1500 0 0 {name=l105 sig_type=std_logic lab=cal_b}
 C {lab_pin.sym} 20 1440 0 1 {name=l106 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 20 1560 0 1 {name=l107 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 100 1500 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=mp_vin l=0.13u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=mp_vin l=0.13u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 250 1500 0 0 {name=l109 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 320 1440 0 1 {name=l110 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 320 1560 0 1 {name=l111 sig_type=std_logic lab=vin}
@@ -401,7 +402,7 @@ C {lab_pin.sym} 550 1500 0 0 {name=l113 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 620 1440 0 1 {name=l114 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 620 1560 0 1 {name=l115 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 700 1500 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=mp_cal l=0.13u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=mp_cal l=0.13u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 850 1500 0 0 {name=l117 sig_type=std_logic lab=cal_b}
 C {lab_pin.sym} 920 1440 0 1 {name=l118 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 920 1560 0 1 {name=l119 sig_type=std_logic lab=tap}
@@ -411,7 +412,7 @@ C {lab_pin.sym} -50 1800 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1740 0 1 {name=l122 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 20 1860 0 1 {name=l123 sig_type=std_logic lab=g_ref}
 C {lab_pin.sym} 100 1800 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=mp_tap l=0.13u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=mp_tap l=0.13u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 250 1800 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1740 0 1 {name=l126 sig_type=std_logic lab=g_ref}
 C {lab_pin.sym} 320 1860 0 1 {name=l127 sig_type=std_logic lab=tap}
@@ -421,7 +422,7 @@ C {lab_pin.sym} 550 1800 0 0 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1740 0 1 {name=l130 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 620 1860 0 1 {name=l131 sig_type=std_logic lab=g_ref}
 C {lab_pin.sym} 700 1800 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=dp_tap l=0.13u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=dp_tap l=0.13u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 850 1800 0 0 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1740 0 1 {name=l134 sig_type=std_logic lab=g_ref}
 C {lab_pin.sym} 920 1860 0 1 {name=l135 sig_type=std_logic lab=tap}
