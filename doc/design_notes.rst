@@ -241,9 +241,9 @@ In the CI run of the tenfold slice switches (2026-12-26) the sampling deck stopp
 Sampling skew from the wider slice switches
 -------------------------------------------
 
-The CI run of the tenfold slice switches (d12c4a6, 2026-12-26) met every row, and the model's SNDR at ss_1v08_m40 fell to 24.48 to 24.56 dB over the four samples, so the stretch row of 24.5 dB was missed in one sample. The switches' diffusion loads each main gate, and the vin gate's RC at tap 1, where only the mux PMOS conducts when slow and cold, set tap 1's sampling instant 0.13 ns ahead of tap 15 in the merged extraction (sampling deck, ss_1v08_m40), against 0.11 ns before. The four mux PMOS grew from 24 to 36 um (four 9 um fingers). The sampling deck on the new extraction gave a spread of 0.09 ns, and the model fed with those instants and the CI run's other parameters of sample 1 gave 24.96 dB against 24.48 dB (a probe of the model, not a bench). The decision time at ss_1v08_125 is 1.469 ns and core_kick at ff_1v32_m40 stays at -1.897 mV (signoff run signoff/comparator.toml; signoff sim, kick).
+The CI run of the tenfold slice switches (d12c4a6, 2026-12-26) met every row, and the model's SNDR at ss_1v08_m40 fell to 24.48 to 24.56 dB over the four samples, so the stretch row of 24.5 dB was missed in one sample. The switches' diffusion loads each main gate, and the vin gate's RC at tap 1, where only the mux PMOS conducts when slow and cold, set tap 1's sampling instant 0.13 ns ahead of tap 15 in the merged extraction (sampling deck, ss_1v08_m40), against 0.11 ns before. The four mux PMOS grew from 24 to 36 um (four 9 um fingers). The sampling deck on the new extraction gave a spread of 0.09 ns, and the model fed with those instants and the CI run's other parameters of sample 1 gave 24.96 dB against 24.48 dB (a probe of the model, not a bench). The decision time at ss_1v08_125 is 1.469 ns and core_kick at ff_1v32_m40 stays at -1.897 mV (signoff run signoff/comparator.toml; signoff sim, kick). The CI run of c4089cf (2026-12-26) then gave 24.87 to 25.40 dB over the sixteen model runs and 24.87 to 24.98 dB at ss_1v08_m40, and met every row. The budget study on that design, with that run's 90 trim samples as its measured spread (make budget), puts an enabled slice's gate within 0.81 mV of its main gate and the two main gates' dips 1.55 to 6.06 mV apart.
 
 Faults check that waited on its own runs
 ----------------------------------------
 
-The same CI run took 3607 s of wall time, just over the hour: 48.1 minutes in the spec check, 9.8 in the faults check and 1.5 in the comparator configuration. The ladder fault's rerun had 2 of the 8 cores, and its four samples of a corner waited for one another's kick deck, which reaches the ladder, so the four corners' kick decks ran one after another. The own row core_kick ran the same deck again at the end of the spec check. The kick row is now a command (benches/kick.py) that runs the deck as one of the model's kept block runs, so it reads the log that the converter's block runs left at each corner, with the same figures (-1.8971 mV at ff_1v32_m40 with the deck and with the command).
+The same CI run took 3607 s of wall time, just over the hour: 48.1 minutes in the spec check, 9.8 in the faults check and 1.5 in the comparator configuration. The ladder fault's rerun had 2 of the 8 cores, and its four samples of a corner waited for one another's kick deck, which reaches the ladder, so the four corners' kick decks ran one after another. The own row core_kick ran the same deck again at the end of the spec check. The kick row is now a command (benches/kick.py) that runs the deck as one of the model's kept block runs, so it reads the log that the converter's block runs left at each corner, with the same figures (-1.8971 mV at ff_1v32_m40 with the deck and with the command). The CI run of c4089cf then took 3565 s (59.4 minutes): 49 s to build and test, 2859 s in the spec check, 563 s in the faults check, whose ladder fault still ran its four kick decks one after another, and about 1.5 minutes in the comparator configuration. One trim sample (ss_1v08_125 sample 7) missed a read time twice and took 1534 s on its third attempt.

@@ -23,32 +23,32 @@ The comparator and the clock driver are drawn by one Magic Tcl script, layout/co
 
 ## Results
 
-Every figure below comes from the CI run of f36fefe on 2026-12-25 (.ci/run on a fresh clone with an empty HOME), read from its spec table, in which every one of the 21 rows passed. The comparator is simulated from its extraction with merged fingers and the other cells from their schematics, which is why signoff labels the rows "on the schematic". The model rows are the real-number model's, with its parameters from block runs on the same views. The faults check and the comparator configuration had not ended when these figures were taken, so the verdicts of both configurations are given in the closing note of the landing.
+Every figure below comes from the CI run of c4089cf on 2026-12-26 (.ci/run on a fresh clone with an empty HOME), read from its spec table, in which every one of the 21 rows passed. The comparator is simulated from its extraction with merged fingers and the other cells from their schematics, which is why signoff labels the rows "on the schematic". The model rows are the real-number model's, with its parameters from block runs on the same views. doc/results.rst, the datasheet's table, is generated from the same run by doc/results.py and gives every row with the run and sample that set it; doc/plots.py draws the datasheet's ramp, spectrum and offset plots from the same run.
 
 | Row | Limit | Result | Worst at | Status |
 | --- | --- | --- | --- | --- |
 | trim_cycles, typical (2 samples) and every corner | at most 64 cycles | 56 | every run | met |
 | missing_codes, typical (2 samples) and every corner | 0 codes | 0 | every run | met |
-| code_error, typical (2 samples) and every corner | at most 1 LSB | 0.154 LSB (0.058 at every corner) | tt_1v20_27 sample 2 | met |
-| model_agreement | at most 6 mV | 2.18 mV (0.73 to 2.18) | ff_1v32_m40 | met |
-| power | at most 2.5 mW | 2.453 mW | tt_1v20_27 | met |
-| decision_time_low | at most 1.8 ns | 1.450 ns (0.487 at best) | ss_1v08_125 | met |
-| decision_time_high | at most 1.8 ns | 1.452 ns | ss_1v08_125 | met |
+| code_error, typical (2 samples) and every corner | at most 1 LSB | 0.182 LSB (0.146 at typical with mismatch) | ff_1v32_m40 | met |
+| model_agreement | at most 6 mV | 2.38 mV (1.43 to 2.38) | ff_1v32_m40 | met |
+| power | at most 2.5 mW | 2.461 mW | tt_1v20_27 | met |
+| decision_time_low | at most 1.8 ns | 1.463 ns (0.490 at best) | ss_1v08_125 | met |
+| decision_time_high | at most 1.8 ns | 1.465 ns | ss_1v08_125 | met |
 | ladder_current | at most 250 uA | 231 uA | ff_1v32_m40 | met |
-| offset_trimmed (30 samples, three corners) | within 4 mV | -2.44 to 2.81 mV | ff_1v32_m40 sample 6 | met |
-| offset_held_cold | within 8 mV | -2.69 to 3.06 mV | ff_1v32_m40 sample 6 | met |
-| offset_held_hot | within 8 mV | -4.94 to 4.69 mV | ff_1v32_m40 sample 11 | met |
-| offset_untrimmed (printed) | none | -8.88 to 3.63 mV | | printed |
+| offset_trimmed (30 samples, three corners) | within 4 mV | -2.56 to 3.19 mV | ff_1v32_m40 sample 9 | met |
+| offset_held_cold | within 8 mV | -2.94 to 2.81 mV | ff_1v32_m40 sample 12 | met |
+| offset_held_hot | within 8 mV | -3.56 to 5.44 mV | ff_1v32_m40 sample 9 | met |
+| offset_untrimmed (printed) | none | -8.63 to 2.38 mV | | printed |
 | core_kick (the project's own row) | within 2 mV | -1.90 to 0.13 mV | ff_1v32_m40 | met |
-| model_sndr (4 corners, 4 samples each, from the model) | at least 23 dB | 24.70 to 25.39 dB | ss_1v08_m40 sample 1 | met |
-| model_sndr_stretch | at least 24.5 dB | 24.70 dB | ss_1v08_m40 sample 1 | met (stretch) |
-| model_dnl (stretch, from the model) | at most 0.25 LSB | 0.160 LSB | tt_1v20_27 sample 1 | met (stretch) |
+| model_sndr (4 corners, 4 samples each, from the model) | at least 23 dB | 24.87 to 25.40 dB | ss_1v08_m40 sample 3 | met |
+| model_sndr_stretch | at least 24.5 dB | 24.87 dB | ss_1v08_m40 sample 3 | met (stretch) |
+| model_dnl (stretch, from the model) | at most 0.25 LSB | 0.180 LSB | ss_1v08_125 sample 3 | met (stretch) |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown bits | | met |
 | flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations, 0.375 ns (slow), 0.176 ns (fast) | | met |
 
-One sample of the 30 at ss_1v08_125 stepped over a read time with both integration methods and was measured on its third attempt, with a 30 ps step limit (design notes, Transients stopped as the latches fire). The sine bench of the CI run also prints a transistor-level SNDR of 25.66 dB at tt_1v20_27 for a 96.9 MHz full-scale sine (64 samples), and the model's codes for the same record, 25.08 dB with 26 of 64 codes one code apart, which have no row. The drawn comparator with the 8 um mux was 8987 um2, with zero DRC errors and an LVS match, and the rule script finds the farthest N+ point 6.85 um from a substrate tie and no wide-metal spacing below its rule.
+The sine bench of the same run also prints a transistor-level SNDR of 25.18 dB at tt_1v20_27 for a 96.9 MHz full-scale sine (64 samples), and the model's codes for the same record, 25.28 dB with 25 of 64 codes one code apart, which have no row. The drawn comparator is 10199 um2 with 867 fF of extracted wiring, zero DRC errors and an LVS match (signoff/comparator.toml in the same run), and the rule script finds the farthest N+ point 6.85 um from a substrate tie and no wide-metal spacing below its rule.
 
-The offset budget (make budget) meets every sizing target except the gate-tracking ones, which stand in signoff/pending.
+The offset budget (make budget) meets every sizing target except the difference of the two main gates' dips, which stands in signoff/pending with its three attempts.
 
 ## Use
 
@@ -74,18 +74,18 @@ Other tools needed: ngspice 45, xschem, Magic, Verilator (through ngspice's vlng
 
 ## Run time
 
-CPU time on this machine (8 cores), ngspice on one thread a run:
+Wall times of single runs in the CI run of c4089cf (2026-12-26, .ci/run on a fresh clone with an empty HOME, 8 cores), ngspice on one thread a run, every core busy, read from the times of each run's files:
 
-| Run | CPU time |
+| Run | Time |
 | --- | --- |
-| one converter run (trim and 128-sample ramp, merged extraction, no mismatch) | 1451 s at ss_1v08_125 to 1635 s at ss_1v08_m40 |
-| one converter run at tt_1v20_27, schematic | 1202 s |
-| one converter run at tt_1v20_27, Magic's extraction with every finger a device | not finished after 90 minutes |
-| one trim run (seven comparators, one transient a temperature, mismatch, merged extraction) | 77 s on average over 90 runs |
-| one model run (block runs and the model, one mismatch sample, before the runs without mismatch were shared) | 360 to 480 s on a loaded machine, of which the fifteen-comparator trim deck took about 190 s |
-| four model runs of one corner with the shared runs (signoff sim, ss_1v08_m40, before the seed was left out of the shared hash) | 30.7 CPU minutes |
-| the OpenROAD flow of the logic (two threads) | 130 to 151 s |
-| the logic testbench and the reset test | under 1 s each |
-| the whole CI run of the previous version (.ci/run on a fresh clone, empty HOME, 2026-12-25) | 308 minutes, 41.6 minutes of wall time |
+| one converter run, transistor part (trim and 128-sample ramp, merged extraction) | 736 to 894 s |
+| the converter's block runs for the model at one corner (no mismatch; shared with the model's runs) | 381 to 424 s |
+| the sine run, transistor part | 591 s |
+| one trim run (seven comparators, one transient a temperature, mismatch, merged extraction) | 126 s on average over 90 runs (median 110 s); 1534 s for ss_1v08_125 sample 7, whose transient missed a read time twice and was run a second and a third time (design notes, Transients stopped as the latches fire) |
+| one model run (fifteen-comparator trim deck with mismatch, the other block runs read from the kept runs, the model) | 159 to 207 s, of which the trim deck takes 152 to 203 s |
+| one decision run / ladder run | 30 to 38 s / 82 to 96 s |
+| the core kick row (reads the kick deck that the converter's block runs left) | under 2 s |
+| the OpenROAD flow of the logic (two threads) | 110 s |
+| the whole CI run | 3565 s of wall time (59.4 minutes), 370 CPU minutes |
 
-The per-run times of the merged extraction are the wall times of the runs in a whole `signoff run signoff/akacat.toml -j 7`, which ran one thread a run. The schematic and the unmerged converter times come from `signoff sim` runs of the bench alone, side by side. The whole CI run misses the aim of 30 minutes of wall time. The seven converter runs, which start together and take about 26 minutes, and the 90 trim runs take most of it. This version adds the model's 16 runs, their 16 reruns under the ladder fault, the converter's block runs for the model and 17 evaluations to every trim sample, so its CI run takes longer; its time is given in the closing note of the landing.
+Of the whole CI run, the build and tests took under a minute, the spec check of signoff/akacat.toml 2859 s, its faults check 563 s and signoff/comparator.toml about 1.5 minutes. The CI run stays under the hour by about half a minute and misses the aim of 30 minutes. Most of the faults check is the ladder fault's rerun of the model on its share of 2 cores, whose four samples of a corner wait for one kick deck, so the four corners' kick decks run one after another. The converter decks keep ngspice's default trtol of 7 (`set xtrtol=7`; with an XSPICE device ngspice lowers it to 1), every deck solves with KLU, and every block run of the model is kept under a hash of what it reads, so that samples, the converter, the core kick row and a planted fault share what they can (design notes, A CI run over its hour).
