@@ -46,7 +46,7 @@ The parameter file (model_parameters.txt in the run's folder) holds one value a 
 | clock_delay_ns | ns | clock driver's input to clk_cmp |
 | window_ns | ns | clk_cmp's high time |
 
-The fifteen-tap trim deck is the trim bench with a network at every tap, run at the corner's own temperature up to the residual, which is read after the logic's wait of 18 evaluations. The model runs its own search on these parameters, so a comparator whose residual has the other sign than its offset (its threshold in calibration differs from that in conversion) can end on another code than the trim deck's. The bench prints both sets of codes. The kick, the decision times and the sampling instants are systematic terms, so their runs use the corner's plain library sections, because the comparators of the core draw other mismatch than the single comparators of the trim deck. Every run without mismatch is the same for the four samples of a corner, so the first sample's run keeps its log in build/model/shared under the hash of the deck and of the files that it includes, and the others read it.
+The fifteen-tap trim deck is the trim bench with a network at every tap, run at the corner's own temperature up to the residual, which is read after the logic's wait of 18 evaluations. The model runs its own search on these parameters, so a comparator whose residual has the other sign than its offset (its threshold in calibration differs from that in conversion) can end on another code than the trim deck's. The bench prints both sets of codes. The kick, the decision times and the sampling instants are systematic terms, so their runs use the corner's plain library sections, because the comparators of the core draw other mismatch than the single comparators of the trim deck. Every block run keeps its log in build/model/shared under a hash of the deck, its header and the subcircuits that the deck's X lines reach, with comment lines left out, and a run with the same hash reads the kept log. So a run without mismatch is simulated once for the four samples of a corner, the converter bench, the model bench and the core kick row share their runs at a corner, and a planted fault in the ladder reruns only the decks that reach the ladder.
 
 ## Figures
 
