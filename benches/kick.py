@@ -14,11 +14,7 @@ from converter import BenchError  # noqa: E402
 
 def main(argv=None):
     try:
-        names = {}
-        for name in ("DIR", "HEADER", "NETLIST"):
-            names[name] = os.environ.get(f"SIGNOFF_{name}")
-            if not names[name]:
-                raise BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff")
+        names = model.signoff_names("DIR", "HEADER", "NETLIST")
         folder, netlist = Path(names["DIR"]), Path(names["NETLIST"])
         header = model.read_header(names["HEADER"])
         if header.mismatch:

@@ -808,15 +808,21 @@ def model_codes(parameters, waveform, edges, folder):
 
 # bench
 
+def signoff_names(*names):
+    """The values of the SIGNOFF_ variables that a command bench reads; a missing one fails."""
+    values = {}
+    for name in names:
+        values[name] = os.environ.get(f"SIGNOFF_{name}")
+        if not values[name]:
+            raise BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff")
+    return values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.py", description="the real-number model at signoff's corner")
     parser.parse_args(argv)
     try:
-        names = {}
-        for name in ("DIR", "HEADER", "NETLIST", "CORNER"):
-            names[name] = os.environ.get(f"SIGNOFF_{name}")
-            if not names[name]:
-                raise BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff")
+        names = signoff_names("DIR", "HEADER", "NETLIST", "CORNER")
         folder = Path(names["DIR"])
         seed = os.environ.get("SIGNOFF_SEED", "")
         where = names["CORNER"] + (f" sample {seed}" if seed else " without mismatch")

@@ -252,7 +252,7 @@ The results below were measured with these source impedances, at the specificati
 Comparator noise
 ----------------
 
-The comparator's input-referred noise is 0.45 to 0.61 mV rms. This is an estimate from .noise runs of the comparator at every corner (Design review, Review of the redesigned comparator, R37). ngspice has no periodic noise analysis and its devices are silent in transient, so no other figure in this datasheet contains noise.
+The comparator's input-referred noise is 0.45 to 0.61 mV rms. This is an estimate from .noise runs of the comparator at every corner, made in the review of the redesigned comparator (Design review, Review of the redesigned comparator, R37) on the comparator as first redesigned, before its loads, mux switches and slice switches took their present sizes; it has not been repeated on this version. ngspice has no periodic noise analysis and its devices are silent in transient, so no other figure in this datasheet contains noise.
 
 Results
 -------
