@@ -104,8 +104,11 @@ def code_error_lsb(transitions, taps, lsb=None):
 def power_mw(time, current, vdd, t_start, t_stop):
     """Average power drawn from a supply over [t_start, t_stop], in mW.
 
-    The current is integrated over time, so unequal time steps are weighted
-    correctly. The sign of the supply current is dropped after integration.
+    The current is the branch current of the supply's voltage source as
+    ngspice writes it (i(vcore)), which is negative while the source delivers
+    power. It is integrated over time, so unequal time steps are weighted
+    correctly. A window over which the net charge flows into the source
+    raises, because the supply would then absorb power.
     """
     time = _finite_array(time, "time")
     current = _finite_array(current, "current")
@@ -134,8 +137,13 @@ def power_mw(time, current, vdd, t_start, t_stop):
         [np.interp(t_stop, time, current)],
     ))
 
-    charge = np.sum(np.diff(t) * 0.5 * (i[1:] + i[:-1]))
-    return float(abs(charge) / (t_stop - t_start) * vdd * 1e3)
+    drawn = -np.sum(np.diff(t) * 0.5 * (i[1:] + i[:-1]))
+    if not drawn > 0:
+        raise MeasureError(
+            f"a net charge of {-drawn:.6g} C flows into the supply over "
+            f"{t_start:.6g}..{t_stop:.6g} s, so it delivers no power"
+        )
+    return float(drawn / (t_stop - t_start) * vdd * 1e3)
 
 
 def sndr_db(codes, fin, fs):
@@ -322,8 +330,8 @@ def build_parser():
     power = commands.add_parser(
         "power",
         help="average supply power over a window",
-        description="FILE holds time (s) and supply current (A) per line, "
-        "as wrdata writes for a single vector.",
+        description="FILE holds time (s) and the supply source's branch current (A) per line, "
+        "as wrdata writes for a single vector such as i(vcore).",
     )
     power.add_argument("file", metavar="FILE")
     power.add_argument("--vdd", type=float, required=True, help="supply voltage (V)")

@@ -4,7 +4,10 @@ Magic extracts every finger of a multi-finger device as a device of its own,
 which slows a transient of fifteen comparators several times over. Fingers of
 one model and length that share their gate, bulk and the unordered pair of
 drain and source become one device with the summed width, finger count and
-junction areas. Every capacitor and every other line is kept as it is.
+junction areas. A finger whose drain is the merged device's source adds its
+source junction to the drain and its drain junction to the source, so every
+node keeps the junction area and perimeter it had in the extraction. Every
+capacitor and every other line is kept as it is.
 
 usage: merge.py EXTRACTED.spice OUTPUT.spice
 """
@@ -62,6 +65,10 @@ def merge(lines):
             order.append(key)
         device = merged[key]
         device["fingers"] += fingers
+        # a reversed finger's source junction lies on the merged drain
+        if drain != device["nodes"][0]:
+            values["ad"], values["as"] = values["as"], values["ad"]
+            values["pd"], values["ps"] = values["ps"], values["pd"]
         for name_of_sum in SUMMED:
             device["sums"][name_of_sum] += number(values[name_of_sum])
     devices = []

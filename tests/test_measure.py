@@ -167,16 +167,38 @@ def test_power_integrates_rather_than_averages_samples():
 def test_power_keeps_current_sign_until_after_integration():
     time = np.array([0.0, 1e-9, 2e-9, 2e-9, 3e-9, 4e-9])
     current = np.array([1e-3, 1e-3, 1e-3, -3e-3, -3e-3, -3e-3])
-    assert measure.power_mw(time, current, 1.2, 0.0, 4e-9) == pytest.approx(1.2)
-    assert measure.power_mw(time, -current, 1.2, 0.0, 4e-9) == pytest.approx(1.2)
+    assert measure.power_mw(time, current, 1.2, 0.0, 4e-9) == pytest.approx(1.2, rel=1e-12)
+
+
+def test_power_of_switching_current_with_quiescent_floor():
+    # 0.5 mA floor and a 10 mA, 100 ps triangle every 5 ns average 0.6 mA
+    period = 5e-9
+    edges = np.array([0.0, 1e-9, 1.05e-9, 1.1e-9])
+    time = np.concatenate([k * period + edges for k in range(8)] + [[8 * period]])
+    spike = np.array([0.0, 0.0, 10e-3, 0.0])
+    current = -(0.5e-3 + np.concatenate([spike] * 8 + [[0.0]]))
+    power = measure.power_mw(time, current, 1.2, 2 * period, 7 * period)
+    assert power == pytest.approx(0.72, rel=1e-9)
+
+
+@pytest.mark.parametrize("current", [
+    np.full(5, 1e-3),
+    np.array([-1e-3, -1e-3, 3e-3, 3e-3, 3e-3]),
+    np.zeros(5),
+])
+def test_power_fails_when_the_supply_takes_in_charge(current):
+    time = np.linspace(0.0, 4e-9, 5)
+    with pytest.raises(measure.MeasureError, match="into the supply"):
+        measure.power_mw(time, current, 1.2, 0.0, 4e-9)
 
 
 @pytest.mark.parametrize("time, current, window", [
-    ([0.0, 1e-9, 2e-9], [1e-3, 1e-3, 1e-3], (0.5e-9, 3e-9)),
-    ([0.0, 1e-9, 2e-9], [1e-3, 1e-3, 1e-3], (1.5e-9, 0.5e-9)),
-    ([0.0, 2e-9, 1e-9], [1e-3, 1e-3, 1e-3], (0.0, 1e-9)),
-    ([0.0, 1e-9, 2e-9], [1e-3, math.nan, 1e-3], (0.0, 2e-9)),
-    ([0.0, 1e-9, 2e-9], [1e-3, 1e-3], (0.0, 1e-9)),
+    ([0.0, 1e-9, 2e-9], [-1e-3, -1e-3, -1e-3], (0.5e-9, 3e-9)),
+    ([0.0, 1e-9, 2e-9], [-1e-3, -1e-3, -1e-3], (1.5e-9, 0.5e-9)),
+    ([0.0, 2e-9, 1e-9], [-1e-3, -1e-3, -1e-3], (0.0, 1e-9)),
+    ([0.0, 1e-9, 2e-9], [-1e-3, math.nan, -1e-3], (0.0, 2e-9)),
+    ([0.0, 1e-9, 2e-9], [-1e-3, -1e-3], (0.0, 1e-9)),
+    ([0.0], [-1e-3], (0.0, 0.0)),
 ])
 def test_power_rejects_bad_input(time, current, window):
     with pytest.raises(ValueError):
@@ -266,6 +288,26 @@ def test_cli_power(tmp_path, capsys):
     assert figures(capsys.readouterr().out)["power_mw"] == pytest.approx(1.8, rel=1e-5)
 
 
+def test_power_from_the_shell_as_the_sine_bench_calls_it(tmp_path):
+    time = np.linspace(0.0, 20e-9, 201)
+    current = -(1e-3 + 0.5e-3 * np.sin(2 * np.pi * time / 4e-9))
+    path = write_rows(tmp_path / "supply.txt", time, current)
+    arguments = ["--vdd", str(1.2), "--from", str(2e-9), "--to", str(18e-9)]
+    result = subprocess.run([sys.executable, str(SCRIPT), "power", path, *arguments],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout.startswith("power_mw = ")
+    assert figures(result.stdout)["power_mw"] == pytest.approx(1.2, rel=1e-5)
+
+
+def test_cli_power_into_the_supply_fails(capsys):
+    case = str(CASES / "measure_power_charging.txt")
+    assert measure.main(["power", case, "--vdd", "1.2", "--from", "0", "--to", "2e-9"]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "into the supply" in captured.err
+
+
 def test_cli_sndr(tmp_path, capsys):
     path = tmp_path / "codes.txt"
     codes = quantize(full_scale_sine(128, 63), TAPS)
@@ -286,7 +328,7 @@ OPTIONS = {
 
 
 @pytest.mark.parametrize("command, case", [("ramp", case) for case in PAIR_CASES]
-                         + [("power", case) for case in PAIR_CASES]
+                         + [("power", case) for case in PAIR_CASES + ["measure_power_truncated.txt"]]
                          + [("sndr", case) for case in SINGLE_CASES]
                          + [(command, "measure_absent.txt") for command in OPTIONS])
 def test_cli_garbled_input_fails(command, case, capsys):
