@@ -3,6 +3,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -46,6 +47,8 @@ SINE_CYCLES = 31
 HIGH_MARKER = 1.15
 LOW_MARKER = 0.6
 SINE_LOW_OFFSET = -0.5
+
+PROGRESS_STEP = 10e-9
 
 SETTLED_V = 1e-3
 EDGE_SLIP = 1e-9
@@ -168,6 +171,37 @@ def sine_frequency():
     return SINE_CYCLES / SINE_SAMPLES / PERIOD
 
 
+def progress_lines(stimulus):
+    """The transient in pieces of PROGRESS_STEP, each closed by a progress line that a long run's
+    watcher prints; 'time >' stops at the first point past each piece and cannot be passed. The
+    lines go to a file of their own, which each echo opens and closes, because ngspice's standard
+    output reaches a log only in blocks of a few kilobytes."""
+    stop = stop_time(stimulus)
+    trim_end = source_edge(TRIM_EDGES)
+    return [f"let t_end = {stop:.6e}",
+            f"let t_next = {PROGRESS_STEP:.6e}",
+            f"let t_trim = {trim_end:.6e}",
+            "stop when time > $&t_next",
+            f"tran 100p {stop:.6e}",
+            "while t_next lt t_end",
+            "  let reached = floor(time[length(time) - 1] * 1e9)",
+            "  let whole = floor(t_end * 1e9)",
+            "  if t_next lt t_trim",
+            "    echo progress: trim at $&reached ns of $&whole ns >> progress.log",
+            "  else",
+            f"    echo progress: {stimulus.mode} at $&reached ns of $&whole ns >> progress.log",
+            "  end",
+            f"  let t_next = t_next + {PROGRESS_STEP:.6e}",
+            "  delete all",
+            "  if t_next lt t_end",
+            "    stop when time > $&t_next",
+            "  end",
+            "  resume",
+            "end",
+            "let points = length(time)",
+            f"echo {stimulus.mode}: $&points time points"]
+
+
 def deck(stimulus, corner):
     vdd = corner.vdd
     core_ports = ["vin", "vrefp", "vrefn", "clk", "clk_cmp", "cal"]
@@ -250,9 +284,9 @@ def deck(stimulus, corner):
     # whole circuit, which doubled the time points; xtrtol keeps the default of the analog
     # benches (the ramp's trim codes and transitions were checked against trtol 1)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set xtrtol=7",
-              "save i(vcore) " + " ".join(LOGIC_VECTORS),
-              f"tran 100p {stop_time(stimulus):.6e}",
-              "wrdata supply.txt i(vcore)",
+              "save i(vcore) " + " ".join(LOGIC_VECTORS)]
+    lines += progress_lines(stimulus)
+    lines += ["wrdata supply.txt i(vcore)",
               "wrdata logic.txt " + " ".join(LOGIC_VECTORS),
               ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
@@ -284,10 +318,15 @@ def read_corner():
     return corner
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def simulate(stimulus, corner):
     path = corner.folder / f"{stimulus.mode}.sp"
     log = corner.folder / f"{stimulus.mode}.log"
-    for name in ("supply.txt", "logic.txt"):
+    for name in ("supply.txt", "logic.txt", "progress.log"):
         (corner.folder / name).unlink(missing_ok=True)
     path.write_text(deck(stimulus, corner))
     with open(log, "w") as handle:
@@ -527,7 +566,10 @@ def main(argv=None):
             stimulus = sine_stimulus()
         corner = read_corner()
         supply, logic = simulate(stimulus, corner)
+        transistors = children_cpu()
         figures = analyse(stimulus, corner, supply, logic)
+        figures.insert(0, f"# CPU time (s): transistors {transistors:.0f}, "
+                          f"model and measurements {children_cpu() - transistors:.0f}")
     except BenchError as error:
         print(f"converter.py {args.mode}: error: {error}", file=sys.stderr)
         return 1

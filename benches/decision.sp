@@ -3,15 +3,15 @@ akacat decision: time from clock to output at 5 mV beyond the threshold, lowest 
 .param lsb={(vrefp-vrefn)/16}
 .param r_seg_l=21.3u
 
-* overdrive of the timed cycles, which the model bench also sets smaller
+* overdrive of the timed cycles, and a smaller second one that only the model bench sets
 .csparam overdrive=0.005
+.csparam overdrive_small=0
 
 vsup avdd 0 {vdd}
 
 * clock through a kit buffer and the clock driver, loaded as in the core
 vclk clk_src 0 pulse(0 {vdd} 0.2n 100p 100p 2.4n 5n)
-* a breakpoint at every read time, because one trim sample stepped over its stop and
-* ran to the end of the transient
+* a breakpoint at every read time
 vmark mark 0 pulse(0 1 3.2n 10p 10p 1n 5n)
 rmark mark 0 1k
 xbuf clk_buf clk_src avdd 0 sg13g2_buf_4
@@ -70,8 +70,14 @@ let th_rise = 0 * tap
 let th_fall = 0 * tap
 let start_rise = 0
 let start_fall = 0
+let start_rise_small = 0
+let start_fall_small = 0
+let points = 0
+let late = 0.5e-9
+let last = 4 + 2 * (overdrive_small gt 0)
 
-* phases: 0 threshold after a low decision, 1 after a high one, 2 and 3 the timed cycles
+* phases: 0 threshold after a low decision, 1 after a high one, 2 and 3 the timed
+* cycles, 4 and 5 the same at the smaller overdrive
 let side = -1
 let phase = 0
 let half = 0
@@ -79,24 +85,26 @@ let cycle = 0
 let period = 5e-9
 let t_read = 3.2e-9
 let vin = tap - 0.04
-while phase lt 4
+while phase lt last
   let i = 0
   foreach n $taps
     let x = vin[i]
     alter vv{$n} dc = $&x
     let i = i + 1
   end
+  * 'time >' cannot be stepped over, where 'time =' needs a point exactly at the stop
   let t_stop = cycle * period + t_read
   delete all
-  stop when time = $&t_stop
+  stop when time > $&t_stop
   if cycle = 0
     tran 10p 1u
   else
     resume
   end
   let n_read = length(time) - 1
-  if abs(time[n_read] - t_stop) gt 1e-11
-    echo decision: the transient did not end at its stop, no figure is printed
+  let points = n_read + 1
+  if time[n_read] lt t_stop or time[n_read] gt t_stop + late
+    echo decision: the transient did not stop within 0.5 ns past its read time, no figure is printed
     let failed = 1
     break
   end
@@ -128,7 +136,7 @@ while phase lt 4
         if vecmax(rounds) gt max_rounds
           echo decision: a threshold search left its widest window, no figure is printed
           let failed = 1
-          let phase = 4
+          let phase = last
         end
         if vecmin(done) gt 0
           if phase = 1
@@ -167,7 +175,16 @@ while phase lt 4
     let vin = half * (th_fall - overdrive) + (1 - half) * (th_fall + 0.04)
     let start_fall = cycle * period
   end
+  if phase = 4
+    let vin = half * (th_rise + overdrive_small) + (1 - half) * (th_rise - 0.04)
+    let start_rise_small = cycle * period
+  end
+  if phase = 5
+    let vin = half * (th_fall - overdrive_small) + (1 - half) * (th_fall + 0.04)
+    let start_fall_small = cycle * period
+  end
 end
+echo decision: $&points time points in 1 attempt
 
 * each time from a measurement of this pass alone: a failed meas keeps the value that
 * its name held before, so every name starts negative and a negative time prints nothing
@@ -181,11 +198,29 @@ if failed = 0
   meas tran rise_15 trig v(clk_cmp) val=$&half_vdd td=$&start_rise rise=1 targ v(q15) val=$&half_vdd td=$&start_rise rise=1
   meas tran fall_1 trig v(clk_cmp) val=$&half_vdd td=$&start_fall rise=1 targ v(q1) val=$&half_vdd td=$&start_fall fall=1
   meas tran fall_15 trig v(clk_cmp) val=$&half_vdd td=$&start_fall rise=1 targ v(q15) val=$&half_vdd td=$&start_fall fall=1
-  let times = vector(4)
+  let times = vector(8)
   let times[0] = rise_1
   let times[1] = fall_1
   let times[2] = rise_15
   let times[3] = fall_15
+  let times[4] = 1
+  let times[5] = 1
+  let times[6] = 1
+  let times[7] = 1
+  if overdrive_small gt 0
+    let rise_small_1 = -1
+    let rise_small_15 = -1
+    let fall_small_1 = -1
+    let fall_small_15 = -1
+    meas tran rise_small_1 trig v(clk_cmp) val=$&half_vdd td=$&start_rise_small rise=1 targ v(q1) val=$&half_vdd td=$&start_rise_small rise=1
+    meas tran rise_small_15 trig v(clk_cmp) val=$&half_vdd td=$&start_rise_small rise=1 targ v(q15) val=$&half_vdd td=$&start_rise_small rise=1
+    meas tran fall_small_1 trig v(clk_cmp) val=$&half_vdd td=$&start_fall_small rise=1 targ v(q1) val=$&half_vdd td=$&start_fall_small fall=1
+    meas tran fall_small_15 trig v(clk_cmp) val=$&half_vdd td=$&start_fall_small rise=1 targ v(q15) val=$&half_vdd td=$&start_fall_small fall=1
+    let times[4] = rise_small_1
+    let times[5] = fall_small_1
+    let times[6] = rise_small_15
+    let times[7] = fall_small_15
+  end
   if vecmin(times) le 0
     echo decision: a time measurement failed, no figure is printed
   else
@@ -202,6 +237,16 @@ if failed = 0
     let x = times[3]
     echo time_high_ns = $&x
     echo time_ns = $&x
+    if overdrive_small gt 0
+      let x = times[4]
+      echo time_low_small_ns = $&x
+      let x = times[5]
+      echo time_low_small_ns = $&x
+      let x = times[6]
+      echo time_high_small_ns = $&x
+      let x = times[7]
+      echo time_high_small_ns = $&x
+    end
   end
 end
 .endc

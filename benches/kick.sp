@@ -11,8 +11,7 @@ rrefn vrefn_source vrefn 10
 vcal cal 0 dc 0
 
 vclk clk_source 0 pulse(0 {vdd} 0.2n 100p 100p 2.4n 5n)
-* a breakpoint at every read time, because one trim sample stepped over its stop and
-* ran to the end of the transient
+* a breakpoint at every read time
 vmark mark 0 pulse(0 1 3.2n 10p 10p 1n 5n)
 rmark mark 0 1k
 xclk clk clk_source avdd 0 sg13g2_buf_4
@@ -59,7 +58,10 @@ let lsb = (@vrefp_source[dc] - @vrefn_source[dc]) / 16
 let period = 5e-9
 let t_read = 3.2e-9
 let cycle = 0
-let steps = 7
+let steps = 5
+let half_width = 0.004
+let late = 0.5e-9
+let points = 0
 let max_rounds = 4
 let failed = 0
 let shift = vector(3)
@@ -69,8 +71,8 @@ let numbers[1] = 8
 let numbers[2] = 15
 let index = 0
 let nominal = @vrefn_source[dc] + lsb
-let lo = nominal - 0.016
-let hi = nominal + 0.016
+let lo = nominal - half_width
+let hi = nominal + half_width
 let lo0 = lo
 let hi0 = hi
 let rounds = 0
@@ -80,17 +82,19 @@ let x = 0
 let vt = nominal
 
 while index lt 3
+  * 'time >' cannot be stepped over, where 'time =' needs a point exactly at the stop
   let t_stop = cycle * period + t_read
   delete all
-  stop when time = $&t_stop
+  stop when time > $&t_stop
   if cycle = 0
     tran 100p 1u
   else
     resume
   end
   let n_read = length(time) - 1
-  if abs(time[n_read] - t_stop) gt 1e-11
-    echo kick: the transient did not end at its stop, no figure is printed
+  let points = n_read + 1
+  if time[n_read] lt t_stop or time[n_read] gt t_stop + late
+    echo kick: the transient did not stop within 0.5 ns past its read time, no figure is printed
     let failed = 1
     break
   end
@@ -138,8 +142,8 @@ while index lt 3
           let rounds = 0
           if index lt 3
             let nominal = @vrefn_source[dc] + numbers[index] * lsb
-            let lo = nominal - 0.016
-            let hi = nominal + 0.016
+            let lo = nominal - half_width
+            let hi = nominal + half_width
             let lo0 = lo
             let hi0 = hi
             let skip = 1
@@ -157,6 +161,8 @@ while index lt 3
   let vt = (lo + hi) / 2
   alter vv dc = $&vt
 end
+
+echo kick: $&points time points in 1 attempt
 
 * the tap's own operating point is the reference, so the ladder's end drop is left out
 if failed = 0

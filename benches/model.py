@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import fcntl
-import hashlib
 import math
 import os
 import re
@@ -34,10 +32,7 @@ MAX_CODE = 7
 PERIOD = converter.PERIOD
 FS = 1 / PERIOD
 
-# code of the step's reference run, which stands in for the trim deck's steps when every code is 0
-REFERENCE_CODE = 2
-
-# overdrives of the two decision runs; the model's decision time is given at the first
+# the two overdrives of the decision run; the model's decision time is given at the first
 REFERENCE_OVERDRIVE = 5e-3
 SMALL_OVERDRIVE = 1e-3
 
@@ -56,7 +51,6 @@ NS = 1e9
 EDGE_SLIP = 1e-12
 
 PARAMETER_FILE = "model_parameters.txt"
-SHARED = ROOT / "build" / "model" / "shared"
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
@@ -99,9 +93,10 @@ def moved_to_tap(line, tap, new):
     return line.replace(f"l={{{tap * (16 - tap)}/2*r_seg_l}}", f"l={{{new * (16 - new)}/2*r_seg_l}}")
 
 
-def trim_deck(taps, temperature, last_phase, first_code=0, bench=None):
+def trim_deck(taps, temperature, last_phase, first_code=0, coded=False, bench=None):
     """The trim bench with one network for each of the given taps, its first temperature, its
-    last phase (0 offset, 1 search, 2 residual) and the code at which phase 0 runs."""
+    last phase (0 offset, 1 search, 2 residual), the code at which phase 0 runs, and with coded
+    the residual at the code that the offset asks for in place of the search."""
     text = deck_text(BENCHES / "trim.sp") if bench is None else bench
     lines = text.splitlines()
     listed = re.search(r"^set taps = \( ([\d ]+) \)$", text, re.MULTILINE)
@@ -130,6 +125,7 @@ def trim_deck(taps, temperature, last_phase, first_code=0, bench=None):
     text = replace_line(text, rf"^let tap = vector\({len(bench_taps)}\)$", f"let tap = vector({len(taps)})")
     text = replace_line(text, r"^\.csparam trim_temp=.*$", f".csparam trim_temp={temperature:g}")
     text = replace_line(text, r"^\.csparam first_code=.*$", f".csparam first_code={first_code}")
+    text = replace_line(text, r"^\.csparam coded_residual=.*$", f".csparam coded_residual={int(coded)}")
     return replace_line(text, r"^\.csparam last_phase=.*$", f".csparam last_phase={last_phase}")
 
 
@@ -152,9 +148,10 @@ def ladder_deck():
         ".endc", ".end", ""])
 
 
-def decision_deck(overdrive):
-    return replace_line(deck_text(BENCHES / "decision.sp"), r"^\.csparam overdrive=.*$",
+def decision_deck(overdrive, small):
+    text = replace_line(deck_text(BENCHES / "decision.sp"), r"^\.csparam overdrive=.*$",
                         f".csparam overdrive={overdrive:g}")
+    return replace_line(text, r"^\.csparam overdrive_small=.*$", f".csparam overdrive_small={small:g}")
 
 
 def sampling_deck(offsets):
@@ -205,8 +202,7 @@ def plain_header(header, folder):
     """The header with the corner's plain library sections in place of the _mismatch ones."""
     text = header.path.read_text()
     text = re.sub(r"^(\.lib\s+\S+\s+\w+)_mismatch\s*$", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
-    # the sample's title and seed mean nothing without mismatch, and would keep the samples
-    # of a corner from sharing their runs
+    # the sample's title and seed mean nothing without mismatch
     text = re.sub(r"^\*.*\n", "", text, flags=re.MULTILINE)
     text = re.sub(r"[ \t]+seed=\d+", "", text, flags=re.IGNORECASE)
     text = re.sub(r"^\.options?[ \t]*\n", "", text, flags=re.MULTILINE | re.IGNORECASE)
@@ -244,90 +240,6 @@ def simulate(name, text, folder):
         line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.start())]
         raise BenchError(f"ngspice on {name}: {line.strip()}; see {log}")
     return output
-
-
-INCLUDE_LINE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.MULTILINE | re.IGNORECASE)
-
-
-SUBCKT_BLOCK = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.MULTILINE | re.IGNORECASE | re.DOTALL)
-CONTROL_BLOCK = re.compile(r"^\.control\b.*?^\.endc\b", re.MULTILINE | re.IGNORECASE | re.DOTALL)
-
-
-def instantiated(text):
-    """Names of the subcircuits that the X lines of a netlist instantiate: the last word of each
-    X line that is not a parameter, after continuation lines are joined."""
-    text = CONTROL_BLOCK.sub("", re.sub(r"\n\+", " ", text))
-    names = set()
-    for line in text.splitlines():
-        if not line[:1] in ("x", "X"):
-            continue
-        words = [word for word in line.split()[1:] if "=" not in word and word.lower() != "params:"]
-        if words:
-            names.add(words[-1].lower())
-    return names
-
-
-def reached_text(text, included):
-    """The parts of the included files that a deck can read: every line outside a subcircuit,
-    and the subcircuits that the deck instantiates, directly or through another subcircuit."""
-    blocks, rest = [], []
-    for content in included:
-        rest.append(SUBCKT_BLOCK.sub("", content))
-        blocks += [(match.group(1).lower(), match.group(0)) for match in SUBCKT_BLOCK.finditer(content)]
-    wanted = instantiated(text) | instantiated("\n".join(rest))
-    reached = set()
-    while True:
-        new = {index for index, (name, _) in enumerate(blocks) if name in wanted} - reached
-        if not new:
-            break
-        reached |= new
-        for index in new:
-            wanted |= instantiated(blocks[index][1])
-    return rest + [blocks[index][1] for index in sorted(reached)]
-
-
-COMMENT_LINE = re.compile(r"^\*.*\n?", re.MULTILINE)
-
-
-def shared_key(text):
-    """Hash of a deck and of what it reads from the files that it includes, whatever their paths:
-    a subcircuit that the deck never instantiates, or a comment line of an included file (such
-    as the bench name that signoff writes at the top of its cells), leaves the key as it is."""
-    included = []
-    for path in INCLUDE_LINE.findall(text):
-        if not Path(path).is_file():
-            raise BenchError(f"{path}, included by a kept run, does not exist")
-        included.append(COMMENT_LINE.sub("", Path(path).read_text(errors="replace")))
-    digest = hashlib.sha256()
-    for part in reached_text(text, included):
-        digest.update(part.encode())
-        digest.update(b"\0")
-    digest.update(INCLUDE_LINE.sub(".include", text).encode())
-    return digest.hexdigest()[:24]
-
-
-def simulate_shared(name, text, folder, shared=SHARED):
-    """Every block run keeps its log under the hash of all that it reads, and a run whose hash is
-    kept reads the log: a run without mismatch is the same for every sample of a corner, and a
-    planted fault in one block reruns only the decks that reach that block. A run that failed
-    keeps nothing."""
-    shared = Path(shared)
-    shared.mkdir(parents=True, exist_ok=True)
-    key = shared_key(text)
-    kept = shared / f"{key}.log"
-    with open(shared / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if kept.is_file():
-            output = kept.read_text(errors="replace")
-            (Path(folder) / f"{name}.log").write_text(output)
-            (Path(folder) / f"{name}.sp").write_text(text)
-            CPU_TIMES[name] = 0.0
-            return output
-        output = simulate(name, text, folder)
-        partial = shared / f"{key}.part"
-        partial.write_text(output)
-        partial.replace(kept)
-        return output
 
 
 def figures(log, names):
@@ -398,15 +310,17 @@ def read_kick(log):
     return {tap: found[f"shift_c{tap}_mv"] / 1e3 for tap in KICK_TAPS}
 
 
-def read_decision(log):
-    """Mean of the rising and falling decision times (ns) at the lowest and highest taps."""
-    found = figures(log, ["time_low_ns", "time_high_ns"])
+def read_decision(log, kind=""):
+    """Mean of the rising and falling decision times (ns) at the lowest and highest taps, at the
+    reference overdrive, or with kind "small" at the smaller one."""
+    low, high = (f"time_low{'_' + kind if kind else ''}_ns", f"time_high{'_' + kind if kind else ''}_ns")
+    found = figures(log, [low, high])
     for name, values in found.items():
         if len(values) != 2:
             raise BenchError(f"{name} printed {len(values)} times, not for a rising and a falling input")
         if min(values) <= 0:
             raise BenchError(f"{name} is not positive")
-    return {END_TAPS[0]: float(np.mean(found["time_low_ns"])), END_TAPS[1]: float(np.mean(found["time_high_ns"]))}
+    return {END_TAPS[0]: float(np.mean(found[low])), END_TAPS[1]: float(np.mean(found[high]))}
 
 
 @dataclass
@@ -439,8 +353,6 @@ class Parameters:
     sample_fall: np.ndarray
     clock_delay: float
     window: float
-    # codes of the transistors' own search in the trim deck, which the file does not hold
-    search: np.ndarray = None
 
 
 # name in the file, field, unit
@@ -450,33 +362,26 @@ PARAMETER_NAMES = [("tap_v", "tap"), ("offset_v", "offset"), ("step_v", "step"),
 GLOBAL_NAMES = [("clock_delay_ns", "clock_delay"), ("window_ns", "window")]
 
 
-def steps_of(trim, reference):
-    """Threshold shift of one code, from the offset at code 0 and the residual at the searched code.
-    A comparator left at code 0 takes the mean of the others, and where every code is 0 (as without
-    mismatch) each takes the reference's step."""
-    moved = trim.code != 0
-    step = np.full(trim.offset.shape, np.nan)
-    step[moved] = (trim.offset[moved] - trim.residual[moved]) / trim.code[moved]
-    if np.any(step[moved] <= 0):
-        bad = [trim.taps[i] for i in np.flatnonzero(moved & ~(step > 0))]
+def steps_of(trim):
+    """Threshold shift of one code, from the offset at code 0 and the residual at the code that
+    the trim deck set, which is never 0."""
+    if np.any(trim.code == 0):
+        raise BenchError(f"the trim deck left taps {[trim.taps[i] for i in np.flatnonzero(trim.code == 0)]} at code 0")
+    step = (trim.offset - trim.residual) / trim.code
+    if np.any(step <= 0):
+        bad = [trim.taps[i] for i in np.flatnonzero(~(step > 0))]
         raise BenchError(f"the residual did not move towards zero at taps {bad}")
-    if not moved.any():
-        return np.asarray(reference, dtype=float)
-    step[~moved] = np.mean(step[moved])
     return step
 
 
-def derive_parameters(taps, trim, kick, reference, coded, decision, small, sampling):
-    """The model's parameters from the block runs, in volts and ns. reference and coded are the
-    single comparators at taps 1, 8 and 15 without mismatch, at code 0 and at REFERENCE_CODE."""
+def derive_parameters(taps, trim, kick, reference, decision, small, sampling):
+    """The model's parameters from the block runs, in volts and ns. reference maps taps 1, 8 and 15
+    to the single comparator's offset at code 0 without mismatch."""
     k = np.array(TAPS, dtype=float)
-    shifts = (reference.offset - coded.offset) / REFERENCE_CODE
-    if np.any(shifts <= 0):
-        raise BenchError(f"code {REFERENCE_CODE} did not lower the threshold at every reference tap")
-    step = steps_of(trim, np.interp(k, KICK_TAPS, shifts))
+    step = steps_of(trim)
 
     # the kick that the core adds beyond the single comparator, at code 0 and without mismatch
-    added = [kick[tap] - reference.offset[reference.taps.index(tap)] for tap in KICK_TAPS]
+    added = [kick[tap] - reference[tap] for tap in KICK_TAPS]
 
     # regeneration from the decision times at the two overdrives
     tau = {tap: (small[tap] - decision[tap]) / math.log(REFERENCE_OVERDRIVE / SMALL_OVERDRIVE) for tap in END_TAPS}
@@ -549,32 +454,33 @@ def block_runs(header, netlist, folder):
         raise BenchError("ngspice is not on the PATH")
 
     # the core's comparators draw other mismatch than the single comparators, so the kick and
-    # its references run on the plain library sections, as do the decision times and the
-    # sampling instants: all are systematic terms, the same for every sample of a corner, and
-    # the samples share their runs
+    # its reference run on the plain library sections, as do the decision times and the
+    # sampling instants, which are systematic terms of the corner
     plain = plain_header(header, folder)
 
     def run(name, text, corner_header):
-        return simulate_shared(name, with_includes(text, corner_header, netlist), folder)
+        return simulate(name, with_includes(text, corner_header, netlist), folder)
 
     taps = read_ladder(run("ladder", ladder_deck(), header.path))
-    trim = read_trim(run("trim", trim_deck(TAPS, header.temperature, 2), header.path), TAPS, 2)
+    trim = read_trim(run("trim", trim_deck(TAPS, header.temperature, 2, coded=True), header.path), TAPS, 2)
     kick = read_kick(run("kick", deck_text(BENCHES / "kick.sp"), plain))
-    reference = read_trim(run("reference", trim_deck(KICK_TAPS, header.temperature, 0), plain), KICK_TAPS, 0)
-    coded = read_trim(run("reference_code", trim_deck(KICK_TAPS, header.temperature, 0, REFERENCE_CODE), plain),
-                      KICK_TAPS, 0)
-    decision = read_decision(run("decision", decision_deck(REFERENCE_OVERDRIVE), plain))
-    small = read_decision(run("decision_small", decision_deck(SMALL_OVERDRIVE), plain))
-    offsets = {tap: reference.offset[index] for index, tap in enumerate(KICK_TAPS)}
+
+    # without mismatch the trim deck's own comparators at taps 1, 8 and 15 are the reference
+    if header.mismatch:
+        reference = read_trim(run("reference", trim_deck(KICK_TAPS, header.temperature, 0), plain), KICK_TAPS, 0)
+        offsets = dict(zip(KICK_TAPS, reference.offset))
+    else:
+        offsets = {tap: trim.offset[TAPS.index(tap)] for tap in KICK_TAPS}
+    decision_log = run("decision", decision_deck(REFERENCE_OVERDRIVE, SMALL_OVERDRIVE), plain)
+    decision, small = read_decision(decision_log), read_decision(decision_log, "small")
     sampling = read_sampling(run("sampling", sampling_deck(offsets), plain))
 
-    parameters = derive_parameters(taps, trim, kick, reference, coded, decision, small, sampling)
-    parameters.search = trim.code
+    parameters = derive_parameters(taps, trim, kick, offsets, decision, small, sampling)
     mismatch = "with the header's mismatch" if header.mismatch else "without mismatch"
     write_parameters(parameters, folder / PARAMETER_FILE, [
         f"real-number model parameters from block runs of {header.path} ({mismatch}; kick, its",
         "reference, decision times and sampling instants without mismatch), in volts and nanoseconds",
-        "search codes of the trim deck: " + " ".join(str(code) for code in trim.code)])
+        "codes of the trim deck's coded residual: " + " ".join(str(code) for code in trim.code)])
     return parameters
 
 
@@ -820,7 +726,18 @@ def signoff_names(*names):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.py", description="the real-number model at signoff's corner")
-    parser.parse_args(argv)
+    parser.add_argument("--trim-deck", type=int, nargs="+", metavar="TAP",
+                        help="print the trim bench with these taps and exit")
+    args = parser.parse_args(argv)
+    if args.trim_deck:
+        try:
+            if not set(args.trim_deck) <= set(TAPS) or len(set(args.trim_deck)) != len(args.trim_deck):
+                raise BenchError(f"the taps are distinct numbers from 1 to {COMPARATORS}")
+            print(trim_deck(tuple(sorted(args.trim_deck)), 27, 4), end="")
+        except BenchError as error:
+            print(f"model.py: error: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         names = signoff_names("DIR", "HEADER", "NETLIST", "CORNER")
         folder = Path(names["DIR"])
@@ -840,7 +757,6 @@ def main(argv=None):
     print("# CPU time (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in CPU_TIMES.items())
           + f", in all {sum(CPU_TIMES.values()):.0f}")
     print("# trim codes: " + " ".join(str(code) for code in conversion.trim_codes))
-    print("# the trim deck's own codes: " + " ".join(str(code) for code in parameters.search))
     print("# transitions (mV): " + " ".join(f"{value * 1e3:.2f}" for value in conversion.transitions))
     print(f"sndr_db = {conversion.sndr_db:.3f}")
     print(f"dnl_lsb = {conversion.dnl_lsb:.4f}")

@@ -107,6 +107,8 @@ let hi0 = hi
 let done = 0 * rising
 let rounds = 0 * rising
 let steps = 8
+let late = 0.5e-9
+let points = 0
 let max_rounds = 4
 let trial = 0
 let failed = 0
@@ -126,17 +128,19 @@ while vecmin(done) eq 0
     let i = i + 1
   end
 
+  * 'time >' cannot be stepped over, where 'time =' needs a point exactly at the stop
   let t_stop = cycle * period + t_read
   delete all
-  stop when time = $&t_stop
+  stop when time > $&t_stop
   if cycle = 0
     tran 100p 1u
   else
     resume
   end
   let n_read = length(time) - 1
-  if abs(time[n_read] - t_stop) gt 1e-11
-    echo sampling: the transient did not end at its stop, no figure is printed
+  let points = n_read + 1
+  if time[n_read] lt t_stop or time[n_read] gt t_stop + late
+    echo sampling: the transient did not stop within 0.5 ns past its read time, no figure is printed
     let failed = 1
     break
   end
@@ -177,6 +181,8 @@ while vecmin(done) eq 0
   end
   let half = 1 - half
 end
+
+echo sampling: $&points time points in 1 attempt
 
 * the clock driver's delay and high time from the first cycle, each from a measurement
 * of this pass alone: a failed meas keeps its name's old value, so both start negative

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 PARAMS = ".param vdd=1.2 vrefp=1.05 vrefn=0.65\n"
-TRIM_TAPS = (1, 3, 5, 8, 11, 13, 15)
+TRIM_TAPS = (1, 8, 15)
 
 # the stand-in comparators: threshold = tap + gain (tap - 0.85) - step k code,
 # with k = 1 + 0.002 (T - 27 C)
@@ -64,11 +64,36 @@ def test_trim_offsets_beyond_the_first_window(tmp_path):
     for tap in TRIM_TAPS:
         offset = offset_mv(tap)
         code = search(offset)
-        assert found[f"offset_before_t{tap}_mv"][0] == pytest.approx(offset, abs=0.13)
+        # half a bisection step: 0.5 mV before the trim, 0.25 mV after it
+        assert found[f"offset_before_t{tap}_mv"][0] == pytest.approx(offset, abs=0.26)
         assert found[f"trim_code_t{tap}"][0] == code
         for phase, temperature in TEMPERATURES.items():
             residual = offset - STEP_MV * (1 + 0.002 * (temperature - 27)) * code
-            assert found[f"offset_{phase}_t{tap}_mv"][0] == pytest.approx(residual, abs=0.07)
+            assert found[f"offset_{phase}_t{tap}_mv"][0] == pytest.approx(residual, abs=0.13)
+
+
+def test_trim_prints_its_time_points_and_one_attempt(tmp_path):
+    log = run_deck(tmp_path, "trim.sp", "bench_comparator_clocked.spice")
+    found = re.findall(r"^trim: (\d+) time points in 1 attempt$", log, re.MULTILINE)
+    assert len(found) == 1 and int(found[0]) > 100
+
+
+def test_trim_coded_residual_in_place_of_the_search(tmp_path):
+    text = (ROOT / "benches" / "trim.sp").read_text()
+    text = text.replace(".csparam coded_residual=0", ".csparam coded_residual=1")
+    text = text.replace(".csparam last_phase=4", ".csparam last_phase=2")
+    (tmp_path / "coded.sp").write_text(text)
+    bench = tmp_path / "coded.sp"
+    found = figures(run_deck(tmp_path, bench, "bench_comparator_clocked.spice"))
+    for tap in TRIM_TAPS:
+        offset = offset_mv(tap)
+        before = found[f"offset_before_t{tap}_mv"][0]
+        assert before == pytest.approx(offset, abs=0.26)
+        # the code that a 2.5 mV unit asks for, at least one and at most seven
+        code = max(1, min(7, round(abs(before) / 2.5))) * (1 if before >= 0 else -1)
+        assert found[f"trim_code_t{tap}"][0] == code
+        assert found[f"offset_after_t{tap}_mv"][0] == pytest.approx(offset - STEP_MV * code, abs=0.13)
+        assert f"offset_cold_t{tap}_mv" not in found
 
 
 def test_trim_prints_nothing_beyond_its_widest_window(tmp_path):
@@ -90,6 +115,17 @@ def test_decision_time_of_a_known_edge(tmp_path):
         assert value == pytest.approx(0.347, abs=0.03)
 
 
+def test_decision_at_a_second_overdrive(tmp_path):
+    text = (ROOT / "benches" / "decision.sp").read_text()
+    (tmp_path / "small.sp").write_text(text.replace(".csparam overdrive_small=0", ".csparam overdrive_small=0.001"))
+    found = figures(run_deck(tmp_path, tmp_path / "small.sp", "bench_comparator_clocked.spice"))
+    assert len(found["time_low_small_ns"]) == 2
+    assert len(found["time_high_small_ns"]) == 2
+    assert len(found["time_ns"]) == 4
+    for value in found["time_low_small_ns"] + found["time_high_small_ns"]:
+        assert value == pytest.approx(0.347, abs=0.03)
+
+
 def test_decision_prints_nothing_when_a_measurement_fails(tmp_path):
     log = run_deck(tmp_path, "decision.sp", "bench_comparator_untimed.spice")
     assert "measurement failed" in log
@@ -103,8 +139,6 @@ def test_a_transient_that_stops_early_prints_nothing(tmp_path, bench):
         "cq q vss 0.5p", "cq q vss 0.5p\nbstop stop vss v = time > 30n ? sqrt(-1) : 0\nrstop stop vss 1k")
     (tmp_path / "stopping.spice").write_text(text)
     log = run_deck(tmp_path, bench, tmp_path / "stopping.spice")
-    assert "did not end at its stop" in log
-    if bench == "trim.sp":
-        assert log.count("run again with gear") == 1
-        assert "no figure is printed" in log
+    assert "did not stop within 0.5 ns past its read time" in log
+    assert "no figure is printed" in log
     assert not any(name.startswith(("offset_", "time")) for name in figures(log))

@@ -141,6 +141,19 @@ def test_decision_times_are_the_mean_of_both_inputs():
     assert times[15] == pytest.approx((0.816501 + 0.876731) / 2)
 
 
+def test_decision_times_at_the_small_overdrive():
+    times = model.read_decision(case("model_decision_both.log"), "small")
+    assert times[1] == pytest.approx((0.952 + 1.013) / 2)
+    assert times[15] == pytest.approx((0.921 + 0.988) / 2)
+    reference = model.read_decision(case("model_decision_both.log"))
+    assert reference[1] == pytest.approx((0.841927 + 0.898036) / 2)
+
+
+def test_decision_without_the_small_overdrive_fails():
+    with pytest.raises(BenchError, match="time_low_small_ns"):
+        model.read_decision(case("model_decision.log"), "small")
+
+
 def test_decision_of_one_input_fails():
     with pytest.raises(BenchError, match="printed 1 times"):
         model.read_decision(case("model_decision_one_side.log"))
@@ -166,12 +179,11 @@ def blocks():
     taps = model.read_ladder(case("model_ladder.log"))
     trim = model.read_trim(case("model_trim.log"), model.TAPS, 2)
     kick = model.read_kick(case("model_kick.log"))
-    reference = model.Trim(model.KICK_TAPS, np.array([-0.125e-3, -0.375e-3, -0.375e-3]))
-    coded = model.Trim(model.KICK_TAPS, reference.offset - 2 * np.array([1.5e-3, 2e-3, 3e-3]))
+    reference = {1: -0.125e-3, 8: -0.375e-3, 15: -0.375e-3}
     decision = {1: 0.9, 15: 0.8}
     small = {1: 0.9 + 0.07 * math.log(5), 15: 0.8 + 0.05 * math.log(5)}
     sampling = model.read_sampling(case("model_sampling.log"))
-    return taps, trim, kick, reference, coded, decision, small, sampling
+    return taps, trim, kick, reference, decision, small, sampling
 
 
 def test_steps_from_offset_and_residual():
@@ -179,30 +191,19 @@ def test_steps_from_offset_and_residual():
     assert parameters.step[0] == pytest.approx(1.8125e-3)
     assert parameters.step[1] == pytest.approx((5.875 + 0.1875) / 3 * 1e-3)
     assert parameters.step[4] == pytest.approx((5.375 - 1.6875) / 2 * 1e-3)
-    others = np.delete(parameters.step, 9)
-    assert parameters.step[9] == pytest.approx(others.mean())
+    assert parameters.step[9] == pytest.approx((0.625 + 1.875) * 1e-3)
 
 
 def test_a_residual_beyond_the_offset_fails():
     trim = model.Trim((1, 2), np.array([2e-3, -3e-3]), np.array([1, -1]), np.array([3e-3, -1e-3]))
     with pytest.raises(BenchError, match="taps \\[1\\]"):
-        model.steps_of(trim, np.array([2e-3, 2e-3]))
+        model.steps_of(trim)
 
 
-def test_steps_without_a_searched_code_come_from_the_reference():
-    blocks_now = blocks()
-    trim = blocks_now[1]
-    trim.code[:] = 0
-    parameters = model.derive_parameters(*blocks_now)
-    assert parameters.step[0] == pytest.approx(1.5e-3)
-    assert parameters.step[7] == pytest.approx(2e-3)
-    assert parameters.step[11] == pytest.approx(2e-3 + 4 / 7 * 1e-3)
-
-
-def test_a_reference_code_that_raises_the_threshold_fails():
-    taps, trim, kick, reference, coded, decision, small, sampling = blocks()
-    with pytest.raises(BenchError, match="did not lower"):
-        model.derive_parameters(taps, trim, kick, reference, reference, decision, small, sampling)
+def test_a_tap_left_at_code_zero_fails():
+    trim = model.Trim((1, 2), np.array([2e-3, -3e-3]), np.array([1, 0]), np.array([-0.5e-3, -1e-3]))
+    with pytest.raises(BenchError, match="taps \\[2\\] at code 0"):
+        model.steps_of(trim)
 
 
 def test_kick_is_the_core_less_the_single_comparator():
@@ -222,9 +223,9 @@ def test_regeneration_time_constant():
 
 
 def test_a_faster_small_overdrive_fails():
-    taps, trim, kick, reference, coded, decision, small, sampling = blocks()
+    taps, trim, kick, reference, decision, small, sampling = blocks()
     with pytest.raises(BenchError, match="not slower"):
-        model.derive_parameters(taps, trim, kick, reference, coded, decision, {1: 0.85, 15: 0.9}, sampling)
+        model.derive_parameters(taps, trim, kick, reference, decision, {1: 0.85, 15: 0.9}, sampling)
 
 
 def test_sampling_instants_across_the_taps():
@@ -292,7 +293,7 @@ def lines_of(text):
 
 def test_trim_deck_at_the_bench_taps_is_the_bench():
     bench = (ROOT / "benches" / "trim.sp").read_text()
-    deck = model.trim_deck((1, 3, 5, 8, 11, 13, 15), 27, 4)
+    deck = model.trim_deck((1, 8, 15), 27, 4)
     assert lines_of(deck) == lines_of(bench)
 
 
@@ -303,7 +304,8 @@ def test_fifteen_tap_trim_deck():
     assert "xrt2 ts2 tap2 0 rsil w=1u l={28/2*r_seg_l} m=1 b=0" in deck
     assert "vv14 vs14 0 dc {vrefn+14*lsb}" in deck
     assert "xc14 vin14 tap14 clk_cmp cal e14_in0 e14_in1 e14_in2 e14_ref0 e14_ref1 e14_ref2 q14 avdd 0 comparator" in deck
-    for line in (".csparam trim_temp=125", ".csparam last_phase=2", ".csparam first_code=0", "let tap = vector(15)",
+    for line in (".csparam trim_temp=125", ".csparam last_phase=2", ".csparam first_code=0",
+                 ".csparam coded_residual=0", "let tap = vector(15)",
                  "set taps = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )"):
         assert re.search(rf"^{re.escape(line)}$", deck, re.M), line
     assert ".ic " + " ".join(f"v(q{k})=0" for k in model.TAPS) in deck
@@ -323,7 +325,7 @@ def test_derived_trim_deck_at_a_fixed_code(tmp_path):
     # the stand-in's threshold is tap + 0.2 (tap - 0.85) - 2 mV code
     log = run_with_stubs(tmp_path, model.trim_deck((6, 8, 10), 27, 0, first_code=2))
     trim = model.read_trim(log, (6, 8, 10), 0)
-    assert trim.offset * 1e3 == pytest.approx([-10 - 4, -4, 10 - 4], abs=0.13)
+    assert trim.offset * 1e3 == pytest.approx([-10 - 4, -4, 10 - 4], abs=0.26)
     assert "trim_code_t" not in log and "offset_after_t" not in log
 
 
@@ -332,13 +334,24 @@ def test_derived_trim_deck_searches_at_its_own_temperature(tmp_path):
     log = run_with_stubs(tmp_path, model.trim_deck((8, 9), 125, 2))
     trim = model.read_trim(log, (8, 9), 2)
     assert list(trim.code) == [0, 2]
-    assert trim.residual[1] * 1e3 == pytest.approx(0.216, abs=0.07)
+    assert trim.residual[1] * 1e3 == pytest.approx(0.216, abs=0.13)
     assert "offset_cold_t" not in log
 
 
+def test_derived_trim_deck_reads_the_coded_residual(tmp_path):
+    # 5 mV at tap 9 asks for code 2 of a 2.5 mV unit, where the stand-in's 2 mV step leaves 1 mV;
+    # 0 mV at tap 8 still moves by one code
+    log = run_with_stubs(tmp_path, model.trim_deck((8, 9), 27, 2, coded=True))
+    trim = model.read_trim(log, (8, 9), 2)
+    assert abs(trim.code[0]) == 1
+    assert trim.code[1] == 2
+    assert trim.residual[1] * 1e3 == pytest.approx(1.0, abs=0.13)
+    assert model.steps_of(trim)[1] * 1e3 == pytest.approx(2.0, abs=0.1)
+
+
 def test_unlike_tap_networks_fail():
-    bench = (ROOT / "benches" / "trim.sp").read_text().replace("xct3 tap3 0 cap_cmim w=70u", "xct3 tap3 0 cap_cmim w=60u")
-    with pytest.raises(BenchError, match="tap 3"):
+    bench = (ROOT / "benches" / "trim.sp").read_text().replace("xct8 tap8 0 cap_cmim w=70u", "xct8 tap8 0 cap_cmim w=60u")
+    with pytest.raises(BenchError, match="tap 8"):
         model.trim_deck(model.TAPS, 27, 2, bench=bench)
 
 
@@ -365,9 +378,12 @@ def test_sampling_deck_takes_the_model_sine_and_offsets():
 
 
 def test_decision_deck_overdrive():
-    assert re.search(r"^\.csparam overdrive=0\.001$", model.decision_deck(1e-3), re.M)
+    deck = model.decision_deck(5e-3, 1e-3)
+    assert re.search(r"^\.csparam overdrive=0\.005$", deck, re.M)
+    assert re.search(r"^\.csparam overdrive_small=0\.001$", deck, re.M)
     bench = (ROOT / "benches" / "decision.sp").read_text()
     assert re.search(r"^\.csparam overdrive=0\.005$", bench, re.M)
+    assert re.search(r"^\.csparam overdrive_small=0$", bench, re.M)
 
 
 # model results
@@ -491,109 +507,3 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
-
-
-# runs shared by the samples of a corner
-
-def shared_deck(tmp_path, name, content):
-    folder = tmp_path / name
-    folder.mkdir()
-    header = folder / "header_plain.spice"
-    header.write_text(content)
-    return f'title\n.include "{header}"\n.include {folder / "header_plain.spice"}\nv1 a 0 1\n'
-
-
-def test_shared_key_follows_contents_not_paths(tmp_path):
-    one = shared_deck(tmp_path, "one", ".lib x mos_tt\n")
-    two = shared_deck(tmp_path, "two", ".lib x mos_tt\n")
-    other = shared_deck(tmp_path, "other", ".lib x mos_ss\n")
-    assert model.shared_key(one) == model.shared_key(two)
-    assert model.shared_key(one) != model.shared_key(other)
-    assert model.shared_key(one) != model.shared_key(one.replace("v1 a 0 1", "v1 a 0 2"))
-
-
-def test_shared_key_fails_on_a_missing_include(tmp_path):
-    with pytest.raises(model.BenchError, match="does not exist"):
-        model.shared_key(f'title\n.include "{tmp_path / "absent.spice"}"\n')
-
-
-NETLIST = """* cells
-.param unit=1
-.subckt comparator a b q
-xinv q a inverter
-.ends
-.subckt inverter y a
-r1 y a 1k
-.ends
-.subckt ladder t1 t2
-r1 t1 t2 21.3
-.ends
-"""
-
-
-def netlist_deck(tmp_path, netlist, instance="x1 a b q comparator"):
-    path = tmp_path / "cells.spice"
-    path.write_text(netlist)
-    return f'title\n.include "{path}"\n{instance}\n'
-
-
-def test_shared_key_ignores_a_subcircuit_that_the_deck_never_reaches(tmp_path):
-    key = model.shared_key(netlist_deck(tmp_path, NETLIST))
-    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("21.3", "213"))) == key
-
-
-def test_shared_key_reads_instances_not_words(tmp_path):
-    # the ladder is named in a comment and in the control section, but no x line instantiates it
-    deck = "x1 a b q comparator\n* taps across the ladder\n.control\necho ladder\n.endc\n"
-    key = model.shared_key(netlist_deck(tmp_path, NETLIST, deck))
-    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("21.3", "213"), deck)) == key
-    # an instance continued on the next line, with a parameter after the subcircuit's name
-    continued = "x1 a\n+ b ladder m=1\n"
-    key = model.shared_key(netlist_deck(tmp_path, NETLIST, continued))
-    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("21.3", "213"), continued)) != key
-
-
-def test_shared_key_ignores_comment_lines_of_an_included_file(tmp_path):
-    key = model.shared_key(netlist_deck(tmp_path, NETLIST))
-    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("* cells", "* the cells of bench model"))) == key
-    # a comment after a card is part of the card's line and still counts
-    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("r1 y a 1k", "r1 y a 1k $ note"))) != key
-
-
-def test_shared_key_follows_a_subcircuit_that_the_deck_reaches(tmp_path):
-    key = model.shared_key(netlist_deck(tmp_path, NETLIST))
-    # the inverter is reached through the comparator only
-    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("r1 y a 1k", "r1 y a 2k"))) != key
-    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("xinv q a", "xinv a q"))) != key
-    # a line outside every subcircuit is read by every deck
-    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("unit=1", "unit=2"))) != key
-    # a deck that instantiates the ladder follows it
-    ladder = model.shared_key(netlist_deck(tmp_path, NETLIST, "x1 a b ladder"))
-    assert model.shared_key(netlist_deck(tmp_path, NETLIST.replace("21.3", "213"), "x1 a b ladder")) != ladder
-
-
-def test_shared_run_is_simulated_once(tmp_path, monkeypatch):
-    calls = []
-
-    def fake(name, text, folder):
-        calls.append(folder)
-        return f"log of {name}"
-
-    monkeypatch.setattr(model, "simulate", fake)
-    deck = shared_deck(tmp_path, "deck", ".lib x mos_tt\n")
-    for sample in ("s1", "s2"):
-        (tmp_path / sample).mkdir()
-        assert model.simulate_shared("kick", deck, tmp_path / sample, tmp_path / "shared") == "log of kick"
-    assert calls == [tmp_path / "s1"]
-    assert (tmp_path / "s2" / "kick.log").read_text() == "log of kick"
-
-
-def test_failed_shared_run_keeps_nothing(tmp_path, monkeypatch):
-    def fail(name, text, folder):
-        raise model.BenchError("ngspice exited with 1")
-
-    monkeypatch.setattr(model, "simulate", fail)
-    deck = shared_deck(tmp_path, "deck", ".lib x mos_tt\n")
-    with pytest.raises(model.BenchError):
-        model.simulate_shared("kick", deck, tmp_path, tmp_path / "shared")
-    assert not list((tmp_path / "shared").glob("*.log"))
