@@ -71,12 +71,15 @@ def read_run(folder, corner, samples=SAMPLES, taps=TAPS):
     spec = Path(folder) / "spec"
     if not (spec / "values.csv").is_file():
         raise RunError(f"{folder}: no spec/values.csv, so the run is missing or not finished")
-    found = sorted((spec / "trim").glob(f"{corner}_temp_27_sample_*"))
+    # the spec check's trim bench at 27 C, or the seven-tap bench of make trim-seven
+    for bench, prefix in (("trim", f"{corner}_temp_27_sample_"), ("trim_seven", f"{corner}_sample_")):
+        found = sorted((spec / bench).glob(f"{prefix}*"))
+        if found:
+            break
     numbers = sorted(int(path.name.rsplit("_", 1)[1]) for path in found)
     if numbers != list(range(1, samples + 1)):
         raise RunError(f"{folder}: samples {numbers} at {corner}, not 1..{samples}")
-    return {number: read_log(spec / "trim" / f"{corner}_temp_27_sample_{number}" / "run.log", taps)
-            for number in numbers}
+    return {number: read_log(spec / bench / f"{prefix}{number}" / "run.log", taps) for number in numbers}
 
 
 def check_values(folder, corner, run):
@@ -141,7 +144,7 @@ def main(argv=None):
         prog="mismatch.py",
         description="Collects the per-tap figures of the trim bench's mismatch runs into one CSV.")
     parser.add_argument("runs", nargs="+", metavar="CORNER=FOLDER",
-                        help="a run folder of signoff sim for each corner, e.g. tt_1v20_27=build/runs/trim_tt")
+                        help="a run folder of signoff sim for each corner, e.g. tt_1v20_27=build/runs/trim_seven_tt_1v20_27")
     parser.add_argument("--output", required=True, help="CSV to write")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     args = parser.parse_args(argv)

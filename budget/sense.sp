@@ -21,8 +21,7 @@ vsup avdd 0 {vdd}
 * buffer in front, its inner node stopped the transient (timestep too small) in 6 to 9
 * of 30 mismatch samples at tt_1v20_27
 vclk clk_src 0 pulse(0 {vdd} 0.2n 100p 100p 2.4n 5n)
-* a breakpoint at every read time, because one trim sample stepped over its stop and
-* ran to the end of the transient
+* a breakpoint at every read time
 vmark mark 0 pulse(0 1 3.2n 10p 10p 1n 5n)
 rmark mark 0 1k
 xdrv clk_src clk_cmp avdd 0 clock_driver
@@ -137,8 +136,9 @@ ve7_ref2 e7_ref2 0 dc 0
 * the latch starts low, not at its metastable operating point
 .ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
 
-* the trim bench's tolerance and integration
-.options reltol=5e-4 method=trap
+* gear at a tighter tolerance than the trim bench's, because the bench's trapezoidal
+* integration stopped a seven-tap step run with 'timestep too small' at ff_1v32_m40
+.options reltol=1e-4 method=gear
 .control
 set num_threads=1
 set slots = ( 1 2 3 4 5 6 7 )
@@ -251,8 +251,8 @@ foreach k $slots
   let i = i + 1
 end
 
-* every cycle is one evaluation, read 3.2 ns after its clock edge as in the trim bench,
-* and the first is discarded
+* every cycle is one evaluation, read at the first time point past 3.2 ns after its
+* clock edge as in the trim bench, and the first is discarded
 let above = 0 * tap
 let threshold = 0 * tap
 let x = 0
@@ -275,54 +275,43 @@ let skip = 1
 let cycle = 0
 let period = 5e-9
 let t_read = 3.2e-9
+let late = 0.5e-9
 let n_read = 0
 let finished = 0
-let started = 0
-let retried = 0
+
+* codes and moves of the slots
+let i = 0
+foreach k $slots
+  set move = $moves[$k]
+  let cmag = code[i] * (1 - 2 * (code[i] lt 0))
+  let b2 = floor(cmag / 4)
+  let b1 = floor(cmag / 2) - 2 * b2
+  let b0 = cmag - 2 * floor(cmag / 2)
+  let pos = vh * (code[i] gt 0)
+  let neg = vh * (code[i] lt 0)
+  let x = pos * b0
+  alter ve{$k}_in0 dc = $&x
+  let x = pos * b1
+  alter ve{$k}_in1 dc = $&x
+  let x = pos * b2
+  alter ve{$k}_in2 dc = $&x
+  let x = neg * b0
+  alter ve{$k}_ref0 dc = $&x
+  let x = neg * b1
+  alter ve{$k}_ref1 dc = $&x
+  let x = neg * b2
+  alter ve{$k}_ref2 dc = $&x
+  let x = delta[i]
+  if kind[i] = 1
+    alter @n.xc{$k}.{$move}.nsg13_lv_nmos[delvto] = $&x
+  end
+  if kind[i] = 2
+    alter @n.xc{$k}.{$move}.nsg13_lv_pmos[delvto] = $&x
+  end
+  let i = i + 1
+end
 
 while finished = 0
-
-  * a new transient; reset drops every alter, so the codes and moves are set again
-  if cycle = 0
-    if started gt 0
-      reset
-    end
-    let started = 1
-    if retried gt 0
-      option reltol=1e-4
-      option method=gear
-    end
-    let i = 0
-    foreach k $slots
-      set move = $moves[$k]
-      let cmag = code[i] * (1 - 2 * (code[i] lt 0))
-      let b2 = floor(cmag / 4)
-      let b1 = floor(cmag / 2) - 2 * b2
-      let b0 = cmag - 2 * floor(cmag / 2)
-      let pos = vh * (code[i] gt 0)
-      let neg = vh * (code[i] lt 0)
-      let x = pos * b0
-      alter ve{$k}_in0 dc = $&x
-      let x = pos * b1
-      alter ve{$k}_in1 dc = $&x
-      let x = pos * b2
-      alter ve{$k}_in2 dc = $&x
-      let x = neg * b0
-      alter ve{$k}_ref0 dc = $&x
-      let x = neg * b1
-      alter ve{$k}_ref1 dc = $&x
-      let x = neg * b2
-      alter ve{$k}_ref2 dc = $&x
-      let x = delta[i]
-      if kind[i] = 1
-        alter @n.xc{$k}.{$move}.nsg13_lv_nmos[delvto] = $&x
-      end
-      if kind[i] = 2
-        alter @n.xc{$k}.{$move}.nsg13_lv_pmos[delvto] = $&x
-      end
-      let i = i + 1
-    end
-  end
 
   let vt = (lo + hi) / 2
   let i = 0
@@ -332,36 +321,20 @@ while finished = 0
     let i = i + 1
   end
 
+  * 'time >' cannot be stepped over, where 'time =' needs a point exactly at the stop
   let t_stop = cycle * period + t_read
   delete all
-  stop when time = $&t_stop
+  stop when time > $&t_stop
   if cycle = 0
     tran 100p 2u
   else
     resume
   end
   let n_read = length(time) - 1
-  if abs(time[n_read] - t_stop) gt 1e-11
-    if retried gt 0
-      echo sense: the transient did not end at its stop, no figure is printed
-      let failed = 1
-      break
-    end
-
-    * a transient can stop short (timestep too small as the latches fire), so the
-    * bisection is run again once with gear at reltol 1e-4, as the trim bench does
-    echo sense: the transient did not end at its stop, the bisection runs again with gear at reltol 1e-4
-    let retried = 1
-    let lo = tap - 0.008 - 0.0025 * code
-    let hi = lo + 0.016
-    let lo0 = lo
-    let hi0 = hi
-    let done = 0 * tap
-    let rounds = 0 * tap
-    let trial = 0
-    let cycle = 0
-    let skip = 1
-    continue
+  if time[n_read] lt t_stop or time[n_read] gt t_stop + late
+    echo sense: the transient did not stop within 0.5 ns past its read time, no figure is printed
+    let failed = 1
+    break
   end
   let i = 0
   foreach k $slots
@@ -402,11 +375,12 @@ while finished = 0
   end
 
 end
+let points = n_read + 1
+echo sense: $&points time points in 1 attempt
 
 if failed = 0
   let x = floor(@vtap_number[dc] + 0.5)
   echo tap = $&x
-  echo retried = $&retried
   let i = 0
   foreach k $slots
     set move = $moves[$k]

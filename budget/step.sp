@@ -20,8 +20,7 @@ vsup avdd 0 {vdd}
 * buffer in front, its inner node stopped the transient (timestep too small) in 6 to 9
 * of 30 mismatch samples at tt_1v20_27
 vclk clk_src 0 pulse(0 {vdd} 0.2n 100p 100p 2.4n 5n)
-* a breakpoint at every read time, because one trim sample stepped over its stop and
-* ran to the end of the transient
+* a breakpoint at every read time
 vmark mark 0 pulse(0 1 3.2n 10p 10p 1n 5n)
 rmark mark 0 1k
 xdrv clk_src clk_cmp avdd 0 clock_driver
@@ -139,8 +138,9 @@ ve15_ref2 e15_ref2 0 dc 0
 * the latch starts low, not at its metastable operating point
 .ic v(q1)=0 v(q3)=0 v(q5)=0 v(q8)=0 v(q11)=0 v(q13)=0 v(q15)=0
 
-* the trim bench's tolerance and integration
-.options reltol=5e-4 method=trap
+* gear at a tighter tolerance than the trim bench's, because the bench's trapezoidal
+* integration stopped a seven-tap step run with 'timestep too small' at ff_1v32_m40
+.options reltol=1e-4 method=gear
 .control
 set num_threads=1
 set taps = ( 1 3 5 8 11 13 15 )
@@ -176,8 +176,9 @@ if cmag gt 7.5
 end
 echo code = $&code
 
-* every cycle is one evaluation, read 3.2 ns after its clock edge as in the trim bench.
-* The first cycle of each temperature is discarded.
+* every cycle is one evaluation, read at the first time point past 3.2 ns after its
+* clock edge as in the trim bench. The SR latch holds the decision from then until the
+* next evaluation. The first cycle of each temperature is discarded.
 let above = 0 * tap
 let threshold = 0 * tap
 let warm = 0 * tap
@@ -214,12 +215,11 @@ let temps = vector(3)
 let temps[0] = 27
 let temps[1] = -40
 let temps[2] = 125
+let late = 0.5e-9
 let n_read = 0
 let t_last = 0
-let lo_start = lo
-let hi_start = hi
+let points = 0
 let started = 0
-let retried = 0
 
 while phase lt 3
 
@@ -227,15 +227,12 @@ while phase lt 3
   * are set again after it
   if cycle = 0
     if started gt 0
+      let points = points + n_read + 1
       reset
     end
     let started = 1
     let temp_now = temps[phase]
     option temp = $&temp_now
-    if retried gt 0
-      option reltol=1e-4
-      option method=gear
-    end
     foreach n $taps
       let x = pos * b0
       alter ve{$n}_in0 dc = $&x
@@ -260,36 +257,20 @@ while phase lt 3
     let i = i + 1
   end
 
+  * 'time >' cannot be stepped over, where 'time =' needs a point exactly at the stop
   let t_stop = cycle * period + t_read
   delete all
-  stop when time = $&t_stop
+  stop when time > $&t_stop
   if cycle = 0
     tran 100p 2u
   else
     resume
   end
   let n_read = length(time) - 1
-  if abs(time[n_read] - t_stop) gt 1e-11
-    if retried gt 0
-      echo step: the transient did not end at its stop, no figure is printed
-      let failed = 1
-      break
-    end
-
-    * a transient can stop short (timestep too small as the latches fire), so the
-    * temperature is run again once with gear at reltol 1e-4, as the trim bench does
-    echo step: the transient did not end at its stop, the temperature runs again with gear at reltol 1e-4
-    let retried = 1
-    let lo = lo_start
-    let hi = hi_start
-    let lo0 = lo
-    let hi0 = hi
-    let done = 0 * tap
-    let rounds = 0 * tap
-    let trial = 0
-    let cycle = 0
-    let skip = 1
-    continue
+  if time[n_read] lt t_stop or time[n_read] gt t_stop + late
+    echo step: the transient did not stop within 0.5 ns past its read time, no figure is printed
+    let failed = 1
+    break
   end
   let i = 0
   foreach n $taps
@@ -365,8 +346,6 @@ while phase lt 3
         let hi = threshold + 0.008
         let lo0 = lo
         let hi0 = hi
-        let lo_start = lo
-        let hi_start = hi
         let done = 0 * tap
         let rounds = 0 * tap
         let phase = phase + 1
@@ -377,9 +356,10 @@ while phase lt 3
   end
 
 end
+let points = points + n_read + 1
+echo step: $&points time points in 1 attempt
 
 if failed = 0
-  echo retried = $&retried
   let i = 0
   foreach n $taps
     let x = 1000 * warm[i]

@@ -20,6 +20,9 @@ def load(name, path):
 
 study = load("study", ROOT / "budget" / "study.py")
 mismatch = load("mismatch", ROOT / "budget" / "mismatch.py")
+kick = load("kick", ROOT / "budget" / "kick.py")
+decision = load("decision", ROOT / "budget" / "decision.py")
+CASES = ROOT / "tests" / "cases"
 
 
 def linear_table(step):
@@ -289,7 +292,7 @@ def test_read_devices(tmp_path):
 
 
 def step_log(code, offset=0.0, unit=2.0, k=(0.9, 1.2)):
-    lines = [f"code = {code}", "retried = 0"]
+    lines = [f"code = {code}", "step: 41250 time points in 1 attempt"]
     for tap in study.TAPS:
         base = -unit * code + offset
         lines += [f"threshold_t{tap}_27_mv = {base}",
@@ -313,16 +316,37 @@ def test_read_step(tmp_path):
     path.write_text(step_log(-3).replace("track_t15_mv = 0.4\n", ""))
     with pytest.raises(study.StudyError):
         study.read_step(path, -3)
-    path.write_text(step_log(-3).replace("retried = 0", "retried = 1"))
-    assert study.read_step(path, -3)["retried"]
-    path.write_text(step_log(-3).replace("retried = 0", "retried = 2"))
-    with pytest.raises(study.StudyError, match="retried"):
+    path.write_text(step_log(-3))
+    assert study.read_step(path, -3)["points"] == 41250
+
+
+@pytest.mark.parametrize("line, message", [
+    (None, "0 lines"),
+    ("step: 41250 time points in 2 attempts", "2 attempts"),
+    ("step: many time points in 1 attempt", "unreadable"),
+    ("step: 41250 time points in 1 attempt\nstep: 41250 time points in 1 attempt", "2 lines"),
+    ("step: 1 time points in 1 attempt", "1 time points"),
+])
+def test_read_points_refuses_a_missing_or_garbled_line(tmp_path, line, message):
+    path = tmp_path / "run.log"
+    text = step_log(-3).replace("step: 41250 time points in 1 attempt", line or "")
+    path.write_text(text)
+    with pytest.raises(study.StudyError, match=message):
         study.read_step(path, -3)
+
+
+def test_read_points_takes_the_decks_own_line(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("sense: 901 time points in 1 attempt\nstep: 12 time points in 1 attempt\n")
+    assert study.read_points(path, "sense") == 901
+    assert study.read_points(path, "step") == 12
+    with pytest.raises(study.StudyError):
+        study.read_points(tmp_path / "absent.log", "step")
 
 
 def sense_log(tap, group, offset=0.25, scale=1.0):
     """A sense run where each device's sensitivity is `scale` times a fixed value per path."""
-    lines = [f"tap = {tap}", "retried = 0"] + [f"idgm_{device}_mv = {60.0 if 'xm_' in device else 900.0}"
+    lines = [f"tap = {tap}", "sense: 901 time points in 1 attempt"] + [f"idgm_{device}_mv = {60.0 if 'xm_' in device else 900.0}"
                                 for device in study.PREAMP_BIASED]
     devices = study.read_devices(ROOT / "build" / "netlist" / "comparator.spice")
     for index, (device, code) in enumerate(study.SENSE_GROUPS[group], start=1):
@@ -353,8 +377,8 @@ def sense_value(device):
 def test_read_sense_checks_codes_and_moves(tmp_path):
     path = tmp_path / "run.log"
     path.write_text(sense_log(1, 8))
-    rows, idgm, again = study.read_sense(path, 1, 8)
-    assert not again
+    rows, idgm, points = study.read_sense(path, 1, 8)
+    assert points == 901
     assert rows[0] == (None, -3, 0.0, pytest.approx(6.25))
     assert rows[1][0] == "xpair.xs_ref0" and rows[1][1] == -3
     assert idgm["xpair.xl_in"] == 900.0
@@ -416,6 +440,18 @@ def test_mismatch_csv_round_trip(tmp_path):
     ss = data["ss_1v08_125"]
     assert np.all(np.isnan(ss["offset_after_mv"][ss["sample"] == 4]))
     assert np.sum(np.isnan(ss["trim_code"])) == 7
+
+
+def test_mismatch_reads_the_seven_tap_bench(tmp_path):
+    folder = write_run(tmp_path, "ff_1v32_m40")
+    spec = folder / "spec"
+    (spec / "trim").rename(spec / "trim_seven")
+    for run in (spec / "trim_seven").iterdir():
+        run.rename(run.with_name(run.name.replace("_temp_27", "")))
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
+    runs = mismatch.read_run(folder, "ff_1v32_m40", 30)
+    assert runs[2][15]["offset_before"] == pytest.approx(-3.35)
+    assert sorted(runs) == list(range(1, 31))
 
 
 def test_mismatch_needs_every_finished_run(tmp_path):
@@ -522,6 +558,15 @@ def write_build(folder, scale=1.0):
                 run = folder / "sense" / corner / f"t{tap}_g{group}"
                 run.mkdir(parents=True)
                 (run / "run.log").write_text(sense_log(tap, group, scale=scale))
+    for corner in study.CORNERS:
+        run = folder / "ladder" / corner
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(ladder_log(corner))
+    for corner in study.SIGNOFF_CORNERS:
+        for label, overdrive in study.OVERDRIVES_MV.items():
+            run = folder / "decision" / corner / label
+            run.mkdir(parents=True)
+            (run / "run.log").write_text(decision_log(corner, overdrive))
 
 
 def test_measured_combines_the_runs(tmp_path):
@@ -573,14 +618,16 @@ def test_measured_refuses_a_move_that_is_not_three_kit_sigmas(tmp_path):
         study.Measured(tmp_path / "build", good_csv(tmp_path / "runs"), ROOT / "build" / "netlist")
 
 
-def test_measured_names_the_runs_done_again(tmp_path, capsys):
+def test_measured_counts_the_time_points_of_every_run(tmp_path):
     write_build(tmp_path / "build")
     path = tmp_path / "build" / "step" / "ff_1v32_m40" / "m2" / "run.log"
-    path.write_text(path.read_text().replace("retried = 0", "retried = 1"))
-    path = tmp_path / "build" / "sense" / "tt_1v20_27" / "t15_g3" / "run.log"
-    path.write_text(path.read_text().replace("retried = 0", "retried = 1"))
+    path.write_text(path.read_text().replace("41250 time points", "52000 time points"))
     measured = study.Measured(tmp_path / "build", good_csv(tmp_path / "runs"), ROOT / "build" / "netlist")
-    assert sorted(measured.retried) == ["sense/tt_1v20_27/t15_g3", "step/ff_1v32_m40/m2"]
+    assert len(measured.points["step"]) == 27 and len(measured.points["sense"]) == 54
+    assert max(measured.points["step"]) == 52000 and min(measured.points["step"]) == 41250
+    path.write_text(path.read_text().replace("in 1 attempt", "in 2 attempts"))
+    with pytest.raises(study.StudyError, match="attempts"):
+        study.Measured(tmp_path / "build", good_csv(tmp_path / "runs2"), ROOT / "build" / "netlist")
 
 
 def test_measured_refuses_a_missing_run(tmp_path):
@@ -590,21 +637,88 @@ def test_measured_refuses_a_missing_run(tmp_path):
         study.Measured(tmp_path / "build", good_csv(tmp_path / "runs"), ROOT / "build" / "netlist")
 
 
+def run_study(tmp_path, kick_shifts=None):
+    csv = good_csv(tmp_path / "runs")
+    kick_csv = good_kick_csv(tmp_path / "kick", kick_shifts)
+    return study.main(["--build", str(tmp_path / "build"), "--mismatch", str(csv), "--kick", str(kick_csv),
+                       "--netlist", str(ROOT / "build" / "netlist"), "--draws", "2000"])
+
+
 def test_study_prints_every_table(tmp_path, capsys):
     write_build(tmp_path / "build")
-    csv = good_csv(tmp_path / "runs")
-    assert study.main(["--build", str(tmp_path / "build"), "--mismatch", str(csv),
-                       "--netlist", str(ROOT / "build" / "netlist"), "--draws", "2000"]) == 0
+    assert run_study(tmp_path) == 0
     out = capsys.readouterr().out
-    for title in ("## Trim step", "## Step from code 3 to code 4", "## Untrimmed offset", "## Offset split",
+    for title in ("## Error budget", "### Ladder", "### Kickback", "### Metastability", "## Trim step",
+                  "## Step from code 3 to code 4", "## Untrimmed offset", "## Offset split",
                   "## Gate tracking", "## Trim failures"):
         assert title in out
+    assert out.index("## Error budget") < out.index("## Trim step")
     assert "| offset_held_cold | all three | 8 |" in out
+    assert "step runs 41250 to 41250 time points (27 runs), sense runs 901 to 901 time points (54 runs)" in out
+
+
+def test_study_prints_the_four_shares_and_their_sums(tmp_path, capsys):
+    write_build(tmp_path / "build")
+    assert run_study(tmp_path) == 0
+    out = capsys.readouterr().out
+    rows = {}
+    for line in out.splitlines():
+        if line.startswith("| "):
+            rows.setdefault(line.split(" | ")[0].lstrip("| "), line)
+    assert rows["residual offset after the trim"] == (
+        "| residual offset after the trim | 1.38 | offset_trimmed, tt_1v20_27, tap 1, sample 1 | 1.77 | "
+        "offset_held_cold, tt_1v20_27, tap 15, sample 1 |")
+    assert rows["ladder mismatch"] == (
+        "| ladder mismatch | 1.51 | ss_1v08_125 at 27 C, tap 2, sample 4 | 2.03 | ff_1v32_m40 at -40 C, tap 14, sample 9 |")
+    assert rows["kickback"] == "| kickback | 1.04 | tt_1v20_27, comparator 1 | 1.61 | ss_1v08_m40, comparator 8 |"
+    assert rows["metastability"] == "| metastability | 0.50 | tt_1v20_27, tap 15, falling | 1.00 | ss_1v08_125, tap 15, falling |"
+    assert rows["worst-case sum"] == "| worst-case sum | 4.43 | limit 6.25, met | 6.42 | limit 12.5, met |"
+    rss = math.sqrt(1.375 ** 2 + 1.512 ** 2 + 1.04 ** 2 + 0.5 ** 2)
+    assert rows["root-sum-square, for comparison"].startswith(f"| root-sum-square, for comparison | {rss:.2f} |")
+    for name in ("budget/ladder.sp", "benches/decision.sp", "trim bench, 30 samples a corner", "kick bench without mismatch"):
+        assert name in out
+
+
+def test_study_says_when_a_sum_is_missed(tmp_path, capsys):
+    write_build(tmp_path / "build")
+    shifts = dict(KICK_SHIFTS, tt_1v20_27={1: -3.0, 8: 0.2, 15: -0.5})
+    assert run_study(tmp_path, shifts) == 0
+    out = capsys.readouterr().out
+    assert "| worst-case sum | 6.39 | limit 6.25, missed | 7.81 | limit 12.5, met |" in out
+
+
+@pytest.mark.parametrize("remove", [
+    "ladder/ss_1v08_125/run.log", "decision/ss_1v08_m40/1mv/run.log", "decision/tt_1v20_27/5mv/run.log"])
+def test_study_fails_without_a_budget_run(tmp_path, capsys, remove):
+    write_build(tmp_path / "build")
+    (tmp_path / "build" / remove).unlink()
+    assert run_study(tmp_path) == 1
+    assert "## Error budget" not in capsys.readouterr().out
+
+
+def test_study_prints_the_budget_when_a_step_run_failed(tmp_path, capsys):
+    write_build(tmp_path / "build")
+    path = tmp_path / "build" / "step" / "ff_1v32_m40" / "m2" / "run.log"
+    path.write_text("code = -2\nstep: the transient did not stop within 0.5 ns past its read time, "
+                    "no figure is printed\nstep: 2421 time points in 1 attempt\n")
+    assert run_study(tmp_path) == 1
+    captured = capsys.readouterr()
+    assert "| worst-case sum | 4.43 |" in captured.out
+    assert "## Trim step" not in captured.out
+    assert "step/ff_1v32_m40/m2/run.log: no line for" in captured.err
 
 
 def test_study_fails_without_its_inputs(tmp_path):
     assert study.main(["--build", str(tmp_path), "--mismatch", str(tmp_path / "absent.csv"),
                        "--netlist", str(ROOT / "build" / "netlist")]) == 1
+
+
+def test_study_fails_without_the_kick_file(tmp_path, capsys):
+    write_build(tmp_path / "build")
+    csv = good_csv(tmp_path / "runs")
+    assert study.main(["--build", str(tmp_path / "build"), "--mismatch", str(csv), "--kick",
+                       str(tmp_path / "absent.csv"), "--netlist", str(ROOT / "build" / "netlist")]) == 1
+    assert "absent.csv" in capsys.readouterr().err
 
 
 # decks against the trim bench, the netlists and the signoff corners
@@ -614,7 +728,11 @@ def body(text, start, end):
     return [line.strip() for line in lines if line.strip() and not line.startswith("*")]
 
 
-BENCH = (ROOT / "benches" / "trim.sp").read_text()
+# the trim bench at the budget's seven taps, as make trim-seven writes it
+_model_spec = importlib.util.spec_from_file_location("model", ROOT / "benches" / "model.py")
+_model = importlib.util.module_from_spec(_model_spec)
+_model_spec.loader.exec_module(_model)
+BENCH = _model.trim_deck(study.TAPS, 27, 4)
 
 
 def test_step_deck_holds_the_bench_netlist():
@@ -630,7 +748,7 @@ def bench_tap_lines(tap):
 
 def test_sense_deck_copies_the_bench_networks_at_taps_1_and_15():
     deck = (ROOT / "budget" / "sense.sp").read_text()
-    assert body(deck, "vsup avdd 0 {vdd}", "vt1 ") == body(BENCH, "vsup avdd 0 {vdd}", "* seven taps")
+    assert body(deck, "vsup avdd 0 {vdd}", "vt1 ") == body(BENCH, "vsup avdd 0 {vdd}", "vt1 ")
     for tap in study.END_TAPS:
         expected = []
         for line in bench_tap_lines(tap):
@@ -654,19 +772,23 @@ def test_sense_deck_copies_the_bench_networks_at_taps_1_and_15():
 @pytest.mark.parametrize("name", ["step.sp", "sense.sp"])
 def test_decks_run_the_trial_of_the_trim_bench(name):
     deck = (ROOT / "budget" / name).read_text()
-    bench_options = re.findall(r"^\.options .*$", BENCH, re.M)
     options = re.findall(r"^\.options .*$", deck, re.M)
-    assert options == bench_options
+    assert options == [".options reltol=1e-4 method=gear"]
     for line in ("set num_threads=1", "let period = 5e-9", "let t_read = 3.2e-9", "tran 100p 2u", "resume",
-                 "delete all", "stop when time = $&t_stop", "let t_stop = cycle * period + t_read",
-                 "let steps = 7", "let max_rounds = 4", "let above[i] = x gt vh / 2",
-                 "if abs(time[n_read] - t_stop) gt 1e-11"):
+                 "delete all", "stop when time > $&t_stop", "let t_stop = cycle * period + t_read",
+                 "let late = 0.5e-9", "let max_rounds = 4", "let above[i] = x gt vh / 2",
+                 "if time[n_read] lt t_stop or time[n_read] gt t_stop + late"):
         assert re.search(rf"^\s*{re.escape(line)}\s*$", BENCH, re.M), line
         assert re.search(rf"^\s*{re.escape(line)}\s*$", deck, re.M), line
+    # the budget keeps seven steps in every window where the bench sizes each phase's own
+    assert re.search(r"^\s*let steps = 7\s*$", deck, re.M)
     assert body(deck, "let live = 1 - done", "if vecmax(rounds)") == \
-        body(BENCH, "let live = 1 - done", "if vecmax(rounds)")
+        body(BENCH.replace("counts[phase]", "steps"), "let live = 1 - done", "if vecmax(rounds)")
     again = r"^\s*(option (?:reltol|method|trtol)=\S+)\s*$"
-    assert set(re.findall(again, deck, re.M)) == set(re.findall(again, BENCH, re.M)) != set()
+    assert set(re.findall(again, deck, re.M)) == set(re.findall(again, BENCH, re.M)) == set()
+    deck_name = name.removesuffix(".sp")
+    assert re.search(rf"^echo {deck_name}: \$&points time points in 1 attempt$", deck, re.M)
+    assert "stop when time =" not in deck and "retried" not in deck
 
 
 @pytest.mark.parametrize("name, outputs", [("step.sp", study.TAPS), ("sense.sp", range(1, 8))])
@@ -733,3 +855,380 @@ def test_kit_mismatch_constants_are_the_kits():
         assert value(f"sg13g2_lv_{kind}_factuo_mm") * 1e2 == pytest.approx(study.KIT[kind]["factuo"])
         assert value(f"sg13g2_lv_{kind}_dw_mm") * 1e6 == pytest.approx(study.SIGMA_W_UM)
         assert value(f"sg13g2_lv_{kind}_dl_mm") * 1e6 == pytest.approx(study.SIGMA_L_UM)
+
+
+# error budget inputs
+
+LADDER_PLANTED = {("ss_1v08_125", "27", 4, 2): -1.512, ("ff_1v32_m40", "m40", 9, 14): 2.031}
+
+
+def ladder_log(corner, samples=30, planted=None):
+    planted = LADDER_PLANTED if planted is None else planted
+    lines = ["Circuit: akacat budget ladder", f"samples = {samples}"]
+    for sample in range(1, samples + 1):
+        for temp in ("27", "m40", "125"):
+            for tap in range(1, 16):
+                value = planted.get((corner, temp, sample, tap), 0.1 * (8 - tap) / 7)
+                lines.append(f"deviation_s{sample}_t{tap}_{temp}_mv = {value}")
+    return "\n".join(lines) + "\n"
+
+
+TAU_NS = 0.1
+# window (ns) of each corner: tt puts tap 15's falling input at a 0.5 mV band, ss_1v08_125 at 1 mV
+WINDOWS = {"tt_1v20_27": 0.9 + TAU_NS * math.log(10), "ss_1v08_125": 0.9 + TAU_NS * math.log(5),
+           "ss_1v08_m40": 2.5, "ff_1v32_m40": 2.5}
+
+
+def decision_log(corner, overdrive, window=None, tau=TAU_NS):
+    """Decision times that follow t = t(5 mV) + tau ln(5 mV / overdrive)."""
+    window = WINDOWS[corner] if window is None else window
+    slower = tau * math.log(5.0 / overdrive)
+    low, high = (0.8 + slower, 0.8 + slower), (0.8 + slower, 0.9 + slower)
+    lines = ["Circuit: akacat decision", "decision: 16681 time points in 1 attempt"]
+    for name, (rise, fall) in (("time_low_ns", low), ("time_high_ns", high)):
+        lines += [f"{name} = {rise}", "time_ns = 1", f"{name} = {fall}", "time_ns = 1"]
+    lines += [f"clock_high_ns = {window}", f"overdrive_mv = {overdrive:g}"]
+    return "\n".join(lines) + "\n"
+
+
+KICK_SHIFTS = {"tt_1v20_27": {1: -1.04, 8: 0.2, 15: -0.5}, "ss_1v08_125": {1: -1.2, 8: 0.1, 15: -0.9},
+               "ss_1v08_m40": {1: -1.1, 8: 1.61, 15: -0.3}, "ff_1v32_m40": {1: -1.4, 8: 0.1, 15: -1.3}}
+
+
+def write_kick_run(folder, corner, shifts, extracted=True, values=True):
+    run = folder / "spec" / "kick" / corner
+    run.mkdir(parents=True)
+    lines = ["Circuit: akacat kick", "kick: 1946 time points in 1 attempt"]
+    rows = ["row,where,value,unit,netlist"]
+    for comparator, value in shifts.items():
+        lines += [f"shift_c{comparator}_mv = {value}", f"shift_mv = {value}"]
+        rows.append(f"core_kick,{corner},{value},mV,schematic")
+    (run / "run.log").write_text("\n".join(lines) + "\n")
+    header = "* comparator, extracted by the project" if extracted else "* comparator"
+    (run / "cells.spice").write_text(f"* The cells of bench kick\n{header}\n* comparator\n")
+    if values:
+        (folder / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def write_kick_runs(tmp_path, shifts=None, **options):
+    shifts = shifts or KICK_SHIFTS
+    return [f"{corner}={write_kick_run(tmp_path / corner, corner, shifts[corner], **options.get(corner, {}))}"
+            for corner in study.KICK_CORNERS]
+
+
+def good_kick_csv(tmp_path, shifts=None):
+    output = tmp_path / "kick.csv"
+    assert kick.main(write_kick_runs(tmp_path, shifts) + ["--output", str(output)]) == 0
+    return output
+
+
+# error budget: measurements
+
+def test_regeneration_tau_from_the_two_overdrives():
+    fast = 0.8
+    slow = fast + 0.07 * math.log(5)
+    assert study.regeneration_tau(slow, fast, 1.0, 5.0) == pytest.approx(0.07)
+    assert study.regeneration_tau(fast + 0.14 * math.log(5), fast, 1.0, 5.0) == pytest.approx(0.14)
+    with pytest.raises(study.StudyError, match="not slower"):
+        study.regeneration_tau(fast, slow, 1.0, 5.0)
+    with pytest.raises(study.StudyError, match="not slower"):
+        study.regeneration_tau(fast, fast, 1.0, 5.0)
+    with pytest.raises(study.StudyError):
+        study.regeneration_tau(slow, fast, 5.0, 1.0)
+
+
+def test_unresolved_band_is_the_overdrive_that_reaches_the_window():
+    tau = 0.1
+    assert study.unresolved_band(0.8 + tau * math.log(10), 0.8, tau, 5.0) == pytest.approx(0.5)
+    assert study.unresolved_band(0.8, 0.8, tau, 5.0) == pytest.approx(5.0)
+    assert study.unresolved_band(0.8 + 2 * tau * math.log(10), 0.8, tau, 5.0) == pytest.approx(0.05)
+    # a later decision leaves less of the window, so its band is wider
+    assert study.unresolved_band(2.5, 0.9, tau, 5.0) > study.unresolved_band(2.5, 0.8, tau, 5.0)
+    with pytest.raises(study.StudyError):
+        study.unresolved_band(2.5, 0.8, 0.0, 5.0)
+    with pytest.raises(study.StudyError):
+        study.unresolved_band(0.0, 0.8, tau, 5.0)
+
+
+def test_regeneration_takes_the_shorter_window_and_every_tap_and_edge():
+    fast = ({(1, "rising"): 0.8, (1, "falling"): 0.8, (15, "rising"): 0.8, (15, "falling"): 0.9}, 2.6)
+    slower = 0.1 * math.log(5)
+    slow = ({key: value + slower for key, value in fast[0].items()}, 0.9 + 0.1 * math.log(10))
+    items = study.regeneration(fast, slow)
+    assert len(items) == 4
+    worst = max(items, key=lambda item: item.band)
+    assert (worst.tap, worst.edge) == (15, "falling")
+    assert worst.band == pytest.approx(0.5)
+    assert worst.tau == pytest.approx(0.1)
+    assert all(item.window == pytest.approx(0.9 + 0.1 * math.log(10)) for item in items)
+    with pytest.raises(study.StudyError, match="not slower"):
+        study.regeneration(slow, fast)
+
+
+def test_worst_entry_in_either_order():
+    entries = [(1.0, "a"), (-3.0, "b"), (2.0, "c")]
+    assert study.worst_entry(entries) == (-3.0, "b")
+    assert study.worst_entry(entries[::-1]) == (-3.0, "b")
+    assert study.worst_entry([(2.0, "a"), (-1.0, "b")]) == (2.0, "a")
+    assert study.worst_entry([(-1.0, "b"), (2.0, "a")]) == (2.0, "a")
+    with pytest.raises(study.StudyError):
+        study.worst_entry([])
+    with pytest.raises(study.StudyError, match="b: no figure"):
+        study.worst_entry([(1.0, "a"), (math.nan, "b")])
+
+
+def test_budget_sums_are_worst_case_and_root_sum_square():
+    shares = [("one", ((1.0, ""), (-2.0, ""))), ("two", ((-3.0, ""), (4.0, "")))]
+    sums = study.budget_sums(shares)
+    assert sums["27"] == pytest.approx((4.0, math.sqrt(10.0)))
+    assert sums["range"] == pytest.approx((6.0, math.sqrt(20.0)))
+
+
+def test_limits_are_a_quarter_and_half_lsb():
+    assert study.BUDGET_LIMITS_MV == {"27": 6.25, "range": 12.5}
+    limits = tomllib.loads((ROOT / "signoff" / "akacat.limits.toml").read_text())
+    corner = next(corner for corner in limits["corner"] if corner["name"] == "tt_1v20_27")
+    assert (corner["params"]["vrefp"] - corner["params"]["vrefn"]) / 16 * 1e3 == pytest.approx(study.LSB_MV)
+
+
+# error budget: readers
+
+def test_read_ladder(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(ladder_log("ss_1v08_125"))
+    deviations = study.read_ladder(path)
+    assert deviations["27"].shape == (30, 15)
+    assert deviations["27"][3, 1] == pytest.approx(-1.512)
+    assert deviations["125"][0, 0] == pytest.approx(0.1)
+    assert deviations["m40"][0, 14] == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("samples = 30", "samples = 29"),
+    lambda text: text.replace("deviation_s30_t15_125_mv", "deviation_s30_t15_126_mv"),
+    lambda text: text.replace("deviation_s2_t3_m40_mv = ", "deviation_s2_t3_m40_mv = x"),
+    lambda text: text.replace("deviation_s2_t3_m40_mv = ", "deviation_s2_t3_m40_mv = nan #"),
+    lambda text: text + "deviation_s1_t1_27_mv = 0.1\n",
+    lambda text: text.split("deviation_s17_", 1)[0],
+])
+def test_read_ladder_refuses_a_garbled_log(tmp_path, edit):
+    path = tmp_path / "run.log"
+    path.write_text(edit(ladder_log("tt_1v20_27")))
+    with pytest.raises(study.StudyError):
+        study.read_ladder(path)
+
+
+def test_read_decision_by_tap_and_edge(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(decision_log("tt_1v20_27", 5.0, window=2.49))
+    times, window = study.read_decision(path, 5.0)
+    assert times == {(1, "rising"): 0.8, (1, "falling"): 0.8, (15, "rising"): 0.8, (15, "falling"): 0.9}
+    assert window == 2.49
+    with pytest.raises(study.StudyError, match="overdrive"):
+        study.read_decision(path, 1.0)
+
+
+def test_read_decision_reads_a_run_of_the_deck():
+    times, window = study.read_decision(CASES / "budget_decision_1mv.log", 1.0)
+    assert times[1, "rising"] == pytest.approx(0.896187)
+    assert times[1, "falling"] == pytest.approx(0.959442)
+    assert times[15, "rising"] == pytest.approx(0.886226)
+    assert times[15, "falling"] == pytest.approx(0.962348)
+    assert window == pytest.approx(2.49151)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("clock_high_ns = ", "clock_width_ns = "),
+    lambda text: text + "clock_high_ns = 2.5\n",
+    lambda text: text.replace("time_high_ns = 0.9\n", ""),
+    lambda text: text.replace("time_low_ns = 0.8\n", "time_low_ns = -0.8\n", 1),
+    lambda text: text.replace("time_low_ns = 0.8\n", "time_low_ns = fast\n", 1),
+    lambda text: text.replace("overdrive_mv = 5", "overdrive_mv = 1"),
+    lambda text: "",
+])
+def test_read_decision_refuses_a_garbled_log(tmp_path, edit):
+    path = tmp_path / "run.log"
+    path.write_text(edit(decision_log("tt_1v20_27", 5.0, window=2.5)))
+    with pytest.raises(study.StudyError):
+        study.read_decision(path, 5.0)
+
+
+def test_read_decision_refuses_a_missing_log(tmp_path):
+    with pytest.raises(study.StudyError):
+        study.read_decision(tmp_path / "absent.log", 5.0)
+
+
+def test_kick_csv_round_trip(tmp_path):
+    output = tmp_path / "kick.csv"
+    assert kick.main(write_kick_runs(tmp_path) + ["--output", str(output)]) == 0
+    first = output.read_text().splitlines()[0]
+    assert first.startswith(study.KICK_HEADER)
+    assert "extracted comparator" in first and "ss_1v08_m40" in first
+    shifts = study.read_kick(output)
+    assert shifts["ss_1v08_m40"][8] == pytest.approx(1.61)
+    assert shifts["ff_1v32_m40"] == pytest.approx({1: -1.4, 8: 0.1, 15: -1.3})
+
+
+def test_kick_names_a_schematic_comparator(tmp_path):
+    output = tmp_path / "kick.csv"
+    runs = write_kick_runs(tmp_path, ff_1v32_m40={"extracted": False})
+    assert kick.main(runs + ["--output", str(output)]) == 0
+    assert "ff_1v32_m40, schematic comparator" in output.read_text().splitlines()[0]
+
+
+def test_kick_needs_every_finished_run(tmp_path):
+    output = tmp_path / "kick.csv"
+    runs = write_kick_runs(tmp_path, ss_1v08_125={"values": False})
+    assert kick.main(runs + ["--output", str(output)]) == 1
+    assert kick.main(write_kick_runs(tmp_path / "more")[:3] + ["--output", str(output)]) == 1
+    assert kick.main([f"tt_1v20_27={tmp_path / 'absent'}"] + runs[1:] + ["--output", str(output)]) == 1
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("shift_c8_mv = 0.2", "shift_c8_mv = x"),
+    lambda text: text.replace("shift_c8_mv = 0.2", "shift_c8_mv = nan"),
+    lambda text: text.replace("shift_c8_mv = 0.2\n", ""),
+    lambda text: text + "shift_c8_mv = 0.2\n",
+    lambda text: text.replace("shift_c8_mv = 0.2", "shift_c8_mv: 0.2"),
+])
+def test_kick_refuses_a_garbled_log(tmp_path, edit):
+    folder = write_kick_run(tmp_path, "tt_1v20_27", KICK_SHIFTS["tt_1v20_27"])
+    log = folder / "spec" / "kick" / "tt_1v20_27" / "run.log"
+    log.write_text(edit(log.read_text()))
+    with pytest.raises(kick.RunError):
+        kick.read_run(folder, "tt_1v20_27")
+
+
+def test_kick_checks_the_runs_own_values(tmp_path):
+    folder = write_kick_run(tmp_path, "tt_1v20_27", KICK_SHIFTS["tt_1v20_27"])
+    kick.read_run(folder, "tt_1v20_27")
+    values = folder / "spec" / "values.csv"
+    text = values.read_text()
+    values.write_text(text.replace("core_kick,tt_1v20_27,0.2,", "core_kick,tt_1v20_27,0.4,"))
+    with pytest.raises(kick.RunError, match="not those of the log"):
+        kick.read_run(folder, "tt_1v20_27")
+    values.write_text(text.replace("core_kick,tt_1v20_27,0.2,", "core_kick,ss_1v08_125,0.2,"))
+    with pytest.raises(kick.RunError, match="not tt_1v20_27"):
+        kick.read_run(folder, "tt_1v20_27")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[1:],
+    lambda lines: [lines[0], "corner,comparator,value"] + lines[2:],
+    lambda lines: lines[:3] + ["tt_1v20_27,8,x"] + lines[4:],
+    lambda lines: lines[:3] + ["tt_1v20_27,8,inf"] + lines[4:],
+    lambda lines: lines[:3] + ["tt_1v20_27,9,0.2"] + lines[4:],
+    lambda lines: lines[:3] + ["tt_9v99_27,8,0.2"] + lines[4:],
+    lambda lines: lines[:-1],
+    lambda lines: lines + [lines[-1]],
+    lambda lines: lines[:3] + [lines[3] + ",1"] + lines[4:],
+])
+def test_read_kick_refuses_garbled_files(tmp_path, edit):
+    path = good_kick_csv(tmp_path)
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    with pytest.raises(study.StudyError):
+        study.read_kick(path)
+
+
+def test_read_kick_refuses_a_missing_file(tmp_path):
+    with pytest.raises(study.StudyError):
+        study.read_kick(tmp_path / "absent.csv")
+
+
+def test_committed_kick_csv_reads_and_names_its_runs():
+    path = ROOT / "budget" / "kick.csv"
+    shifts = study.read_kick(path)
+    first = path.read_text().splitlines()[0]
+    makefile = (ROOT / "budget" / "budget.mk").read_text()
+    runs = re.search(r"^budget_kick := (.*)$", makefile, re.M).group(1).split()
+    for run in runs:
+        corner, folder = run.split("=")
+        assert f"{folder} ({corner}," in first
+        assert set(shifts[corner]) == set(study.KICK_COMPARATORS)
+
+
+# error budget: the decision deck
+
+BENCH_DECISION = (ROOT / "benches" / "decision.sp").read_text()
+
+
+def test_decision_deck_sets_the_overdrive_and_reads_the_clock():
+    deck = decision.compose(BENCH_DECISION, 0.001)
+    lines = deck.splitlines()
+    assert lines[0] == BENCH_DECISION.splitlines()[0]
+    assert lines[1] == ".include setup.sp"
+    assert re.findall(r"^\.csparam overdrive=.*$", deck, re.M) == [".csparam overdrive=0.001"]
+    assert deck.index("echo clock_high_ns") < deck.index(".endc")
+    assert "fall=1" in deck[deck.index("meas tran high"):deck.index("echo clock_high_ns")]
+    restored = deck.replace(".include setup.sp\n", "", 1).replace(decision.READOUT.lstrip("\n"), "", 1)
+    assert restored == re.sub(r"^\.csparam overdrive=.*$", ".csparam overdrive=0.001", BENCH_DECISION, flags=re.M)
+
+
+@pytest.mark.parametrize("bench", [
+    BENCH_DECISION.replace(".csparam overdrive=0.005\n", ""),
+    BENCH_DECISION.replace(".csparam overdrive=0.005\n", ".csparam overdrive=0.005\n.csparam overdrive=0.002\n"),
+    BENCH_DECISION.replace(".endc\n", ""),
+    BENCH_DECISION.replace(".endc\n", ".endc\n.control\n.endc\n"),
+    "\n" + BENCH_DECISION,
+])
+def test_decision_deck_refuses_a_bench_it_cannot_place(bench):
+    with pytest.raises(decision.DeckError):
+        decision.compose(bench, 0.001)
+
+
+def test_decision_deck_refuses_a_bad_overdrive(tmp_path):
+    with pytest.raises(decision.DeckError):
+        decision.compose(BENCH_DECISION, 0.0)
+    assert decision.main([str(tmp_path / "absent.sp"), "--overdrive", "0.001", "--output", str(tmp_path / "deck.sp")]) == 1
+    assert not (tmp_path / "deck.sp").exists()
+
+
+# error budget: the make file and the ladder deck
+
+def test_budget_runs_match_the_study():
+    makefile = (ROOT / "budget" / "budget.mk").read_text()
+    setting = lambda key: re.search(rf"^budget_{key} := (.*)$", makefile, re.M).group(1)
+    assert setting("signoff_corners").split() == list(study.SIGNOFF_CORNERS)
+    assert int(setting("ladder_samples")) == study.LADDER_SAMPLES
+    assert setting("overdrives").split() == list(study.OVERDRIVES_MV)
+    for label, overdrive in study.OVERDRIVES_MV.items():
+        assert float(setting(f"overdrive_{label}")) * 1e3 == pytest.approx(overdrive)
+    assert [run.split("=")[0] for run in setting("kick").split()] == list(study.KICK_CORNERS)
+    limits = tomllib.loads((ROOT / "signoff" / "akacat.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    assert set(study.SIGNOFF_CORNERS) == set(corners)
+    for name in study.SIGNOFF_CORNERS:
+        corner = corners[name]
+        assert setting(f"mos_{name}") == corner["process"]
+        assert setting(f"passive_{name}") == corner.get("res", "typ") == corner.get("cap", "typ")
+        assert float(setting(f"vdd_{name}")) == corner["vdd"]
+        assert float(setting(f"temp_{name}")) == corner["temp"] == study.CORNER_TEMPS[name]
+        assert corner["params"] == {"vrefp": 1.05, "vrefn": 0.65}
+
+
+def test_ladder_deck_drives_the_ladder_as_its_bench_does():
+    deck = (ROOT / "budget" / "ladder.sp").read_text()
+    ladder = (ROOT / "build" / "netlist" / "ladder.spice").read_text()
+    ports = re.search(r"^\.subckt ladder (.*?)(?: \w+=\S+)*$", ladder, re.M).group(1).split()
+    instance = re.search(r"^xladder (.*) ladder$", deck, re.M).group(1).split()
+    assert len(instance) == len(ports)
+    assert dict(zip(ports, instance)) == {**{f"t{n}": f"t{n}" for n in range(1, 16)},
+                                          "vrefp": "vrefp", "vrefn": "vrefn", "vss": "0"}
+    bench = (ROOT / "benches" / "ladder.sp").read_text()
+    assert re.findall(r"^r\w+ \w+ vrefp (\S+)$", deck, re.M) == re.findall(r"^r\w+ \w+ vrefp (\S+)$", bench, re.M) == ["10"]
+    assert re.findall(r"^r\w+ \w+ vrefn (\S+)$", deck, re.M) == re.findall(r"^r\w+ \w+ vrefn (\S+)$", bench, re.M) == ["10"]
+    assert "setseed $&sample" in deck and "mc_source" in deck
+
+
+def test_kit_passives_have_mismatch_sections():
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    makefile = (ROOT / "budget" / "budget.mk").read_text()
+    assert "res_$(budget_passive_$*)_mismatch" in makefile and "cap_$(budget_passive_$*)_mismatch" in makefile
+    for library, prefix in (("cornerRES.lib", "res"), ("cornerCAP.lib", "cap")):
+        text = (models / library).read_text()
+        for corner in ("typ", "wcs", "bcs"):
+            assert re.search(rf"^\.LIB {prefix}_{corner}_mismatch$", text, re.M | re.I)
+    rsil = (models / "resistors_mod_mismatch.lib").read_text().split(".subckt rsil", 1)[1].split(".ends", 1)[0]
+    assert "sw_mman=1" in rsil and re.search(r"smm_rsh=\S+", rsil)

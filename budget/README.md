@@ -1,10 +1,50 @@
-# Offset budget
+# Error and offset budget
 
-The offset budget follows the comparator's offset from its sources to the trim rows. The untrimmed offset, the trim step and the slices' own mismatch set the residual after the start-up search at 27 C (offset_trimmed, 4 mV) and, with the code held, at -40 and 125 C (offset_held_cold and offset_held_hot, 8 mV). Every figure is taken at the bench taps 1, 3, 5, 8, 11, 13 and 15 at the three trim corners tt_1v20_27, ss_1v08_125 and ff_1v32_m40, with vrefn at 0.65 V and vrefp at 1.05 V. The study is run from the repository root:
+The error budget holds the converter's threshold error after the trim to a quarter LSB (6.25 mV) at the trim temperature of 27 C and to half an LSB (12.5 mV) from -40 to 125 C, with 1 LSB = 25 mV (vrefn at 0.65 V, vrefp at 1.05 V). It has four shares: the comparator's residual offset after the trim, the ladder's tap error, the kickback that the trim cannot see, and metastability.
+
+The offset budget behind the first share follows the comparator's offset from its sources to the trim rows. The untrimmed offset, the trim step and the slices' own mismatch set the residual after the start-up search at 27 C (offset_trimmed, 4 mV) and, with the code held, at -40 and 125 C (offset_held_cold and offset_held_hot, 8 mV). Every figure of this study is taken at the bench taps 1, 3, 5, 8, 11, 13 and 15 at the three trim corners tt_1v20_27, ss_1v08_125 and ff_1v32_m40. The study is run from the repository root:
 
     make -j2 budget
 
-The top Makefile includes budget/budget.mk. The decks run in build/budget/DECK/CORNER/RUN/, each with the kit's .spiceinit and a setup.sp that holds the corner's library sections, the supply and the run's own parameters. study.py then prints its tables as Markdown.
+The top Makefile includes budget/budget.mk. The decks run in build/budget/DECK/CORNER/RUN/, each with the kit's .spiceinit and a setup.sp that holds the corner's library sections, the supply and the run's own parameters. study.py then prints its tables as Markdown, the error budget first. The error budget reads none of the step and sense runs, so it is printed even when one of them has failed, and a failure in either part makes the study exit with 1.
+
+## Error budget
+
+Each share is the largest magnitude found in the runs that it names. The column for 27 C takes the runs at 27 C, and the column for -40 to 125 C takes the worst at -40, 27 and 125 C. The shares are combined as a worst-case sum of their magnitudes, and only that sum is judged against the limits. The study prints the root-sum-square of the same four figures beside it for comparison.
+
+| Share | Figure | Runs |
+|---|---|---|
+| Residual offset | largest \|offset_trimmed\| (27 C), and of offset_held_cold and offset_held_hot (-40 to 125 C), over 30 samples, seven taps and the three trim corners | the trim bench's mismatch runs that mismatch.csv names |
+| Ladder | largest tap voltage less vrefn + k LSB over the fifteen taps and 30 mismatch samples, at 27, -40 and 125 C at each trim corner | ladder.sp, one run for each trim corner |
+| Kickback | largest \|kick.shift_mv\| (the core_kick row) of comparators 1, 8 and 15 in the full core | the kick bench at tt_1v20_27 (27 C) and at ss_1v08_125, ss_1v08_m40 and ff_1v32_m40, collected in kick.csv |
+| Metastability | the unresolved input band V = 5 mV exp(-(T - t(5 mV)) / tau), largest over taps 1 and 15 and both input directions | the decision bench at 5 and 1 mV of overdrive at the same four corners |
+
+ladder.sp instantiates the ladder schematic (build/netlist/ladder.spice) between 10 ohm reference sources, as the ladder bench does, and reads the fifteen tap voltages at the operating point. It loads the kit's mismatch sections of rsil and cap_cmim (res_CORNER_mismatch, cap_CORNER_mismatch). The kit's rsil mismatch gives each 21.3 um by 1 um segment a sigma of about 0.26 % from its sheet resistance and 0.2 % from its width. Sample n re-parses the netlist with mc_source after setseed n, so every resistor draws anew and the samples repeat from run to run. The share contains the systematic error as well, mostly the drop across the two 10 ohm sources, which pulls tap 1 up and tap 15 down by about 1.4 mV at 27 C.
+
+The kick runs are signoff runs of the kick bench without mismatch, one corner at a time, each into its own folder (build/runs/kick_tt, kick_ss125, kick_ssm40 and kick_ff):
+
+    signoff sim signoff/akacat.toml kick --corner tt_1v20_27 --out build/runs/kick_tt
+
+kick.py collects their figures into kick.csv, which names each run and whether its comparator was the extracted one, and checks every figure against the run's own values.csv. The file is kept in the repository and written again whenever a run's values.csv is newer. The make variable budget_kick names the runs and budget_kick_csv the file, and the study fails when the file is missing or does not hold all four corners. Note that the trim bench reads the residual in conversion on its own vin network, so the nominal code-0 kick of a single comparator is counted in both the residual and the kickback share.
+
+The decision runs use the decision bench as it stands, with its overdrive line set to 5 or 1 mV by decision.py and setup.sp included after its title. setup.sp holds the corner's library sections, supply, temperature and references, signoff's solver options (method=gear klu) and the drawn comparator (build/layout/comparator_merged.spice), so the runs match the bench as signoff runs it. The regeneration time constant is tau = (t(1 mV) - t(5 mV)) / ln 5 for each tap and input direction. The window T is the high time of clk_cmp in the same run, from its rising to its falling crossing of half the supply, because the logic's thermometer register samples the SR latches on the falling clk_cmp edge. decision.py adds that measurement at the end of the bench's control section. The register's setup time is not subtracted. The bench bisects each threshold to 0.25 mV, so the 1 mV overdrive is good to 0.125 mV.
+
+### Results
+
+The study of 2026-12-26 printed the table below. The residual share comes from the runs that mismatch.csv names (build/runs/ci_c4089cf_tt, _ss125 and _ff, the CI trim runs finished 2026-12-26 04:18 UTC). The kick runs are the four `signoff sim` runs above of 2026-12-26 (09:11 to 09:17 UTC, extracted comparator). The ladder and decision runs are those of `make -j2 budget` of 2026-12-26.
+
+| Share | 27 C (mV) | Where | -40 to 125 C (mV) | Where |
+|---|---|---|---|---|
+| Residual offset after the trim | 3.19 | offset_trimmed, ff_1v32_m40, tap 5, sample 9 | 5.44 | offset_held_hot, ff_1v32_m40, tap 5, sample 9 |
+| Ladder | 1.79 | ff_1v32_m40 at 27 C, tap 15, sample 15 | 2.20 | ff_1v32_m40 at -40 C, tap 15, sample 15 |
+| Kickback | 1.77 | tt_1v20_27, comparator 1 | 1.90 | ff_1v32_m40, comparator 1 |
+| Metastability | 1.2e-09 | tt_1v20_27, tap 15, falling | 1.8e-03 | ss_1v08_125, tap 15, falling |
+| Worst-case sum | 6.75 | limit 6.25, missed | 9.54 | limit 12.5, met |
+| Root-sum-square, for comparison | 4.06 | | 6.17 | |
+
+The sum at 27 C misses the quarter LSB by 0.50 mV. The ladder share is mostly systematic. Its mismatch sigma is 0.074 mV at tap 15, while the 10 ohm sources alone move tap 15 by 1.0 to 2.0 mV. Metastability is negligible at every corner. The slowest corner, ss_1v08_125, decides in 1.46 ns at 5 mV with tau of 128 ps, which leaves 7.9 tau of its 2.48 ns window.
+
+The same `make -j2 budget` exited with 1. The step run at ff_1v32_m40, code -2, stopped at 20.7 ns in its 125 C transient with 'timestep too small' at the first node of the clock driver (xdrv.c1), so it printed no figure and the offset study printed none of its tables. The error budget does not depend on that run. The same run with gear integration at reltol 1e-4 in place of the bench's .options line finished in one attempt (5136 time points, 2.1 CPU minutes), and both decks now integrate with gear at reltol 1e-4.
 
 ## Runs
 
@@ -12,17 +52,20 @@ The top Makefile includes budget/budget.mk. The decks run in build/budget/DECK/C
 |---|---|---|
 | step.sp | 9, one for each code: 0, -1 to -7 and +7 | threshold at the seven bench taps at 27, -40 and 125 C, and the gate kicks at 27 C |
 | sense.sp | 18, groups 1 to 9 at taps 1 and 15 | threshold with one device's threshold moved, and I_D/g_m of the biased preamplifier devices |
-| mismatch.csv | one file for the three corners | per-tap figures of the 30-sample trim runs, written by mismatch.py |
+| ladder.sp | 1, at the three trim corners | tap voltage less vrefn + k LSB of 30 mismatch samples at 27, -40 and 125 C |
+| decision deck | 2, at 5 and 1 mV, at the four signoff corners | decision times at taps 1 and 15 and the high time of clk_cmp |
+| mismatch.csv | one file for the three trim corners | per-tap figures of the 30-sample trim runs, written by mismatch.py |
+| kick.csv | one file for the four signoff corners | core kick of comparators 1, 8 and 15, written by kick.py |
 
-Each ngspice run uses one thread, and make runs two at a time. A full `make -j2 budget` took 28 CPU minutes and 15 minutes of wall time on a shared 8-core machine, about 36 s for a step run and 13 s for a sense run, and the study itself takes about 15 s.
+Each ngspice run uses one thread, and make runs two at a time. The `make -j2 budget` of 2026-12-26 took 56 CPU minutes and 28 minutes of wall time on a shared 8-core machine under load from other work: about 66 s for a step run, 23 s for a sense run, 55 s for a decision run and under 1 s for a ladder run. The four kick runs took 7.3 CPU minutes together, and the study itself takes a few seconds.
 
 ## Trial
 
-Both decks hold the trim bench's netlist. step.sp holds its seven taps as they are, and sense.sp holds seven comparators at the run's tap, each on the bench's tap and vin networks for that tap. Every group of seven comparators has the bench's clock_driver, fed from the clock source, and its 0.3 pF of clock load. A threshold is found as in the trim bench: one transient for each temperature stops 3.2 ns after every clock edge, reads q, alters the vin sources and resumes. The first cycle of a temperature is discarded. The bisection is the bench's, seven steps on a 16 mV window (0.125 mV) that widens past an edge it ends on. At 27 C each window is centred where a 2.5 mV unit step would put the code, and at -40 and 125 C on the 27 C threshold. The decks use the bench's .options line. The gate kicks are read in the last bisection trial at 27 C, at the threshold, while the comparators' clock is high.
+Both decks hold the trim bench's netlist. step.sp holds its seven taps as they are, and sense.sp holds seven comparators at the run's tap, each on the bench's tap and vin networks for that tap. Every group of seven comparators has the bench's clock_driver, fed from the clock source, and its 0.3 pF of clock load. A threshold is found as in the trim bench: one transient for each temperature stops at the first time point past 3.2 ns after every clock edge (`stop when time > t`, which no time step can pass over), reads q, alters the vin sources and resumes. The SR latch holds the decision from about 3.2 ns after the edge until the next evaluation, so the decision read at that point is the one made in the cycle. A stop that lies more than 0.5 ns past its read time prints no figure. The first cycle of a temperature is discarded. The bisection is the bench's, seven steps on a 16 mV window (0.125 mV) that widens past an edge it ends on. At 27 C each window is centred where a 2.5 mV unit step would put the code, and at -40 and 125 C on the 27 C threshold. The decks integrate with gear at reltol 1e-4, where the trim bench uses trapezoidal integration at 5e-4, because seven latches firing together stopped one step run at ff_1v32_m40 with the bench's setting. The gate kicks are read in the last bisection trial at 27 C, at the threshold, while the comparators' clock is high.
 
-A transient can stop short (timestep too small as the latches fire), most often at ff_1v32_m40. Such a temperature is run again once with gear integration at reltol 1e-4, the setting that the trim bench uses for a sample again, and the study names every run that needed it. A run whose bisection leaves its widest window, or whose transient does not end at its stop the second time, prints no figure.
+Every run makes one attempt and prints its time points on a line of its own (`step: N time points in 1 attempt`), which the study reads and summarizes. A transient that stops short (timestep too small as the latches fire) is not run again, so its run prints no figure. A run whose bisection leaves its widest window prints no figure either.
 
-tests/test_budget.py checks the decks' netlists and trial against the trim bench, the moved devices against the comparator netlist, the corners against the signoff limits and the kit mismatch constants against the kit's library.
+tests/test_budget.py checks the decks' netlists and trial against the trim bench, the moved devices against the comparator netlist, the corners against the signoff limits and the kit mismatch constants against the kit's library. It also checks the ladder deck's ports and reference sources against the ladder netlist and bench, and the decision deck against the decision bench.
 
 ## Sensitivity
 
@@ -52,14 +95,16 @@ The chance that a row fails is that of any of the 30 samples at any of the seven
 
 ## Mismatch runs
 
-mismatch.csv is generated by mismatch.py from the signoff runs of the trim bench with 30 samples, build/runs/trim_tt, build/runs/trim_ss125 and build/runs/trim_ff, and is kept in the repository. It is written again whenever a run's values.csv is newer. mismatch.py fails when a run is missing, not finished or short of a sample, when a log cannot be read, and when a value in the run's own values.csv differs from the worst of that sample's taps, so the study never runs on a guessed spread. A sample whose bench printed no figure is kept with empty figures and counted beside the limits. signoff leaves a row out of values.csv when any sample of the run failed, so a sample missing there is still read from its log.
+mismatch.csv is generated by mismatch.py from the 30-sample runs of the seven-tap trim bench that `make trim-seven` leaves in build/runs/trim_seven_CORNER, and is kept in the repository. It is written again whenever a run's values.csv is newer. mismatch.py fails when a run is missing, not finished or short of a sample, when a log cannot be read, and when a value in the run's own values.csv differs from the worst of that sample's taps, so the study never runs on a guessed spread. A sample whose bench printed no figure is kept with empty figures and counted beside the limits. The error budget's residual share then has no worst, so the budget fails. signoff leaves a row out of values.csv when any sample of the run failed, so a sample missing there is still read from its log.
 
 The measured untrimmed sigma is that of the offset before the trim about each tap's own mean, pooled over the seven taps.
 
-## Results
+## Printed tables
 
 | Table | Contents |
 |---|---|
+| Error budget | the four shares at 27 C and from -40 to 125 C with where each was found, their worst-case sum against 6.25 and 12.5 mV, the root-sum-square, and the runs of each share |
+| Ladder, Kickback, Metastability | the worst tap of each ladder run with its mean and sigma, the kick of each comparator and corner, and t(5 mV), t(1 mV), tau, window and band of each tap and input direction |
 | Trim step | shift at codes 1 to 7 at -40, 27 and 125 C against 7 s, k and the nominal code-0 offset |
 | Step from code 3 to code 4 | the step and its sigma from the slices' own mismatch, beside s |
 | Untrimmed offset | measured and sensitivity sigma against 4 mV, and 7 s against 3.4 sigma |
