@@ -58,17 +58,13 @@ let lsb = (@vrefp_source[dc] - @vrefn_source[dc]) / 16
 let period = 5e-9
 let t_read = 3.2e-9
 let cycle = 0
-let steps = 5
+let steps = 6
 let half_width = 0.004
 let late = 0.5e-9
 let points = 0
 let max_rounds = 4
 let failed = 0
 let shift = vector(3)
-let numbers = vector(3)
-let numbers[0] = 1
-let numbers[1] = 8
-let numbers[2] = 15
 let index = 0
 let nominal = @vrefn_source[dc] + lsb
 let lo = nominal - half_width
@@ -103,11 +99,17 @@ while index lt 3
   let decisions[1] = v(q8)[n_read]
   let decisions[2] = v(q15)[n_read]
   let above = decisions[index] gt vh / 2
+  * each window is centred on its tap's operating point, so a ladder that misses its
+  * nominal taps still leaves every threshold inside the widening search
   if cycle = 0
     let taps = vector(3)
     let taps[0] = v(xcore.t1)[0]
     let taps[1] = v(xcore.t8)[0]
     let taps[2] = v(xcore.t15)[0]
+    let lo = taps[0] - half_width
+    let hi = taps[0] + half_width
+    let lo0 = lo
+    let hi0 = hi
   end
   let cycle = cycle + 1
 
@@ -141,7 +143,7 @@ while index lt 3
           let index = index + 1
           let rounds = 0
           if index lt 3
-            let nominal = @vrefn_source[dc] + numbers[index] * lsb
+            let nominal = taps[index]
             let lo = nominal - half_width
             let hi = nominal + half_width
             let lo0 = lo

@@ -229,6 +229,8 @@ def simulate(name, text, folder):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
+    with open(folder / "progress.log", "a") as progress:
+        progress.write(f"progress: model block run {name}\n")
     start = children_cpu()
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)

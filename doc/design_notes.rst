@@ -247,3 +247,125 @@ Faults check that waited on its own runs
 ----------------------------------------
 
 The same CI run took 3607 s of wall time, just over the hour: 48.1 minutes in the spec check, 9.8 in the faults check and 1.5 in the comparator configuration. The ladder fault's rerun had 2 of the 8 cores, and its four samples of a corner waited for one another's kick deck, which reaches the ladder, so the four corners' kick decks ran one after another. The own row core_kick ran the same deck again at the end of the spec check. The kick row is now a command (benches/kick.py) that runs the deck as one of the model's kept block runs, so it reads the log that the converter's block runs left at each corner, with the same figures (-1.8971 mV at ff_1v32_m40 with the deck and with the command). The CI run of c4089cf then took 3565 s (59.4 minutes): 49 s to build and test, 2859 s in the spec check, 563 s in the faults check, whose ladder fault still ran its four kick decks one after another, and about 1.5 minutes in the comparator configuration. One trim sample (ss_1v08_125 sample 7) missed a read time twice and took 1534 s on its third attempt.
+
+Results shared between benches
+------------------------------
+
+The kept block runs of the model bench broke the rule that every bench simulates what it prints. core_kick, the model rows and model_agreement read logs that another bench, sample or earlier run had left in build/model/shared, a second signoff run with build/ in place ran no kick or block deck at all, and the hash behind the kept logs left out the kit's model files. The kept runs and their hash are gone, and the kick row is the plain deck benches/kick.sp again. Each model run now simulates its own decks, which made the block runs' cost the next problem (A CI run that a slower machine could not land).
+
+Two signoff runs of the model bench in a row at tt_1v20_27 without mismatch (signoff sim signoff/akacat.toml model --corner tt_1v20_27 --samples 0, 2026-12-26) both simulated every deck and gave the same figures (25.330 dB and 0.0165 LSB). Each log names its time points and attempt, and the bench prints each deck's CPU time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - First run
+     - Second run
+   * - trim (fifteen comparators, coded residual)
+     - 1569 time points, 85 s
+     - 1569 time points, 85 s
+   * - kick
+     - 2229 time points, 112 s
+     - 2229 time points, 107 s
+   * - decision (both overdrives)
+     - 18789 time points, 61 s
+     - 18789 time points, 57 s
+   * - sampling
+     - 1579 time points, 39 s
+     - 1579 time points, 43 s
+
+tests/test_isolation.py runs the model bench twice on canned logs and checks that both runs call the simulator for every deck and write nothing outside their own folders.
+
+Stops that a time step passed over
+----------------------------------
+
+A paused transient stopped with 'stop when time = t', which needs a time point exactly at t. A step could pass over it, and the trim bench then ran the sample again with gear at reltol 1e-4 and a third time with a 30 ps step limit. The review's run of sample 7 at ss_1v08_125 was still in its fifth cycle of the second attempt when signoff's 30-minute time-out ended it, so the three trim rows had no value and the spec check ended in error. Every bench that pauses a transient (trim, decision, kick, sampling and the budget's decks) now stops with 'stop when time > t', at the first time point past the read time, which a step cannot pass. The SR latch holds its decision from the read time to the next evaluation, so the point that follows is read as well. A stop more than 0.5 ns late prints no figure. The fallbacks are gone, and every run prints its time points and its one attempt.
+
+The seven-tap trim bench (make trim-seven, extraction) ran samples 1 to 7 at ss_1v08_125 on their first attempt, with 5598 to 5690 time points, sample 7 among them with 5619. The three-tap bench of the spec check ran all 30 samples at ss_1v08_125 and all 30 at ff_1v32_m40 on their first attempt, with 5605 to 5729 and 6266 to 6397 time points (signoff sim, trim, extraction, 2026-12-26). ff_1v32_m40 is the corner where trapezoidal integration at reltol 5e-4 had once stopped 3 of 30 seven-tap samples with 'timestep too small' (Transients stopped as the latches fire).
+
+ngspice's echo drops commas, so '1 attempt' is printed after the word 'in'. Its standard output reaches a log only in blocks of a few kilobytes, so the converter's progress lines go to a file of their own through echo's redirection, which opens and closes the file on every line.
+
+A CI run that a slower machine could not land
+---------------------------------------------
+
+On the review's 8-core machine the whole CI run took 153 minutes and 925 CPU minutes, and a CI run that passes 120 minutes does not land. The machine used here ran one idle decision run at tt_1v20_27 in 55.6 s (the review's machine takes 62 s), so the CPU budget of 580 such runs is 537 CPU minutes here. The cost was measured deck by deck first (signoff sim at one corner, 2026-12-26, on a machine shared with other runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - one trim run
+     - 168 s (seven taps, 7 steps a window)
+     - 49 to 51 s (taps 1, 8 and 15, 5 or 6 steps a window), 5605 to 5729 time points
+   * - one model run without mismatch
+     - 525 s: trim 252, kick 107, two reference decks 15, two decision decks 108, sampling 37
+     - 284 to 306 s: trim 77 to 85, kick 104 to 112, one decision deck 55 to 61, sampling 37 to 40
+   * - one model run with mismatch
+     - about 680 s without the kept runs
+     - 369 s: trim 139 to 148, kick 103 to 107, reference 7, decision 68 to 70, sampling 38
+   * - one decision run, idle
+     - 55.6 s
+     - unchanged
+   * - one converter run at tt_1v20_27
+     - 1109 s of transistors, 300 s of model
+     - 1113 s of transistors, 301 s of model, 21242 time points
+
+The trim rows read the lowest and highest taps, so the spec check's trim bench holds taps 1, 8 and 15, and the seven-tap bench stays a make target (make trim-seven) for the offset budget and the README's record. Each bisection stops at the resolution that its row needs: 0.5 mV before the trim on a 16 mV half-window, 0.25 mV after it on 4 mV, and 0.25 mV with the codes held on 8 mV. Against the bench before the change, restricted to the same three taps (samples 1 and 2 at ff_1v32_m40), every code was the same and every offset within one bisection step.
+
+The model took its step from the residual after a search in calibration and an 18-cycle wait, and two more decks gave a reference step at code 2 for runs without mismatch. Its trim deck now reads the threshold in conversion at the code that the offset asks for with a 2.5 mV unit (at least one code), so every comparator has its own step in 16 to 23 cycles in place of 41. Without mismatch that deck's own comparators at taps 1, 8 and 15 are the kick's reference, and only a run with mismatch adds the three-comparator reference deck. Both overdrives of the decision time come from one deck. The kick deck bisects a 4 mV half-window centred on each tap in 6 steps (0.125 mV) where it had bisected 16 mV in 7 (0.25 mV), because core_kick lies within about 0.1 mV of its limit at ff_1v32_m40. A converter run at tt_1v20_27 on the new model gave the same 128 ramp codes and trim codes as before and a model error of 2.875 mV against the ramp.
+
+The decision deck's 10 ps step limit sets its 18700 time points. With 30 ps the decision times moved by at most 2 ps at tt_1v20_27 and ss_1v08_125 (0.780 to 0.843 ns and 1.364 to 1.465 ns) in half the CPU time, and with 100 ps by up to 40 ps. The limit stays at 10 ps all the same, because one idle decision run at tt_1v20_27 is the unit in which the CPU budget of the CI run is set, and a faster deck would change the unit rather than the machine.
+
+The ladder fault reran the model rows' sixteen runs. It now fails the project's own row model_sndr_nominal, one model run without mismatch at tt_1v20_27, which the dropped decimal takes far below 23 dB.
+
+Junctions merged onto the wrong nodes
+-------------------------------------
+
+Magic extracts each finger of a multi-finger device as a device of its own and writes some fingers with drain and source swapped. layout/merge.py merged the fingers back into one device but added every finger's ad, as, pd and ps as written, so a reversed finger's source junction was counted on the merged drain and its drain junction on the merged source. On the tap switch PMOS this put 8.19 um2 on g_ref against 6.84 um2, and the merged netlist held 28.65 um2 on the tap against 32.70 um2 in the raw extraction. A reversed finger now has its drain and source areas and perimeters swapped before they are summed, so every node keeps the junction area and perimeter it had in the extraction (36 of 36 nodes agree, against 26 before).
+
+Power that ignored the supply current's sign
+--------------------------------------------
+
+The power measurement took the magnitude of the supply charge, so a current flowing into the supply read as power drawn. It now takes the charge that vcore delivers, which is minus the integral of ngspice's branch current i(vcore), and fails when that charge is zero or negative.
+
+Faults caught by their limits
+-----------------------------
+
+The planted clock driver fault tied a gate of the driver's last stage to vdd, so clk_cmp never rose and the decision bench printed nothing. It showed only that a broken deck fails and never tested the 1.8 ns limit. No single-value slip of the driver can test that limit, because the bench times each decision from clk_cmp's own mid-supply crossing and so cancels the driver's delay. A last PMOS a tenth of its width gave 1.668 ns at ss_1v08_125, and anything weaker stopped the comparator from deciding before the read, so no figure was printed. The fault now draws the StrongARM's clocked tail 1 um long, the length of the preamplifier's tail, instead of 0.13 um, and its build draws and extracts the comparator again. With the weaker tail the extracted comparator decides in 2.22 to 2.29 ns at ss_1v08_125 against 1.36 to 1.47 ns without the fault (1.23 to 1.28 ns at tt_1v20_27, 1.59 to 1.67 ns at ss_1v08_m40, 0.74 to 0.78 ns at ff_1v32_m40), with DRC and LVS still clean, so decision_time_high is caught by its figure.
+
+The ladder fault first went the same way once the kick deck's windows had narrowed. With the segment between taps 8 and 9 ten times too long, the upper taps sit about 140 mV below their nominal voltages, the kick deck's bisection around the nominal tap left its widest window, and the model run printed nothing. Each window of the kick deck is now centred on its tap's operating point, which the deck reads in its first cycle, so the kick is found wherever the ladder puts the tap, and the fault reaches the model through the ladder deck's taps. The fault's model run at tt_1v20_27 then gave 12.64 dB and a DNL of 4.89 LSB against 25.33 dB and 0.017 LSB without it (signoff sim, model, in a patched copy of the project), so model_sndr_nominal catches it by its figure.
+
+Crossings on the present comparator
+-----------------------------------
+
+The crossings were run again on the present drawn comparator, with the 36 um mux PMOS and the tenfold slice switches. Every bench simulates its merged extraction, and the kick bench is the plain deck benches/kick.sp. Each corner is one run without mismatch:
+
+    signoff sim benches/crossings.toml decision kick ladder --corner ff_1v08_125,ss_1v08_125_bcs,ff_1v32_m40_wcs,ss_1v08_m40 -j 1 --samples 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision time (ns)
+     - Ladder current (uA)
+     - Core kick, comparators 1, 8, 15 (mV)
+   * - ss_1v08_m40 (ss, 1.08 V, -40 C, wcs)
+     - 1.17 to 1.28
+     - 177.8
+     - -1.18, 0.63, -0.32
+   * - ff_1v08_125 (ff, 1.08 V, 125 C, bcs)
+     - 0.90 to 0.99
+     - 141.2
+     - -1.36, 0.15, -1.10
+   * - ss_1v08_125_bcs (ss, 1.08 V, 125 C, bcs)
+     - 1.37 to 1.47
+     - 141.1
+     - -1.62, 0.10, -1.15
+   * - ff_1v32_m40_wcs (ff, 1.32 V, -40 C, wcs)
+     - 0.49 to 0.53
+     - 177.8
+     - -1.68, 0.13, -1.32
+
+Every block works at every crossing and meets its rows. The slowest decision is 1.466 ns at ss_1v08_125_bcs against 1.8 ns, the ladder draws at most 177.8 uA against 250 uA, and the largest kick is -1.68 mV at comparator 1 at ff_1v32_m40_wcs, within the 2 mV of core_kick. Against the earlier table on the drawn comparator, the decision times moved by at most 0.02 ns, and comparator 8's kick at ss_1v08_m40 rose from 0.13 to 0.63 mV. The model's sampling deck is a bench of its own in benches/crossings.toml, with every offset at 0 (signoff sim benches/crossings.toml sampling --corner ss_1v08_m40 -j 1 --samples 0). It found its operating point at ss_1v08_m40, where gmin stepping still fails and source stepping completes, and gave sampling instants 0.56 to 0.71 ns before the clock edge, a clock delay of 0.29 ns and a high time of 2.50 ns. These runs used the kick deck with its windows centred on the nominal taps, before they were centred on the taps' operating points.

@@ -297,3 +297,78 @@ The residual after the trim on the drawn comparator read 2 to 3 mV low because t
      - low
      - None in the logic. rst_n is asserted asynchronously and must be released synchronously to clk, which the datasheet requires of the integrator. The flow bounds rst_n's path with a maximum delay.
      - the datasheet, the flow
+
+Review of the built converter
+-----------------------------
+
+A reviewer who had no part in the design read the built converter (the model, the logic, the flow and the drawn comparator) against the specification and ran the whole CI on a slower machine. Its cases are R49 to R60. Those that the sign-off and the benches needed were taken up first. R51, R52, R53, R56 and R58 change the circuit, its drivers or the drawn comparator and are taken up after them, so they stand open below with no fix yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R49
+     - The model bench kept every block run's log under a hash and later runs read it, so core_kick, the model rows, model_agreement and the ladder fault were judged on runs that other benches had made, and the hash left out the kit's model files.
+     - high
+     - The kept runs are gone. Every bench simulates every figure that it prints in its own run folder, and core_kick is the plain deck benches/kick.sp again.
+     - tests/test_isolation.py (two model runs in a row simulate every deck and write nothing outside their folders), the design notes (two signoff runs of the model bench in a row)
+   * - R50
+     - The whole CI run took 153 minutes and 925 CPU minutes on an 8-core machine at 2.0 GHz, over the 120 minutes in which a submission must land.
+     - high
+     - The benches' own cost was cut and no row, sample or corner: the trim bench holds taps 1, 8 and 15 with bisections sized to the rows, the model takes its step from a coded residual in its trim deck and both decision overdrives from one deck, the kick deck bisects a narrower window, the ladder fault reruns one model run, and every stop of a paused transient is one that a time step cannot pass. The seven-tap trim bench stays a make target.
+     - the README's run-time table and the CPU time that .ci/run prints for each configuration
+   * - R51
+     - The preamplifier's tail current follows the supply, and power has 1.6 % of margin at typical.
+     - high
+     - Open. A shared bias is the next change to the circuit.
+     - power
+   * - R52
+     - The logic reaches the fifteen comparators through ideal bridges.
+     - high
+     - Open, with the shared bias.
+     - the converter rows
+   * - R53
+     - A reset released near a clock edge can stretch the trim past 64 cycles.
+     - medium
+     - Open, with the shared bias.
+     - logic_bench, trim_cycles
+   * - R54
+     - make budget printed no share of the specification's error budget.
+     - high
+     - make budget prints the residual, ladder mismatch, kickback and metastability shares at 27 C and across temperature, each from a run that it names.
+     - make budget, the budget's README
+   * - R55
+     - The planted clock driver fault stopped clk_cmp, so it was caught by a missing figure and not by its limit.
+     - medium
+     - See the design notes, Faults caught by their limits.
+     - the faults check
+   * - R56
+     - The drawn comparator's matched nets are routed unlike each other.
+     - medium
+     - Open. The comparator is redrawn after the shared bias changes its devices.
+     - the decision and trim rows on the extraction
+   * - R57
+     - layout/merge.py added a reversed finger's drain and source junctions to the wrong nodes.
+     - medium
+     - A reversed finger's areas and perimeters are swapped before the sum. The merged netlist of the drawn comparator had held 1.43 um2 too much junction on each main gate's node, and 4.05 and 1.35 um2 too little on the tap and on vin. It now agrees with the raw extraction on every node.
+     - tests/test_layout_merge.py (unequal areas, every node's junction against the raw extraction)
+   * - R58
+     - No document bounds the source impedance that the kick rows assume.
+     - low
+     - Open, with the shared bias.
+     - core_kick
+   * - R59
+     - The crossings were not run on the present comparator.
+     - medium
+     - Run again on the present drawn comparator. Every block works and meets its rows at every crossing.
+     - the design notes, Crossings on the present comparator
+   * - R60
+     - A trim sample that missed its stop was run again at two to three times the cost and timed out on a slower machine.
+     - high
+     - Every paused transient stops at the first time point past its read time, which a step cannot pass, and fails if that point lies more than 0.5 ns late. There is no second attempt, and every run prints its time points and attempts.
+     - the trim rows, tests/test_benches.py
