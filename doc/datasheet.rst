@@ -274,7 +274,7 @@ A row marked pending stands on the project's pending list with its reason. The t
 .. figure:: offsets.png
    :alt: residual offset by tap and corner
 
-   Residual offset of the trim bench's seven taps over every mismatch sample of the three trim corners, from the |run|. The panels give the offset after the trim at 27 C and with the codes held at -40 C and 125 C. The dashed lines are the limits of offset_trimmed, offset_held_cold and offset_held_hot.
+   Residual offset of the trim bench's taps 1, 8 and 15 over every mismatch sample of the three trim corners, from the |run|. The panels give the offset after the trim at 27 C and with the codes held at -40 C and 125 C. The dashed lines are the limits of offset_trimmed, offset_held_cold and offset_held_hot.
 
 .. figure:: comparator_layout.png
    :alt: layout of one comparator

@@ -38,7 +38,7 @@ The parameter file (model_parameters.txt in the run's folder) holds one value a 
 | --- | --- | --- |
 | tap_v | V | operating point of the ladder with 10 ohm reference sources |
 | offset_v | V | offset at code 0, fifteen-tap trim deck |
-| step_v | V | (offset at code 0 less the residual) / code, from the same deck; the mean of the others where the code is 0, and where every code is 0 (as without mismatch) the shift from code 0 to code 2 of single comparators at taps 1, 8 and 15 without mismatch, interpolated |
+| step_v | V | (offset at code 0 less the threshold at the deck's code) / code, from the same deck |
 | kick_v | V | threshold less the tap in the core (kick bench) less the single comparator's offset at code 0, at taps 1, 8 and 15, without mismatch, interpolated over k |
 | decision_ns | ns | decision time at 5 mV, mean of both polarities, decision bench at taps 1 and 15 without mismatch, interpolated |
 | tau_ns | ns | from the decision times at 5 mV and 1 mV |
@@ -46,7 +46,9 @@ The parameter file (model_parameters.txt in the run's folder) holds one value a 
 | clock_delay_ns | ns | clock driver's input to clk_cmp |
 | window_ns | ns | clk_cmp's high time |
 
-The fifteen-tap trim deck is the trim bench with a network at every tap, run at the corner's own temperature up to the residual, which is read after the logic's wait of 18 evaluations. The model runs its own search on these parameters, so a comparator whose residual has the other sign than its offset (its threshold in calibration differs from that in conversion) can end on another code than the trim deck's. The bench prints both sets of codes. The kick, the decision times and the sampling instants are systematic terms, so their runs use the corner's plain library sections, because the comparators of the core draw other mismatch than the single comparators of the trim deck. Every block run keeps its log in build/model/shared under a hash of the deck, its header and the subcircuits that the deck's X lines reach, with comment lines left out, and a run with the same hash reads the kept log. So a run without mismatch is simulated once for the four samples of a corner, the converter bench, the model bench and the core kick row share their runs at a corner, and a planted fault in the ladder reruns only the decks that reach the ladder.
+The fifteen-tap trim deck is the trim bench with a network at every tap, run at the corner's own temperature. It finds each comparator's offset at code 0 in conversion, and then its threshold at the code that the offset asks for with a 2.5 mV unit step (at least one code), also in conversion. The search in calibration and the logic's wait of 18 evaluations are left out, because the model runs its own search on these parameters. The kick, the decision times and the sampling instants are systematic terms, so their runs use the corner's plain library sections, because the comparators of the core draw other mismatch than the single comparators of the trim deck. Without mismatch the trim deck's own comparators at taps 1, 8 and 15 are the kick's reference, and a run with mismatch adds a three-comparator deck without mismatch for it. Both decision overdrives come from one run of the decision deck.
+
+Every model run simulates each of its block decks in its own folder and reads nothing that another run left. One run takes about 5 CPU minutes without mismatch and 6 with it on the machine of the README's run-time table, of which the kick deck in the full core takes the largest part.
 
 ## Figures
 
