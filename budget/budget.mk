@@ -4,6 +4,7 @@ budget_codes := 0 m1 m2 m3 m4 m5 m6 m7 p7
 budget_sides := t1 t15
 budget_groups := g1 g2 g3 g4 g5 g6 g7 g8 g9
 budget_trim := $(foreach corner,$(trim_seven_corners),$(corner)=build/runs/trim_seven_$(corner))
+budget_nominal := $(foreach corner,$(trim_seven_corners),$(corner)=build/runs/trim_seven_nominal_$(corner))
 
 # error budget: the kick bench's signoff runs, collected in budget_kick_csv, and the
 # budget's own ladder and decision runs
@@ -43,9 +44,15 @@ ifndef netlist_files
 include xschem/netlist.mk
 endif
 
-.PHONY: budget
-budget: $(budget_step_logs) $(budget_sense_logs) $(budget_ladder_logs) $(budget_decision_logs) budget/mismatch.csv $(budget_kick_csv)
-	python3 budget/study.py --build $(budget_dir) --mismatch budget/mismatch.csv --kick $(budget_kick_csv) --netlist build/netlist
+# the runs under a watcher that prints a line once a minute
+.PHONY: budget budget-runs
+budget_logs := $(budget_step_logs) $(budget_sense_logs) $(budget_ladder_logs) $(budget_decision_logs)
+budget:
+	python3 benches/progress.py --watch $(budget_dir) --runs $(words $(budget_logs)) -- \
+	  $(MAKE) --no-print-directory budget-runs
+	python3 budget/study.py --build $(budget_dir) --mismatch budget/mismatch.csv --nominal budget/nominal.csv --kick $(budget_kick_csv) --netlist build/netlist
+
+budget-runs: $(budget_logs) budget/mismatch.csv budget/nominal.csv $(budget_kick_csv)
 
 # each run has its own folder with the kit's .spiceinit and a setup.sp that holds the
 # corner and the run's own parameters. ngspice exits 0 on most deck errors, so the study
@@ -109,3 +116,6 @@ $(budget_kick_csv): $(wildcard $(foreach run,$(budget_kick),$(lastword $(subst =
 # committed file, mismatch.py fails and so does the study.
 budget/mismatch.csv: $(wildcard $(foreach run,$(budget_trim),$(lastword $(subst =, ,$(run)))/spec/values.csv))
 	python3 budget/mismatch.py $(budget_trim) --samples 30 --output $@
+
+budget/nominal.csv: $(wildcard $(foreach run,$(budget_nominal),$(lastword $(subst =, ,$(run)))/spec/values.csv))
+	python3 budget/mismatch.py $(budget_nominal) --samples 0 --output $@

@@ -71,6 +71,16 @@ def read_run(folder, corner, samples=SAMPLES, taps=TAPS):
     spec = Path(folder) / "spec"
     if not (spec / "values.csv").is_file():
         raise RunError(f"{folder}: no spec/values.csv, so the run is missing or not finished")
+    # without mismatch a corner has one run, kept as sample 0
+    if samples == 0:
+        for run in (spec / "trim" / f"{corner}_temp_27", spec / "trim_seven" / corner):
+            if run.is_dir():
+                table = read_log(run / "run.log", taps)
+                if table is None:
+                    raise RunError(f"{run}: the run without mismatch printed no figure")
+                return {0: table}
+        raise RunError(f"{folder}: no run without mismatch at {corner}")
+
     # the spec check's trim bench at 27 C, or the seven-tap bench of make trim-seven
     for bench, prefix in (("trim", f"{corner}_temp_27_sample_"), ("trim_seven", f"{corner}_sample_")):
         found = sorted((spec / bench).glob(f"{prefix}*"))
@@ -98,10 +108,11 @@ def check_values(folder, corner, run):
         fields = line.split(",")
         if len(fields) < 3 or fields[0] not in SPEC_ROWS:
             continue
-        match = re.fullmatch(rf"{re.escape(corner)} temp=27 sample (\d+)", fields[1])
-        if not match or int(match.group(1)) not in run:
+        match = re.fullmatch(rf"{re.escape(corner)}(?: temp=27)?(?: sample (\d+))?", fields[1])
+        sample = int(match.group(1) or 0) if match else None
+        if sample not in run:
             raise RunError(f"{path}:{number}: unexpected place {fields[1]!r}")
-        key = (fields[0], int(match.group(1)))
+        key = (fields[0], sample)
         if key in given:
             raise RunError(f"{path}:{number}: {fields[0]} of sample {key[1]} given twice")
         try:
@@ -125,7 +136,8 @@ def finished(folder):
 def write_csv(path, runs, sources, samples=SAMPLES):
     described = ", ".join(f"{sources[corner]} ({corner}, finished {finished(sources[corner])})"
                           for corner in runs)
-    lines = [f"{MISMATCH_HEADER}{described}, trim bench, {samples} samples a corner",
+    kind = f"{samples} samples a corner" if samples else "without mismatch, kept as sample 0"
+    lines = [f"{MISMATCH_HEADER}{described}, trim bench, {kind}",
              ",".join(MISMATCH_COLUMNS)]
     for corner, run in runs.items():
         for sample in sorted(run):
@@ -146,7 +158,7 @@ def main(argv=None):
     parser.add_argument("runs", nargs="+", metavar="CORNER=FOLDER",
                         help="a run folder of signoff sim for each corner, e.g. tt_1v20_27=build/runs/trim_seven_tt_1v20_27")
     parser.add_argument("--output", required=True, help="CSV to write")
-    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="samples a corner, 0 for runs without mismatch")
     args = parser.parse_args(argv)
     sources = {}
     for item in args.runs:

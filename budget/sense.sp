@@ -336,6 +336,8 @@ while finished = 0
     let failed = 1
     break
   end
+  let reached = floor(time[n_read] * 1e9)
+  echo progress: sense run at $&reached ns >> progress.log
   let i = 0
   foreach k $slots
     let x = v(q{$k})[n_read]

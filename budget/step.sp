@@ -272,6 +272,8 @@ while phase lt 3
     let failed = 1
     break
   end
+  let reached = floor(time[n_read] * 1e9)
+  echo progress: step run at $&temp_now C at $&reached ns >> progress.log
   let i = 0
   foreach n $taps
     let x = v(q{$n})[n_read]

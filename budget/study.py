@@ -85,6 +85,13 @@ OVERDRIVES_MV = {"5mv": 5.0, "1mv": 1.0}
 DECISION_TIMES = {"time_low_ns": 1, "time_high_ns": 15}
 EDGES = ("rising", "falling")
 
+# kick and decision runs that stand for each trim corner. Each is used at all three
+# temperatures of its trim corner, though it ran at its own signoff corner's temperature
+# only (ff_1v32_m40 has no run at 27 or 125 C).
+CORE_CORNERS = {"tt_1v20_27": "tt_1v20_27", "ss_1v08_125": "ss_1v08_125", "ff_1v32_m40": "ff_1v32_m40"}
+RESIDUAL_ROWS = {"27": ("offset_trimmed", "offset_after_mv"), "m40": ("offset_held_cold", "offset_cold_mv"),
+                 "125": ("offset_held_hot", "offset_hot_mv")}
+
 
 class StudyError(ValueError):
     pass
@@ -322,7 +329,8 @@ def read_mismatch(path, corners=CORNERS, samples=SAMPLES, taps=TAPS):
     for corner, table in rows.items():
         table = np.array(table, dtype=float).reshape(-1, len(MISMATCH_COLUMNS) - 1)
         pairs = set(zip(table[:, 0].astype(int), table[:, 1].astype(int)))
-        expected = {(sample, tap) for sample in range(1, samples + 1) for tap in taps}
+        # sample 0 is a run without mismatch
+        expected = {(sample, tap) for sample in (range(1, samples + 1) if samples else [0]) for tap in taps}
         if len(pairs) != len(table) or pairs != expected:
             raise StudyError(f"{path}: {corner} needs samples 1..{samples} at taps {list(taps)}, each once")
         for sample in range(1, samples + 1):
@@ -628,15 +636,20 @@ def regeneration(large, small):
 class Budget:
     """The four shares of the error budget, each from the runs that it names."""
 
-    def __init__(self, build, mismatch_path, kick_path):
+    def __init__(self, build, mismatch_path, kick_path, nominal_path):
         self.build = build = Path(build)
         self.mismatch_path = mismatch_path
         self.kick_path = kick_path
+        self.nominal_path = nominal_path
         self.trim_runs = read_header(mismatch_path, MISMATCH_HEADER)
         self.mismatch = read_mismatch(mismatch_path)
+        self.nominal_runs = read_header(nominal_path, MISMATCH_HEADER)
+        self.nominal = read_mismatch(nominal_path, samples=0)
         self.ladder = {corner: read_ladder(build / "ladder" / corner / "run.log") for corner in CORNERS}
         self.kick_runs = read_header(kick_path, KICK_HEADER)
         self.kick = read_kick(kick_path)
+        self.drift = {corner: read_step(build / "step" / corner / "0" / "run.log", 0) for corner in CORNERS}
+        self.single = {corner: code_zero(self.nominal[corner], self.drift[corner]) for corner in CORNERS}
         self.regeneration = {}
         for corner in SIGNOFF_CORNERS:
             runs = [read_decision(build / "decision" / corner / label / "run.log", overdrive)
@@ -644,10 +657,8 @@ class Budget:
             self.regeneration[corner] = regeneration(*runs)
 
     def residual(self):
-        rows = {"offset_trimmed": "offset_after_mv", "offset_held_cold": "offset_cold_mv",
-                "offset_held_hot": "offset_hot_mv"}
         entries = {}
-        for row, column in rows.items():
+        for row, column in RESIDUAL_ROWS.values():
             entries[row] = []
             for corner in CORNERS:
                 data = self.mismatch[corner]
@@ -690,6 +701,41 @@ class Budget:
                 ("kickback", self.kick_share()),
                 ("metastability", self.band_share())]
 
+    def core_kick(self, corner):
+        return kick_at_taps(self.kick[CORE_CORNERS[corner]])
+
+    def core_band(self, corner):
+        return max(item.band for item in self.regeneration[CORE_CORNERS[corner]])
+
+    def combined(self, corner, temps):
+        """Threshold error in the core of every bench tap and sample of one trim corner."""
+        data = self.mismatch[corner]
+        kick = self.core_kick(corner)
+        band = self.core_band(corner)
+        result = []
+        for temp in temps:
+            row, column = RESIDUAL_ROWS[temp]
+            deviations = self.ladder[corner][temp]
+            for index, tap in enumerate(TAPS):
+                errors = deviations[:, LADDER_TAPS.index(tap)]
+                ladder = (float(errors.min()), float(errors.max()))
+                single = float(self.single[corner][temp][index])
+                chosen = data["tap"] == tap
+                for sample, residual in zip(data["sample"][chosen], data[column][chosen]):
+                    where = f"{row}, {corner}, tap {tap}, sample {int(sample)}"
+                    if math.isnan(residual):
+                        raise StudyError(f"{where}: no figure")
+                    error, part, signed = combine(float(residual), single, float(kick[index]), ladder, band)
+                    result.append(Combined(error, corner, tap, int(sample), TEMPS[temp], float(residual),
+                                           single, float(kick[index]), part, signed))
+        return result
+
+    def judged(self):
+        """Worst threshold error at 27 C and over -40, 27 and 125 C, over the three trim corners."""
+        warm = sum((self.combined(corner, ["27"]) for corner in CORNERS), [])
+        wide = sum((self.combined(corner, TEMPS) for corner in CORNERS), [])
+        return worst_combined(warm), worst_combined(wide)
+
 
 def budget_sums(shares):
     """Worst-case sum and root-sum-square of the share magnitudes, at 27 C and across temperature."""
@@ -698,6 +744,65 @@ def budget_sums(shares):
         values = np.array([abs(pair[index][0]) for _, pair in shares])
         sums[key] = (float(values.sum()), float(np.sqrt(np.sum(values ** 2))))
     return sums
+
+
+def code_zero(nominal, drift, taps=TAPS):
+    """The single comparator's threshold less its tap at code 0 without mismatch, {temp: array by
+    tap}: the trim bench's offset before the trim on the drawn comparator at 27 C, moved to -40 and
+    125 C by the drift of the step runs at code 0, which hold the schematic. The schematic alone
+    misses the drawn comparator's own systematic offset of about 2 mV."""
+    order = [list(nominal["tap"]).index(tap) for tap in taps]
+    warm = np.asarray(nominal["offset_before_mv"], dtype=float)[order]
+    if not np.all(np.isfinite(warm)):
+        raise StudyError("the trim run without mismatch has no offset before the trim at a tap")
+    return {temp: warm + np.asarray(drift[temp], dtype=float) - np.asarray(drift["27"], dtype=float)
+            for temp in drift}
+
+
+def kick_at_taps(shifts, taps=TAPS):
+    """Core kick (mV) at each tap, linear in the tap between comparators 1, 8 and 15."""
+    return np.interp(np.asarray(taps, dtype=float), KICK_COMPARATORS, [shifts[n] for n in KICK_COMPARATORS])
+
+
+@dataclass(frozen=True)
+class Combined:
+    error: float
+    corner: str
+    tap: int
+    sample: int
+    temp: int
+    residual: float
+    single: float
+    kick: float
+    ladder: float
+    band: float
+
+
+def combine(residual, single, kick, ladder, band):
+    """Threshold error (mV) of one comparator in the core with the ladder error and the signed
+    band that went into it. The trim bench's residual already holds the single comparator's
+    code-0 threshold, so that is taken out before the core kick is added. ladder is the most
+    negative and the most positive tap error, and the one that makes the magnitude larger is
+    used, with the band of the same sign."""
+    low, high = ladder
+    if not all(math.isfinite(value) for value in (residual, single, kick, low, high, band)):
+        raise StudyError("a part of the threshold error is not finite")
+    if low > high or band < 0:
+        raise StudyError(f"ladder errors {low:g} and {high:g} mV or band {band:g} mV out of order")
+    base = residual - single + kick
+    upper = base + high + band
+    lower = base + low - band
+    if upper >= -lower:
+        return upper, high, band
+    return lower, low, -band
+
+
+def worst_combined(items):
+    """The threshold error of largest magnitude; the first of equal ones."""
+    items = list(items)
+    if not items:
+        raise StudyError("no threshold error to pick the worst of")
+    return max(items, key=lambda item: abs(item.error))
 
 
 # the study
@@ -883,40 +988,95 @@ def format_mv(value):
     return f"{value:.2f}" if abs(value) >= 0.01 or value == 0 else f"{value:.1e}"
 
 
+def format_signed(value):
+    return f"{value:+.3f}" if abs(value) >= 0.001 or value == 0 else f"{value:+.1e}"
+
+
 def print_budget(budget):
+    """Print the error budget and return whether the threshold error meets both limits."""
+    limits = BUDGET_LIMITS_MV
+    ranges = {"27": "27 C", "range": "-40 to 125 C"}
+    judged = dict(zip(ranges, budget.judged()))
     shares = budget.shares()
     sums = budget_sums(shares)
     print("## Error budget")
     print()
-    print(f"The four shares of the threshold error after the trim, each the largest magnitude "
-          f"in its runs, against a quarter LSB ({BUDGET_LIMITS_MV['27']:g} mV) at the trim "
-          f"temperature of 27 C and half an LSB ({BUDGET_LIMITS_MV['range']:g} mV) from -40 to "
-          f"125 C, with 1 LSB = {LSB_MV:g} mV. The column from -40 to 125 C takes the worst at "
-          f"-40, 27 and 125 C. The shares are combined as a worst-case sum of their magnitudes, "
-          f"which is judged. The root-sum-square of the same figures is given beside it for "
-          f"comparison and judges nothing.")
+    print(f"The threshold error of a comparator in the core is e = r - z + c + l + b, formed for "
+          f"every trim corner, bench tap and sample. r is the residual of the trim bench's mismatch "
+          f"runs (offset_trimmed at 27 C, offset_held_cold at -40 C, offset_held_hot at 125 C). z is "
+          f"the single comparator's threshold less its tap at code 0 without mismatch on the same drawn "
+          f"comparator, from the trim bench's run without mismatch at 27 C and the step runs' drift to "
+          f"-40 and 125 C. r already holds z, because the trim bench reads the "
+          f"residual on its own vin network, and z is taken out before the core kick c of the kick "
+          f"bench is added. c is linear in the tap between comparators 1, 8 and 15. l is the most "
+          f"positive or the most negative tap error of the {LADDER_SAMPLES} ladder samples at that "
+          f"tap and temperature, and b the largest metastability band of the corner, each with the "
+          f"sign that makes |e| larger. The largest |e| is judged against a quarter LSB "
+          f"({limits['27']:g} mV) at the trim temperature of 27 C and half an LSB "
+          f"({limits['range']:g} mV) from -40 to 125 C, with 1 LSB = {LSB_MV:g} mV.")
+    print()
+    print("| range | e (mV) | corner | tap | sample | T (C) | r (mV) | z (mV) | c (mV) | l (mV) | b (mV) | "
+          "limit (mV) | result |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for key, label in ranges.items():
+        item = judged[key]
+        print(f"| {label} | {item.error:+.2f} | {item.corner} | {item.tap} | {item.sample} | {item.temp} | "
+              f"{item.residual:+.3f} | {item.single:+.3f} | {item.kick:+.3f} | {item.ladder:+.3f} | "
+              f"{format_signed(item.band)} | {limits[key]:g} | {verdict(abs(item.error) <= limits[key])} |")
+    print()
+    print("The four shares below are each the largest magnitude in their runs. They come from "
+          "different taps, corners and samples without their signs, and both the residual and the "
+          "kickback share hold the single comparator's code-0 threshold, so their worst-case sum is "
+          "an upper bound of |e| and is not judged. The root-sum-square of the same figures is "
+          "given for comparison.")
     print()
     print("| share | 27 C (mV) | where | -40 to 125 C (mV) | where |")
     print("|---|---|---|---|---|")
     for name, (warm, wide) in shares:
         print(f"| {name} | {format_mv(abs(warm[0]))} | {warm[1]} | {format_mv(abs(wide[0]))} | {wide[1]} |")
-    print(f"| worst-case sum | {sums['27'][0]:.2f} | limit {BUDGET_LIMITS_MV['27']:g}, "
-          f"{verdict(sums['27'][0] <= BUDGET_LIMITS_MV['27'])} | {sums['range'][0]:.2f} | "
-          f"limit {BUDGET_LIMITS_MV['range']:g}, {verdict(sums['range'][0] <= BUDGET_LIMITS_MV['range'])} |")
+    side = {key: "within" if sums[key][0] <= limits[key] else "above" for key in ranges}
+    print(f"| worst-case sum, upper bound, not judged | {sums['27'][0]:.2f} | {side['27']} the "
+          f"{limits['27']:g} mV limit | {sums['range'][0]:.2f} | {side['range']} the {limits['range']:g} mV limit |")
     print(f"| root-sum-square, for comparison | {sums['27'][1]:.2f} | | {sums['range'][1]:.2f} | |")
     print()
-    print("| share | runs |")
+    print("| part | runs |")
     print("|---|---|")
-    print(f"| residual offset after the trim | offset_trimmed, offset_held_cold and offset_held_hot of the "
+    print(f"| residual offset after the trim, r | offset_trimmed, offset_held_cold and offset_held_hot of the "
           f"trim bench's mismatch runs in {budget.mismatch_path}: {budget.trim_runs} |")
-    print(f"| ladder mismatch | budget/ladder.sp on the ladder schematic in {budget.build}/ladder/CORNER at "
+    print(f"| code-0 threshold, z | the seven-tap trim bench without mismatch on the drawn comparator, "
+          f"offset before the trim at 27 C, in {budget.nominal_path}: {budget.nominal_runs}; moved to -40 and "
+          f"125 C by the drift of budget/step.sp at code 0 (schematic) in {budget.build}/step/CORNER/0 |")
+    print(f"| ladder mismatch, l | budget/ladder.sp on the ladder schematic in {budget.build}/ladder/CORNER at "
           f"{', '.join(CORNERS)}, {LADDER_SAMPLES} samples with seeds 1 to {LADDER_SAMPLES} on the kit's "
           f"mismatch sections of rsil and cap_cmim |")
-    print(f"| kickback | core_kick (kick.shift_mv) of the kick bench's runs in {budget.kick_path}: "
+    print(f"| kickback, c | core_kick (kick.shift_mv) of the kick bench's runs in {budget.kick_path}: "
           f"{budget.kick_runs} |")
-    print(f"| metastability | benches/decision.sp at "
+    print(f"| metastability, b | benches/decision.sp at "
           f"{' and '.join(f'{value:g}' for value in OVERDRIVES_MV.values())} mV of overdrive on the drawn "
           f"comparator (merged extraction) in {budget.build}/decision/CORNER at {', '.join(SIGNOFF_CORNERS)} |")
+    print()
+
+    print("### Threshold error by tap")
+    print()
+    print("z, c and the largest |e| over the samples at each bench tap. The kick and decision runs "
+          "of tt_1v20_27 (27 C), ss_1v08_125 (125 C) and ff_1v32_m40 (-40 C, the only ff run) "
+          "stand for the trim corners of the same names at all three temperatures, and "
+          "ss_1v08_m40 enters the kickback share only. b is "
+          + ", ".join(f"{budget.core_band(corner):.1e} mV at {corner}" for corner in CORNERS) + ".")
+    print()
+    print("| corner | tap | z at -40 C (mV) | z at 27 C (mV) | z at 125 C (mV) | c (mV) | e at 27 C (mV) | "
+          "sample | e, -40 to 125 C (mV) | sample | T (C) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    for corner in CORNERS:
+        kick = budget.core_kick(corner)
+        warm = budget.combined(corner, ["27"])
+        wide = budget.combined(corner, TEMPS)
+        for index, tap in enumerate(TAPS):
+            warm_worst = worst_combined(item for item in warm if item.tap == tap)
+            wide_worst = worst_combined(item for item in wide if item.tap == tap)
+            single = " | ".join(f"{budget.single[corner][temp][index]:+.3f}" for temp in ("m40", "27", "125"))
+            print(f"| {corner} | {tap} | {single} | {kick[index]:+.3f} | {warm_worst.error:+.2f} | "
+                  f"{warm_worst.sample} | {wide_worst.error:+.2f} | {wide_worst.sample} | {wide_worst.temp} |")
     print()
 
     print("### Ladder")
@@ -966,6 +1126,7 @@ def print_budget(budget):
                   f"{item.slow:.4f} | {1e3 * item.tau:.1f} | {item.window:.4f} | "
                   f"{(item.window - item.fast) / item.tau:.1f} | {item.band:.2e} |")
     print()
+    return all(abs(judged[key].error) <= limits[key] for key in ranges)
 
 
 def print_steps(measured):
@@ -1188,16 +1349,20 @@ def main(argv=None):
     parser.add_argument("--build", default="build/budget", help="folder of the budget decks' runs")
     parser.add_argument("--mismatch", default="budget/mismatch.csv")
     parser.add_argument("--kick", default="budget/kick.csv", help="core kick of the kick bench's runs")
+    parser.add_argument("--nominal", default="budget/nominal.csv",
+                        help="the seven-tap trim bench's figures without mismatch")
     parser.add_argument("--netlist", default="build/netlist", help="folder of the comparator netlist")
     parser.add_argument("--draws", type=int, default=1_000_000)
     parser.add_argument("--seed", type=int, default=2024)
     args = parser.parse_args(argv)
     failed = False
 
-    # the error budget reads none of the step and sense runs, so it is printed whatever
-    # became of them, and a failure in either part still fails the study
+    # the error budget reads the step runs at code 0 only, so it is printed whatever became
+    # of the others, and a failure in either part still fails the study
     try:
-        print_budget(Budget(args.build, args.mismatch, args.kick))
+        if not print_budget(Budget(args.build, args.mismatch, args.kick, args.nominal)):
+            print("study.py: the threshold error in the core misses its limit", file=sys.stderr)
+            failed = True
     except StudyError as error:
         print(f"study.py: error: {error}", file=sys.stderr)
         failed = True

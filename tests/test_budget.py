@@ -510,6 +510,60 @@ def good_csv(tmp_path):
     return output
 
 
+def write_nominal_run(folder, corner, before=0.5, silent=False):
+    run = folder / "spec" / "trim_seven" / corner
+    run.mkdir(parents=True)
+    lines = ["Circuit: akacat trim"]
+    if silent:
+        lines.append("trim: a bisection left its widest window no figure is printed")
+    for tap in study.TAPS if not silent else ():
+        lines += [f"trim_code_t{tap} = 0", f"offset_before_t{tap}_mv = {before}",
+                  f"offset_after_t{tap}_mv = {before}", f"offset_cold_t{tap}_mv = {before}",
+                  f"offset_hot_t{tap}_mv = {before}"]
+    (run / "run.log").write_text("\n".join(lines) + "\n")
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    return folder
+
+
+def good_nominal_csv(tmp_path, before=0.5):
+    output = tmp_path / "nominal.csv"
+    runs = [f"{corner}={write_nominal_run(tmp_path / corner, corner, before)}" for corner in study.CORNERS]
+    assert mismatch.main(runs + ["--samples", "0", "--output", str(output)]) == 0
+    return output
+
+
+def test_nominal_runs_are_kept_as_sample_zero(tmp_path):
+    output = good_nominal_csv(tmp_path, before=-1.75)
+    assert "without mismatch, kept as sample 0" in output.read_text().splitlines()[0]
+    data = study.read_mismatch(output, samples=0)
+    assert list(data["ff_1v32_m40"]["sample"]) == [0] * 7
+    assert data["ff_1v32_m40"]["offset_before_mv"] == pytest.approx(np.full(7, -1.75))
+    with pytest.raises(study.StudyError):
+        study.read_mismatch(output)
+
+
+def test_nominal_run_that_printed_nothing_or_is_missing_fails(tmp_path):
+    folder = write_nominal_run(tmp_path / "silent", "tt_1v20_27", silent=True)
+    with pytest.raises(mismatch.RunError, match="printed no figure"):
+        mismatch.read_run(folder, "tt_1v20_27", 0)
+    with pytest.raises(mismatch.RunError, match="no run without mismatch"):
+        mismatch.read_run(folder, "ss_1v08_125", 0)
+
+
+def test_code_zero_takes_the_drawn_comparator_at_27_c_and_the_drift_of_the_step_runs():
+    nominal = {"tap": np.array(study.TAPS, dtype=float), "offset_before_mv": np.full(7, -1.75)}
+    drift = {"m40": np.full(7, -0.25), "27": np.full(7, -0.125), "125": np.full(7, 0.125)}
+    zero = study.code_zero(nominal, drift)
+    assert zero["27"] == pytest.approx(np.full(7, -1.75))
+    assert zero["m40"] == pytest.approx(np.full(7, -1.875))
+    assert zero["125"] == pytest.approx(np.full(7, -1.5))
+    # taps given in another order land on their own taps
+    shuffled = {"tap": np.array(study.TAPS[::-1], dtype=float), "offset_before_mv": np.arange(7.0)}
+    assert study.code_zero(shuffled, drift)["27"] == pytest.approx(np.arange(7.0)[::-1])
+    with pytest.raises(study.StudyError):
+        study.code_zero({"tap": nominal["tap"], "offset_before_mv": np.full(7, math.nan)}, drift)
+
+
 @pytest.mark.parametrize("edit", [
     lambda lines: lines[1:],
     lambda lines: [lines[0], "corner,sample,tap,code"] + lines[2:],
@@ -637,10 +691,28 @@ def test_measured_refuses_a_missing_run(tmp_path):
         study.Measured(tmp_path / "build", good_csv(tmp_path / "runs"), ROOT / "build" / "netlist")
 
 
-def run_study(tmp_path, kick_shifts=None):
+def plant(csv, planted):
+    """Set figures of mismatch.csv by (corner, sample, tap, column)."""
+    lines = csv.read_text().splitlines()
+    for (corner, sample, tap, column), value in planted.items():
+        index = study.MISMATCH_COLUMNS.index(column)
+        for number, line in enumerate(lines):
+            fields = line.split(",")
+            if fields[:3] == [corner, str(sample), str(tap)]:
+                fields[index] = f"{value:g}"
+                lines[number] = ",".join(fields)
+                break
+        else:
+            raise AssertionError(f"no row for {corner} sample {sample} tap {tap}")
+    csv.write_text("\n".join(lines) + "\n")
+
+
+def run_study(tmp_path, kick_shifts=None, planted=None):
     csv = good_csv(tmp_path / "runs")
+    plant(csv, planted or {})
     kick_csv = good_kick_csv(tmp_path / "kick", kick_shifts)
     return study.main(["--build", str(tmp_path / "build"), "--mismatch", str(csv), "--kick", str(kick_csv),
+                       "--nominal", str(good_nominal_csv(tmp_path / "nominal")),
                        "--netlist", str(ROOT / "build" / "netlist"), "--draws", "2000"])
 
 
@@ -672,23 +744,51 @@ def test_study_prints_the_four_shares_and_their_sums(tmp_path, capsys):
         "| ladder mismatch | 1.51 | ss_1v08_125 at 27 C, tap 2, sample 4 | 2.03 | ff_1v32_m40 at -40 C, tap 14, sample 9 |")
     assert rows["kickback"] == "| kickback | 1.04 | tt_1v20_27, comparator 1 | 1.61 | ss_1v08_m40, comparator 8 |"
     assert rows["metastability"] == "| metastability | 0.50 | tt_1v20_27, tap 15, falling | 1.00 | ss_1v08_125, tap 15, falling |"
-    assert rows["worst-case sum"] == "| worst-case sum | 4.43 | limit 6.25, met | 6.42 | limit 12.5, met |"
+    assert rows["worst-case sum, upper bound, not judged"] == (
+        "| worst-case sum, upper bound, not judged | 4.43 | within the 6.25 mV limit | 6.42 | "
+        "within the 12.5 mV limit |")
     rss = math.sqrt(1.375 ** 2 + 1.512 ** 2 + 1.04 ** 2 + 0.5 ** 2)
     assert rows["root-sum-square, for comparison"].startswith(f"| root-sum-square, for comparison | {rss:.2f} |")
     for name in ("budget/ladder.sp", "benches/decision.sp", "trim bench, 30 samples a corner", "kick bench without mismatch"):
         assert name in out
 
 
-def test_study_says_when_a_sum_is_missed(tmp_path, capsys):
+def test_study_does_not_judge_the_worst_case_sum(tmp_path, capsys):
     write_build(tmp_path / "build")
     shifts = dict(KICK_SHIFTS, tt_1v20_27={1: -3.0, 8: 0.2, 15: -0.5})
     assert run_study(tmp_path, shifts) == 0
     out = capsys.readouterr().out
-    assert "| worst-case sum | 6.39 | limit 6.25, missed | 7.81 | limit 12.5, met |" in out
+    assert ("| worst-case sum, upper bound, not judged | 6.39 | above the 6.25 mV limit | 7.81 | "
+            "within the 12.5 mV limit |") in out
+    # tap 1 at tt: -1.375 - 0.5 - 3.0 + 0.1 - 0.5
+    assert "| 27 C | -5.28 | tt_1v20_27 | 1 | 1 | 27 | -1.375 | +0.500 | -3.000 | +0.100 | -0.500 | 6.25 | met |" in out
+
+
+def test_study_judges_the_combined_error(tmp_path, capsys):
+    write_build(tmp_path / "build")
+    planted = {("tt_1v20_27", 5, 8, "offset_hot_mv"): 6.0}
+    assert run_study(tmp_path, planted=planted) == 0
+    out = capsys.readouterr().out
+    # 6.0 less z at 125 C (1.0), kick 0.2 at tap 8, ladder 0, and the 0.5 mV band of tt
+    assert "| -40 to 125 C | +5.70 | tt_1v20_27 | 8 | 5 | 125 | +6.000 | +1.000 | +0.200 | +0.000 | +0.500 | 12.5 | met |" in out
+    assert "| tt_1v20_27 | 8 | +0.000 | +0.500 | +1.000 | +0.200 |" in out
+
+
+def test_study_fails_when_the_combined_error_misses(tmp_path, capsys):
+    write_build(tmp_path / "build")
+    planted = {("ff_1v32_m40", 7, 15, "offset_after_mv"): -4.5}
+    assert run_study(tmp_path, planted=planted) == 1
+    captured = capsys.readouterr()
+    # -4.5 - 0.5 - 1.3 - 0.1 and a band of 5 mV e^-16
+    assert "| 27 C | -6.40 | ff_1v32_m40 | 15 | 7 | 27 | -4.500 | +0.500 | -1.300 | -0.100 | -5.6e-07 | 6.25 | missed |" in captured.out
+    assert "| -40 to 125 C | -6.40 | ff_1v32_m40 | 15 | 7 | 27 |" in captured.out
+    assert "## Trim step" in captured.out
+    assert "misses its limit" in captured.err
 
 
 @pytest.mark.parametrize("remove", [
-    "ladder/ss_1v08_125/run.log", "decision/ss_1v08_m40/1mv/run.log", "decision/tt_1v20_27/5mv/run.log"])
+    "ladder/ss_1v08_125/run.log", "decision/ss_1v08_m40/1mv/run.log", "decision/tt_1v20_27/5mv/run.log",
+    "step/tt_1v20_27/0/run.log", "step/ff_1v32_m40/0/run.log"])
 def test_study_fails_without_a_budget_run(tmp_path, capsys, remove):
     write_build(tmp_path / "build")
     (tmp_path / "build" / remove).unlink()
@@ -703,9 +803,49 @@ def test_study_prints_the_budget_when_a_step_run_failed(tmp_path, capsys):
                     "no figure is printed\nstep: 2421 time points in 1 attempt\n")
     assert run_study(tmp_path) == 1
     captured = capsys.readouterr()
-    assert "| worst-case sum | 4.43 |" in captured.out
+    assert "| worst-case sum, upper bound, not judged | 4.43 |" in captured.out
+    assert "| 27 C | -3.98 | ss_1v08_125 | 1 | 1 | 27 |" in captured.out
     assert "## Trim step" not in captured.out
     assert "step/ff_1v32_m40/m2/run.log: no line for" in captured.err
+
+
+def test_study_fails_on_a_failed_step_run_at_code_0(tmp_path, capsys):
+    write_build(tmp_path / "build")
+    path = tmp_path / "build" / "step" / "ss_1v08_125" / "0" / "run.log"
+    path.write_text("code = 0\nstep: a bisection left its widest window, no figure is printed\n"
+                    "step: 3120 time points in 1 attempt\n")
+    assert run_study(tmp_path) == 1
+    captured = capsys.readouterr()
+    assert "## Error budget" not in captured.out
+    assert "step/ss_1v08_125/0/run.log: no line for" in captured.err
+
+
+def test_study_fails_without_a_kick_corner(tmp_path, capsys):
+    write_build(tmp_path / "build")
+    csv = good_csv(tmp_path / "runs")
+    kick_csv = good_kick_csv(tmp_path / "kick")
+    lines = [line for line in kick_csv.read_text().splitlines() if not line.startswith("ff_1v32_m40,")]
+    kick_csv.write_text("\n".join(lines) + "\n")
+    assert study.main(["--build", str(tmp_path / "build"), "--mismatch", str(csv), "--kick", str(kick_csv),
+                       "--nominal", str(good_nominal_csv(tmp_path / "nominal")),
+                       "--netlist", str(ROOT / "build" / "netlist"), "--draws", "2000"]) == 1
+    captured = capsys.readouterr()
+    assert "## Error budget" not in captured.out
+    assert "ff_1v32_m40 needs comparators" in captured.err
+
+
+def test_study_fails_on_a_sample_without_figure(tmp_path, capsys):
+    write_build(tmp_path / "build")
+    csv = good_csv(tmp_path / "runs")
+    lines = [re.sub(r"^(ss_1v08_125,4,\d+),.*$", r"\1,,,,,", line) for line in csv.read_text().splitlines()]
+    csv.write_text("\n".join(lines) + "\n")
+    kick_csv = good_kick_csv(tmp_path / "kick")
+    assert study.main(["--build", str(tmp_path / "build"), "--mismatch", str(csv), "--kick", str(kick_csv),
+                       "--nominal", str(good_nominal_csv(tmp_path / "nominal")),
+                       "--netlist", str(ROOT / "build" / "netlist"), "--draws", "2000"]) == 1
+    captured = capsys.readouterr()
+    assert "## Error budget" not in captured.out
+    assert "ss_1v08_125, tap 1, sample 4: no figure" in captured.err
 
 
 def test_study_fails_without_its_inputs(tmp_path):
@@ -717,8 +857,19 @@ def test_study_fails_without_the_kick_file(tmp_path, capsys):
     write_build(tmp_path / "build")
     csv = good_csv(tmp_path / "runs")
     assert study.main(["--build", str(tmp_path / "build"), "--mismatch", str(csv), "--kick",
-                       str(tmp_path / "absent.csv"), "--netlist", str(ROOT / "build" / "netlist")]) == 1
+                       str(tmp_path / "absent.csv"), "--nominal", str(good_nominal_csv(tmp_path / "nominal")),
+                       "--netlist", str(ROOT / "build" / "netlist")]) == 1
     assert "absent.csv" in capsys.readouterr().err
+
+
+def test_study_fails_without_the_runs_without_mismatch(tmp_path, capsys):
+    write_build(tmp_path / "build")
+    csv = good_csv(tmp_path / "runs")
+    kick_csv = good_kick_csv(tmp_path / "kick")
+    assert study.main(["--build", str(tmp_path / "build"), "--mismatch", str(csv), "--kick", str(kick_csv),
+                       "--nominal", str(tmp_path / "absent_nominal.csv"),
+                       "--netlist", str(ROOT / "build" / "netlist")]) == 1
+    assert "absent_nominal.csv" in capsys.readouterr().err
 
 
 # decks against the trim bench, the netlists and the signoff corners
@@ -985,6 +1136,93 @@ def test_budget_sums_are_worst_case_and_root_sum_square():
     assert sums["range"] == pytest.approx((6.0, math.sqrt(20.0)))
 
 
+def test_combine_takes_the_single_comparators_kick_out_of_the_residual():
+    # the residual holds the single comparator's -1.75 mV, the core kick is -1.77 mV
+    error, ladder, band = study.combine(-1.75, -1.75, -1.77, (0.5, 0.5), 0.0)
+    assert error == pytest.approx(-1.27)
+    assert (ladder, band) == (0.5, 0.0)
+    error, _, band = study.combine(-1.75, -1.75, -1.77, (0.5, 0.5), 0.01)
+    assert error == pytest.approx(-1.28) and band == -0.01
+
+
+def test_combine_picks_the_ladder_extreme_and_band_sign_on_either_side():
+    assert study.combine(0.5, 0.0, 0.0, (-0.3, 0.2), 0.05) == pytest.approx((0.75, 0.2, 0.05))
+    assert study.combine(-0.5, 0.0, 0.0, (-0.3, 0.2), 0.05) == pytest.approx((-0.85, -0.3, -0.05))
+    # a base inside the ladder's spread goes to the wider extreme
+    assert study.combine(0.0, 0.0, 0.0, (-0.3, 0.2), 0.0) == pytest.approx((-0.3, -0.3, 0.0))
+    assert study.combine(0.0, 0.0, 0.0, (-0.2, 0.3), 0.0) == pytest.approx((0.3, 0.3, 0.0))
+
+
+@pytest.mark.parametrize("parts", [
+    (math.nan, 0.0, 0.0, (0.0, 0.0), 0.0),
+    (0.0, math.inf, 0.0, (0.0, 0.0), 0.0),
+    (0.0, 0.0, 0.0, (0.2, -0.2), 0.0),
+    (0.0, 0.0, 0.0, (0.0, 0.0), -1e-3),
+])
+def test_combine_refuses_a_part_without_figure(parts):
+    with pytest.raises(study.StudyError):
+        study.combine(*parts)
+
+
+def combined(error, tap=1):
+    return study.Combined(error, "tt_1v20_27", tap, 1, 27, error, 0.0, 0.0, 0.0, 0.0)
+
+
+def test_worst_combined_in_either_order():
+    items = [combined(2.0, 1), combined(-2.5, 3), combined(1.0, 5)]
+    assert study.worst_combined(items).tap == 3
+    assert study.worst_combined(items[::-1]).tap == 3
+    assert study.worst_combined([combined(-1.0, 1), combined(1.0, 3)]).tap == 1
+    with pytest.raises(study.StudyError):
+        study.worst_combined([])
+
+
+def test_kick_is_linear_in_the_tap_between_comparators_1_8_and_15():
+    shifts = {1: -1.4, 8: 0.0, 15: -0.7}
+    assert study.kick_at_taps(shifts) == pytest.approx([-1.4, -1.0, -0.6, 0.0, -0.3, -0.5, -0.7])
+
+
+def test_each_trim_corner_takes_its_own_kick_and_decision_runs():
+    assert set(study.CORE_CORNERS) == set(study.CORNERS)
+    assert set(study.CORE_CORNERS.values()) <= set(study.KICK_CORNERS) & set(study.SIGNOFF_CORNERS)
+    for corner, core in study.CORE_CORNERS.items():
+        assert corner.split("_")[:2] == core.split("_")[:2]
+    assert study.CORE_CORNERS["ff_1v32_m40"] == "ff_1v32_m40"
+
+
+def test_combined_error_of_made_up_runs(tmp_path):
+    write_build(tmp_path / "build")
+    csv = good_csv(tmp_path / "runs")
+    plant(csv, {("ss_1v08_125", 12, 5, "offset_cold_mv"): 4.0})
+    budget = study.Budget(tmp_path / "build", csv, good_kick_csv(tmp_path / "kick"), good_nominal_csv(tmp_path / "nominal"))
+    warm, wide = budget.judged()
+    # every sample sits at -1.375 mV, z is 0.5 mV at 27 C, the kick at tap 1 -1.2 mV, the
+    # ladder 0.1 mV and the band 1 mV at ss_1v08_125
+    assert (warm.corner, warm.tap, warm.sample, warm.temp) == ("ss_1v08_125", 1, 1, 27)
+    assert warm.error == pytest.approx(-1.375 - 0.5 - 1.2 + 0.1 - 1.0)
+    # z is 0 at -40 C, the kick at tap 5 is -1.2 + 1.3 4/7 and the ladder 0.1 3/7
+    assert (wide.corner, wide.tap, wide.sample, wide.temp) == ("ss_1v08_125", 5, 12, -40)
+    assert wide.error == pytest.approx(4.0 - 0.0 + (-1.2 + 1.3 * 4 / 7) + 0.1 * 3 / 7 + 1.0)
+    assert budget.core_kick("ff_1v32_m40") == pytest.approx(study.kick_at_taps(KICK_SHIFTS["ff_1v32_m40"]))
+    assert len(budget.combined("tt_1v20_27", study.TEMPS)) == 3 * 7 * 30
+
+
+def test_combined_error_is_the_same_for_reversed_ladder_samples(tmp_path):
+    planted = {("tt_1v20_27", "27", 3, 13): 0.8, ("tt_1v20_27", "27", 20, 13): -0.9}
+    results = []
+    for name, order in (("forward", planted), ("reversed", dict(reversed(list(planted.items()))))):
+        folder = tmp_path / name
+        write_build(folder / "build")
+        (folder / "build" / "ladder" / "tt_1v20_27" / "run.log").write_text(ladder_log("tt_1v20_27", planted=order))
+        budget = study.Budget(folder / "build", good_csv(folder / "runs"), good_kick_csv(folder / "kick"),
+                              good_nominal_csv(folder / "nominal"))
+        results.append([item.error for item in budget.combined("tt_1v20_27", ["27"]) if item.tap == 13])
+    assert results[0] == results[1]
+    # -1.375 - 0.5 + kick at tap 13 - 0.9 - 0.5: the negative extreme, as the base is negative
+    kick_13 = 0.2 + (-0.5 - 0.2) * 5 / 7
+    assert results[0] == pytest.approx([-1.375 - 0.5 + kick_13 - 0.9 - 0.5] * 30)
+
+
 def test_limits_are_a_quarter_and_half_lsb():
     assert study.BUDGET_LIMITS_MV == {"27": 6.25, "range": 12.5}
     limits = tomllib.loads((ROOT / "signoff" / "akacat.limits.toml").read_text())
@@ -1017,6 +1255,23 @@ def test_read_ladder_refuses_a_garbled_log(tmp_path, edit):
     path.write_text(edit(ladder_log("tt_1v20_27")))
     with pytest.raises(study.StudyError):
         study.read_ladder(path)
+
+
+def test_read_step_reads_a_code_0_run_of_the_deck(tmp_path):
+    run = study.read_step(CASES / "budget_step_0.log", 0)
+    assert run["27"] == pytest.approx([-0.0625, -0.1875, -0.1875, -0.1875, -0.1875, -0.1875, -0.1875])
+    assert run["m40"][0] == pytest.approx(-0.125)
+    assert run["125"][-1] == pytest.approx(-0.4375)
+    assert run["points"] == 2651
+    text = (CASES / "budget_step_0.log").read_text()
+    for garbled in (text.replace("threshold_t8_125_mv = -0.1875", "threshold_t8_125_mv = x"),
+                    text.replace("threshold_t8_125_mv = -0.1875\n", ""),
+                    text.replace("code = 0", "code = -1"),
+                    text.replace("step: 2651 time points in 1 attempt", "")):
+        path = tmp_path / "run.log"
+        path.write_text(garbled)
+        with pytest.raises(study.StudyError):
+            study.read_step(path, 0)
 
 
 def test_read_decision_by_tap_and_edge(tmp_path):

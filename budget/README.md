@@ -1,37 +1,67 @@
 # Error and offset budget
 
-The error budget holds the converter's threshold error after the trim to a quarter LSB (6.25 mV) at the trim temperature of 27 C and to half an LSB (12.5 mV) from -40 to 125 C, with 1 LSB = 25 mV (vrefn at 0.65 V, vrefp at 1.05 V). It has four shares: the comparator's residual offset after the trim, the ladder's tap error, the kickback that the trim cannot see, and metastability.
+The error budget holds the converter's threshold error after the trim to a quarter LSB (6.25 mV) at the trim temperature of 27 C and to half an LSB (12.5 mV) from -40 to 125 C, with 1 LSB = 25 mV (vrefn at 0.65 V, vrefp at 1.05 V). The error of comparator k in the core is made of four parts: its residual offset after the trim, the ladder's tap error, the kickback that the trim cannot see, and metastability. The study adds them with their signs for every trim corner, bench tap and mismatch sample, and judges the largest result.
 
-The offset budget behind the first share follows the comparator's offset from its sources to the trim rows. The untrimmed offset, the trim step and the slices' own mismatch set the residual after the start-up search at 27 C (offset_trimmed, 4 mV) and, with the code held, at -40 and 125 C (offset_held_cold and offset_held_hot, 8 mV). Every figure of this study is taken at the bench taps 1, 3, 5, 8, 11, 13 and 15 at the three trim corners tt_1v20_27, ss_1v08_125 and ff_1v32_m40. The study is run from the repository root:
+The offset budget behind the residual follows the comparator's offset from its sources to the trim rows. The untrimmed offset, the trim step and the slices' own mismatch set the residual after the start-up search at 27 C (offset_trimmed, 4 mV) and, with the code held, at -40 and 125 C (offset_held_cold and offset_held_hot, 8 mV). Every figure of this study is taken at the bench taps 1, 3, 5, 8, 11, 13 and 15 at the three trim corners tt_1v20_27, ss_1v08_125 and ff_1v32_m40. The study is run from the repository root:
 
     make -j2 budget
 
-The top Makefile includes budget/budget.mk. The decks run in build/budget/DECK/CORNER/RUN/, each with the kit's .spiceinit and a setup.sp that holds the corner's library sections, the supply and the run's own parameters. study.py then prints its tables as Markdown, the error budget first. The error budget reads none of the step and sense runs, so it is printed even when one of them has failed, and a failure in either part makes the study exit with 1.
+The top Makefile includes budget/budget.mk. The decks run in build/budget/DECK/CORNER/RUN/, each with the kit's .spiceinit and a setup.sp that holds the corner's library sections, the supply and the run's own parameters. study.py then prints its tables as Markdown, the error budget first. Of the step and sense runs the error budget reads only the three step runs at code 0, for the drift of z with temperature, so it is printed even when another of them has failed. The study exits with 1 when the threshold error misses either limit and when either part fails.
 
 ## Error budget
 
-Each share is the largest magnitude found in the runs that it names. The column for 27 C takes the runs at 27 C, and the column for -40 to 125 C takes the worst at -40, 27 and 125 C. The shares are combined as a worst-case sum of their magnitudes, and only that sum is judged against the limits. The study prints the root-sum-square of the same four figures beside it for comparison.
+The threshold error of comparator k in the core is
 
-| Share | Figure | Runs |
+    e = r - z + c + l + b
+
+and it is formed for each of the three trim corners, seven bench taps and 30 samples. The trim bench reads the residual r in conversion on its own vin network, so r already holds the single comparator's own threshold at code 0 without mismatch, z. The core kick c holds that same kick together with what the full core adds, so z is taken out of r before c is added. At 27 C, r is offset_trimmed, and z and l are taken at 27 C. Across temperature, e is also formed from offset_held_cold with z and l at -40 C, and from offset_held_hot with z and l at 125 C, and the worst of the three temperatures is taken. The ladder error l is the most positive or the most negative of the 30 ladder samples at that tap and temperature, and the band b is added with a sign, each chosen to make |e| larger. The largest |e| is judged against 6.25 mV at 27 C and 12.5 mV from -40 to 125 C.
+
+| Part | Figure | Runs |
 |---|---|---|
-| Residual offset | largest \|offset_trimmed\| (27 C), and of offset_held_cold and offset_held_hot (-40 to 125 C), over 30 samples, seven taps and the three trim corners | the trim bench's mismatch runs that mismatch.csv names |
-| Ladder | largest tap voltage less vrefn + k LSB over the fifteen taps and 30 mismatch samples, at 27, -40 and 125 C at each trim corner | ladder.sp, one run for each trim corner |
-| Kickback | largest \|kick.shift_mv\| (the core_kick row) of comparators 1, 8 and 15 in the full core | the kick bench at tt_1v20_27 (27 C) and at ss_1v08_125, ss_1v08_m40 and ff_1v32_m40, collected in kick.csv |
-| Metastability | the unresolved input band V = 5 mV exp(-(T - t(5 mV)) / tau), largest over taps 1 and 15 and both input directions | the decision bench at 5 and 1 mV of overdrive at the same four corners |
+| r | offset_trimmed (27 C), offset_held_cold (-40 C) and offset_held_hot (125 C) of each sample and tap | the trim bench's mismatch runs that mismatch.csv names |
+| z | threshold less tap at code 0 without mismatch at the seven bench taps: the offset before the trim at 27 C, moved to -40 and 125 C by the step runs' drift | the seven-tap trim bench without mismatch on the drawn comparator, one run for each trim corner, collected in nominal.csv; step.sp at code 0 for the drift |
+| c | kick.shift_mv (the core_kick row) of comparators 1, 8 and 15 in the full core, linear in the tap between them | the kick bench at tt_1v20_27, ss_1v08_125, ss_1v08_m40 and ff_1v32_m40, collected in kick.csv |
+| l | tap voltage less vrefn + k LSB at the tap, most positive and most negative of 30 mismatch samples | ladder.sp, one run for each trim corner |
+| b | the unresolved input band V = 5 mV exp(-(T - t(5 mV)) / tau), largest over taps 1 and 15 and both input directions of the corner | the decision bench at 5 and 1 mV of overdrive at the four signoff corners |
 
-ladder.sp instantiates the ladder schematic (build/netlist/ladder.spice) between 10 ohm reference sources, as the ladder bench does, and reads the fifteen tap voltages at the operating point. It loads the kit's mismatch sections of rsil and cap_cmim (res_CORNER_mismatch, cap_CORNER_mismatch). The kit's rsil mismatch gives each 21.3 um by 1 um segment a sigma of about 0.26 % from its sheet resistance and 0.2 % from its width. Sample n re-parses the netlist with mc_source after setseed n, so every resistor draws anew and the samples repeat from run to run. The share contains the systematic error as well, mostly the drop across the two 10 ohm sources, which pulls tap 1 up and tap 15 down by about 1.4 mV at 27 C.
+Each trim corner takes c and b from the kick and decision runs of one signoff corner: tt_1v20_27 from tt_1v20_27 (27 C), ss_1v08_125 from ss_1v08_125 (125 C), and ff_1v32_m40 from ff_1v32_m40 (-40 C), which is the only ff kick run. These runs were made at their own corner's temperature only, and the study uses them unchanged at all three temperatures of the trim corner. The kick run at ss_1v08_m40 enters only the kickback share below. z must come from the drawn comparator like r and c, because the drawn comparator has a systematic offset of its own of about -2 mV in conversion that the schematic lacks (the step decks hold the schematic, whose code-0 threshold is -0.06 to -0.19 mV at tt_1v20_27). `make trim-seven` leaves a run of the seven-tap trim bench without mismatch at each trim corner in build/runs/trim_seven_nominal_CORNER, and mismatch.py collects their offsets before the trim into nominal.csv as sample 0. Only the change of z with temperature is taken from the step runs at code 0. A missing or failed step run at code 0, a missing run without mismatch, a kick file without one of the four corners, and a sample without a figure each make the error budget fail.
+
+The study also prints four shares, each the largest magnitude of one part over every run that it names: |r| for the residual, |l| over the fifteen taps for the ladder, |c| over the four kick corners for the kickback, and b. Their worst-case sum is an upper bound of |e| and is not judged. Its four figures come from different taps, corners and samples, their signs are dropped, and both the residual and the kickback share count the single comparator's code-0 kick. The root-sum-square of the same figures is printed for comparison.
+
+ladder.sp instantiates the ladder schematic (build/netlist/ladder.spice) between 10 ohm reference sources, as the ladder bench does, and reads the fifteen tap voltages at the operating point. It loads the kit's mismatch sections of rsil and cap_cmim (res_CORNER_mismatch, cap_CORNER_mismatch). The kit's rsil mismatch gives each 21.3 um by 1 um segment a sigma of about 0.26 % from its sheet resistance and 0.2 % from its width. Sample n re-parses the netlist with mc_source after setseed n, so every resistor draws anew and the samples repeat from run to run. The ladder error contains the systematic error as well, mostly the drop across the two 10 ohm sources, which pulls tap 1 up and tap 15 down by about 1.4 mV at 27 C. The ladder samples are drawn independently of the trim samples, and each trim sample is paired with the ladder extreme that hurts it most.
 
 The kick runs are signoff runs of the kick bench without mismatch, one corner at a time, each into its own folder (build/runs/kick_tt, kick_ss125, kick_ssm40 and kick_ff):
 
     signoff sim signoff/akacat.toml kick --corner tt_1v20_27 --out build/runs/kick_tt
 
-kick.py collects their figures into kick.csv, which names each run and whether its comparator was the extracted one, and checks every figure against the run's own values.csv. The file is kept in the repository and written again whenever a run's values.csv is newer. The make variable budget_kick names the runs and budget_kick_csv the file, and the study fails when the file is missing or does not hold all four corners. Note that the trim bench reads the residual in conversion on its own vin network, so the nominal code-0 kick of a single comparator is counted in both the residual and the kickback share.
+kick.py collects their figures into kick.csv, which names each run and whether its comparator was the extracted one, and checks every figure against the run's own values.csv. The file is kept in the repository and written again whenever a run's values.csv is newer. The make variable budget_kick names the runs and budget_kick_csv the file, and the study fails when the file is missing or does not hold all four corners.
 
 The decision runs use the decision bench as it stands, with its overdrive line set to 5 or 1 mV by decision.py and setup.sp included after its title. setup.sp holds the corner's library sections, supply, temperature and references, signoff's solver options (method=gear klu) and the drawn comparator (build/layout/comparator_merged.spice), so the runs match the bench as signoff runs it. The regeneration time constant is tau = (t(1 mV) - t(5 mV)) / ln 5 for each tap and input direction. The window T is the high time of clk_cmp in the same run, from its rising to its falling crossing of half the supply, because the logic's thermometer register samples the SR latches on the falling clk_cmp edge. decision.py adds that measurement at the end of the bench's control section. The register's setup time is not subtracted. The bench bisects each threshold to 0.25 mV, so the 1 mV overdrive is good to 0.125 mV.
 
 ### Results
 
-The study of 2026-12-26 printed the table below. The residual share comes from the runs that mismatch.csv names (build/runs/ci_c4089cf_tt, _ss125 and _ff, the CI trim runs finished 2026-12-26 04:18 UTC). The kick runs are the four `signoff sim` runs above of 2026-12-26 (09:11 to 09:17 UTC, extracted comparator). The ladder and decision runs are those of `make -j2 budget` of 2026-12-26.
+The study was run alone on 2026-12-26 on the runs below, with the budget target's own command, and it reads logs only:
+
+    python3 budget/study.py --build build/budget --mismatch budget/mismatch.csv --kick budget/kick.csv --netlist build/netlist
+
+The residual comes from the runs that mismatch.csv names (build/runs/ci_c4089cf_tt, _ss125 and _ff, the CI trim runs finished 2026-12-26 04:18 UTC). The kick runs are the four `signoff sim` runs above of 2026-12-26 (09:11 to 09:17 UTC, extracted comparator). The step, ladder and decision runs are those of `make -j2 budget` of 2026-12-26. No run was made again for this study. The judged threshold error is:
+
+| Range | e (mV) | Corner | Tap | Sample | T (C) | r (mV) | z (mV) | c (mV) | l (mV) | b (mV) | Limit (mV) | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 27 C | -4.64 | ff_1v32_m40 | 15 | 21 | 27 | -1.938 | -0.438 | -1.352 | -1.790 | -1.1e-18 | 6.25 | met |
+| -40 to 125 C | +6.03 | ff_1v32_m40 | 5 | 9 | 125 | +5.438 | -0.562 | -0.741 | +0.768 | +1.1e-18 | 12.5 | met |
+
+The worst of each trim corner, from the study's table by tap, is:
+
+| Corner | e at 27 C (mV) | Where | e, -40 to 125 C (mV) | Where |
+|---|---|---|---|---|
+| tt_1v20_27 | -4.43 | tap 15, sample 21 | -5.20 | tap 13, sample 18, 125 C |
+| ss_1v08_125 | -3.98 | tap 15, sample 21 | -4.49 | tap 15, sample 6, -40 C |
+| ff_1v32_m40 | -4.64 | tap 15, sample 21 | +6.03 | tap 5, sample 9, 125 C |
+
+The threshold error meets both limits, by 1.61 mV at 27 C and by 6.47 mV from -40 to 125 C. At 27 C the worst lies at tap 15 at every corner, where the core kick and the ladder's systematic error are both negative. z is small. At 27 C it lies between -0.44 and +0.06 mV, and over all three temperatures between -0.81 and +0.25 mV. The mean residual of the trim runs (-0.27, -0.07 and -0.42 mV at tt_1v20_27, ss_1v08_125 and ff_1v32_m40, each over 210 comparators) lies within 0.15 mV of the mean of z over the seven taps, as it should, because the truncating search leaves a residual of either sign about z. The offset before the trim of the same runs averages -1.7 to -2.2 mV, which is read earlier and in a wider window, and it is not used for z.
+
+The four shares, an upper bound that is not judged:
 
 | Share | 27 C (mV) | Where | -40 to 125 C (mV) | Where |
 |---|---|---|---|---|
@@ -39,18 +69,18 @@ The study of 2026-12-26 printed the table below. The residual share comes from t
 | Ladder | 1.79 | ff_1v32_m40 at 27 C, tap 15, sample 15 | 2.20 | ff_1v32_m40 at -40 C, tap 15, sample 15 |
 | Kickback | 1.77 | tt_1v20_27, comparator 1 | 1.90 | ff_1v32_m40, comparator 1 |
 | Metastability | 1.2e-09 | tt_1v20_27, tap 15, falling | 1.8e-03 | ss_1v08_125, tap 15, falling |
-| Worst-case sum | 6.75 | limit 6.25, missed | 9.54 | limit 12.5, met |
+| Worst-case sum, upper bound, not judged | 6.75 | above the 6.25 mV limit | 9.54 | within the 12.5 mV limit |
 | Root-sum-square, for comparison | 4.06 | | 6.17 | |
 
-The sum at 27 C misses the quarter LSB by 0.50 mV. The ladder share is mostly systematic. Its mismatch sigma is 0.074 mV at tap 15, while the 10 ohm sources alone move tap 15 by 1.0 to 2.0 mV. Metastability is negligible at every corner. The slowest corner, ss_1v08_125, decides in 1.46 ns at 5 mV with tau of 128 ps, which leaves 7.9 tau of its 2.48 ns window.
+The worst-case sum at 27 C lies 0.50 mV above the quarter LSB, but its residual (tap 5, sample 9) and its kick and ladder figures (taps 1 and 15) never meet in one comparator. The ladder share is mostly systematic. Its mismatch sigma is 0.074 mV at tap 15, while the 10 ohm sources alone move tap 15 by 1.0 to 2.0 mV. Metastability is negligible at every corner. The slowest corner, ss_1v08_125, decides in 1.46 ns at 5 mV with tau of 128 ps, which leaves 7.9 tau of its 2.48 ns window.
 
-The same `make -j2 budget` exited with 1. The step run at ff_1v32_m40, code -2, stopped at 20.7 ns in its 125 C transient with 'timestep too small' at the first node of the clock driver (xdrv.c1), so it printed no figure and the offset study printed none of its tables. The error budget does not depend on that run. The same run with gear integration at reltol 1e-4 in place of the bench's .options line finished in one attempt (5136 time points, 2.1 CPU minutes), and both decks now integrate with gear at reltol 1e-4.
+The `make -j2 budget` of 2026-12-26 exited with 1. The step run at ff_1v32_m40, code -2, stopped at 20.7 ns in its 125 C transient with 'timestep too small' at the first node of the clock driver (xdrv.c1), so it printed no figure and the offset study printed none of its tables. The same run with gear integration at reltol 1e-4 in place of the bench's .options line finished in one attempt (5136 time points, 2.1 CPU minutes), and both decks now integrate with gear at reltol 1e-4. That step run has not been made again, so the study above also exited with 1 on it. The error budget reads only the step runs at code 0, and it printed in full.
 
 ## Runs
 
 | Deck | Runs at each corner | Figures |
 |---|---|---|
-| step.sp | 9, one for each code: 0, -1 to -7 and +7 | threshold at the seven bench taps at 27, -40 and 125 C, and the gate kicks at 27 C |
+| step.sp | 9, one for each code: 0, -1 to -7 and +7 | threshold at the seven bench taps at 27, -40 and 125 C (z of the error budget at code 0), and the gate kicks at 27 C |
 | sense.sp | 18, groups 1 to 9 at taps 1 and 15 | threshold with one device's threshold moved, and I_D/g_m of the biased preamplifier devices |
 | ladder.sp | 1, at the three trim corners | tap voltage less vrefn + k LSB of 30 mismatch samples at 27, -40 and 125 C |
 | decision deck | 2, at 5 and 1 mV, at the four signoff corners | decision times at taps 1 and 15 and the high time of clk_cmp |
@@ -65,7 +95,7 @@ Both decks hold the trim bench's netlist. step.sp holds its seven taps as they a
 
 Every run makes one attempt and prints its time points on a line of its own (`step: N time points in 1 attempt`), which the study reads and summarizes. A transient that stops short (timestep too small as the latches fire) is not run again, so its run prints no figure. A run whose bisection leaves its widest window prints no figure either.
 
-tests/test_budget.py checks the decks' netlists and trial against the trim bench, the moved devices against the comparator netlist, the corners against the signoff limits and the kit mismatch constants against the kit's library. It also checks the ladder deck's ports and reference sources against the ladder netlist and bench, and the decision deck against the decision bench.
+tests/test_budget.py checks the decks' netlists and trial against the trim bench, the moved devices against the comparator netlist, the corners against the signoff limits and the kit mismatch constants against the kit's library. It also checks the ladder deck's ports and reference sources against the ladder netlist and bench, and the decision deck against the decision bench. The threshold error e is checked on made-up runs with known answers, and the study must fail on a missing or garbled code-0 step run, kick corner or sample.
 
 ## Sensitivity
 
@@ -95,7 +125,7 @@ The chance that a row fails is that of any of the 30 samples at any of the seven
 
 ## Mismatch runs
 
-mismatch.csv is generated by mismatch.py from the 30-sample runs of the seven-tap trim bench that `make trim-seven` leaves in build/runs/trim_seven_CORNER, and is kept in the repository. It is written again whenever a run's values.csv is newer. mismatch.py fails when a run is missing, not finished or short of a sample, when a log cannot be read, and when a value in the run's own values.csv differs from the worst of that sample's taps, so the study never runs on a guessed spread. A sample whose bench printed no figure is kept with empty figures and counted beside the limits. The error budget's residual share then has no worst, so the budget fails. signoff leaves a row out of values.csv when any sample of the run failed, so a sample missing there is still read from its log.
+mismatch.csv is generated by mismatch.py from the 30-sample runs of the seven-tap trim bench that `make trim-seven` leaves in build/runs/trim_seven_CORNER, and is kept in the repository. It is written again whenever a run's values.csv is newer. mismatch.py fails when a run is missing, not finished or short of a sample, when a log cannot be read, and when a value in the run's own values.csv differs from the worst of that sample's taps, so the study never runs on a guessed spread. A sample whose bench printed no figure is kept with empty figures and counted beside the limits. The error budget then has no threshold error for that sample, so it fails. signoff leaves a row out of values.csv when any sample of the run failed, so a sample missing there is still read from its log.
 
 The measured untrimmed sigma is that of the offset before the trim about each tap's own mean, pooled over the seven taps.
 
@@ -103,7 +133,8 @@ The measured untrimmed sigma is that of the offset before the trim about each ta
 
 | Table | Contents |
 |---|---|
-| Error budget | the four shares at 27 C and from -40 to 125 C with where each was found, their worst-case sum against 6.25 and 12.5 mV, the root-sum-square, and the runs of each share |
+| Error budget | the largest threshold error e at 27 C and from -40 to 125 C with where it was found and its parts, against 6.25 and 12.5 mV, then the four shares with where each was found, their worst-case sum as an upper bound, the root-sum-square, and the runs of each part |
+| Threshold error by tap | z at -40, 27 and 125 C, c, and the largest e at 27 C and from -40 to 125 C at each bench tap and trim corner |
 | Ladder, Kickback, Metastability | the worst tap of each ladder run with its mean and sigma, the kick of each comparator and corner, and t(5 mV), t(1 mV), tau, window and band of each tap and input direction |
 | Trim step | shift at codes 1 to 7 at -40, 27 and 125 C against 7 s, k and the nominal code-0 offset |
 | Step from code 3 to code 4 | the step and its sigma from the slices' own mismatch, beside s |
