@@ -320,6 +320,8 @@ The decision deck's 10 ps step limit sets its 18700 time points. With 30 ps the 
 
 The ladder fault reran the model rows' sixteen runs. It now fails the project's own row model_sndr_nominal, one model run without mismatch at tt_1v20_27, which the dropped decimal takes far below 23 dB.
 
+The CI run of a93cf22 (.ci/run on a fresh clone with an empty HOME, 2026-12-26, 8 cores) then took 3532 s of wall time and 376 CPU minutes, with 2861 s in the spec check, 334 s in the faults check and 174 s in signoff/comparator.toml, and both configurations ended SIGNOFF PASS. Its own speed run took 59.8 s, so the run used 65 % of its budget of 580 decision runs. Every trim run of its 90 finished on its first attempt.
+
 Junctions merged onto the wrong nodes
 -------------------------------------
 
@@ -369,3 +371,13 @@ The crossings were run again on the present drawn comparator, with the 36 um mux
      - -1.68, 0.13, -1.32
 
 Every block works at every crossing and meets its rows. The slowest decision is 1.466 ns at ss_1v08_125_bcs against 1.8 ns, the ladder draws at most 177.8 uA against 250 uA, and the largest kick is -1.68 mV at comparator 1 at ff_1v32_m40_wcs, within the 2 mV of core_kick. Against the earlier table on the drawn comparator, the decision times moved by at most 0.02 ns, and comparator 8's kick at ss_1v08_m40 rose from 0.13 to 0.63 mV. The model's sampling deck is a bench of its own in benches/crossings.toml, with every offset at 0 (signoff sim benches/crossings.toml sampling --corner ss_1v08_m40 -j 1 --samples 0). It found its operating point at ss_1v08_m40, where gmin stepping still fails and source stepping completes, and gave sampling instants 0.56 to 0.71 ns before the clock edge, a clock delay of 0.29 ns and a high time of 2.50 ns. These runs used the kick deck with its windows centred on the nominal taps, before they were centred on the taps' operating points.
+
+Model codes one step from the transistors'
+------------------------------------------
+
+In the same CI run model_agreement rose to 4.125 mV at ff_1v32_m40, against 2.38 mV in the CI run of c4089cf. Without mismatch the transistors' trim ends at code 0 at every corner, because both gates sit on the tap in calibration and the first decision is a tie. The model's search decides on the offset in conversion at code 0, which the fifteen-comparator trim deck measures as -1.75 mV at every tap, so the model ends at code -1 and its transitions lie one step (about 1.6 mV) above the ramp's, on top of the ramp's own 3.1 mV steps. The offset in conversion is the drawn comparator's own: the budget's step deck, which holds the schematic, finds -0.06 to -0.19 mV at code 0 at tt_1v20_27, and the seven-tap trim bench on the extraction finds -1.94 mV without mismatch with a 0.125 mV bisection as well as with its 0.5 mV one. The model before this change took its step from the residual after the search, and its own search then ended at code 0 or -1. The remedy is to give the model the offset in calibration apart from the offset in conversion, with the drawn comparator's nominal offset in conversion only, which is not yet done. The row is met with 1.9 mV to spare.
+
+An error budget on two views
+----------------------------
+
+The error budget first added the largest magnitude of each share, 3.19 mV of residual, 1.79 mV of ladder error, 1.77 mV of kick and a negligible metastability band, and the 6.75 mV missed the quarter LSB at 27 C (make budget, 2026-12-26). Those four worst cases come from different taps, corners and samples, and the residual of the trim bench, read in conversion on the comparator's own vin network, already holds the single comparator's nominal offset at code 0, which core_kick holds too. The study now forms each comparator's threshold error in the core with its signs, e = r - z + c + l + b, for every trim corner, bench tap and sample, and judges the largest. Its first version took z from the budget's step deck, which holds the schematic, at -0.06 to -0.19 mV at tt_1v20_27, while r and c come from the drawn comparator, whose nominal offset in conversion is about -1.9 mV. z now comes from the seven-tap trim bench without mismatch on the extraction, and only its drift with temperature from the step deck. With the seven-tap trim runs of make trim-seven and z of -1.75 mV (tt_1v20_27, ss_1v08_125) and -2.25 mV (ff_1v32_m40), the worst threshold error is 5.56 mV at 27 C and 7.78 mV from -40 to 125 C, both at ff_1v32_m40 tap 5 sample 9, against 6.25 and 12.5 mV (make -j8 budget, 2026-12-26). The worst lies at a middle tap, where the core kick is small and the drawn comparator's offset in conversion, which the search in calibration does not see, stays in the core's threshold.

@@ -340,12 +340,12 @@ A reviewer who had no part in the design read the built converter (the model, th
    * - R54
      - make budget printed no share of the specification's error budget.
      - high
-     - make budget prints the residual, ladder mismatch, kickback and metastability shares at 27 C and across temperature, each from a run that it names.
+     - make budget prints the residual, ladder mismatch, kickback and metastability shares at 27 C and across temperature, each from a run that it names, and judges each comparator's threshold error in the core, the four parts added with their signs, against the quarter and half LSB.
      - make budget, the budget's README
    * - R55
      - The planted clock driver fault stopped clk_cmp, so it was caught by a missing figure and not by its limit.
      - medium
-     - See the design notes, Faults caught by their limits.
+     - No slip of the clock driver can pass the limit with a printed figure, because the bench times the decision from clk_cmp itself. The fault now draws the StrongARM's clocked tail 1 um long, which gives 2.22 to 2.29 ns at ss_1v08_125 with the figure printed. The ladder fault is aimed at the project's own row model_sndr_nominal, which it takes to 12.64 dB.
      - the faults check
    * - R56
      - The drawn comparator's matched nets are routed unlike each other.

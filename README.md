@@ -23,32 +23,45 @@ The comparator and the clock driver are drawn by one Magic Tcl script, layout/co
 
 ## Results
 
-Every figure below comes from the CI run of c4089cf on 2026-12-26 (.ci/run on a fresh clone with an empty HOME), read from its spec table, in which every one of the 21 rows passed. The comparator is simulated from its extraction with merged fingers and the other cells from their schematics, which is why signoff labels the rows "on the schematic". The model rows are the real-number model's, with its parameters from block runs on the same views. doc/results.rst, the datasheet's table, is generated from the same run by doc/results.py and gives every row with the run and sample that set it; doc/plots.py draws the datasheet's ramp, spectrum and offset plots from the same run.
+Every figure below comes from the CI run of a93cf22 on 2026-12-26 (.ci/run on a fresh clone with an empty HOME), read from its spec table, in which every one of the 22 rows passed and both configurations ended SIGNOFF PASS. The comparator is simulated from its extraction with merged fingers and the other cells from their schematics, which is why signoff labels the rows "on the schematic". The model rows are the real-number model's, with its parameters from block runs on the same views. doc/results.rst, the datasheet's table, is generated from the same run by doc/results.py and gives every row with the run and sample that set it, and doc/plots.py draws the datasheet's ramp, spectrum and offset plots from the same run.
 
 | Row | Limit | Result | Worst at | Status |
 | --- | --- | --- | --- | --- |
 | trim_cycles, typical (2 samples) and every corner | at most 64 cycles | 56 | every run | met |
 | missing_codes, typical (2 samples) and every corner | 0 codes | 0 | every run | met |
 | code_error, typical (2 samples) and every corner | at most 1 LSB | 0.182 LSB (0.146 at typical with mismatch) | ff_1v32_m40 | met |
-| model_agreement | at most 6 mV | 2.38 mV (1.43 to 2.38) | ff_1v32_m40 | met |
+| model_agreement | at most 6 mV | 4.125 mV (1.525 to 4.125) | ff_1v32_m40 | met |
 | power | at most 2.5 mW | 2.461 mW | tt_1v20_27 | met |
 | decision_time_low | at most 1.8 ns | 1.463 ns (0.490 at best) | ss_1v08_125 | met |
 | decision_time_high | at most 1.8 ns | 1.465 ns | ss_1v08_125 | met |
 | ladder_current | at most 250 uA | 231 uA | ff_1v32_m40 | met |
-| offset_trimmed (30 samples, three corners) | within 4 mV | -2.56 to 3.19 mV | ff_1v32_m40 sample 9 | met |
-| offset_held_cold | within 8 mV | -2.94 to 2.81 mV | ff_1v32_m40 sample 12 | met |
-| offset_held_hot | within 8 mV | -3.56 to 5.44 mV | ff_1v32_m40 sample 9 | met |
-| offset_untrimmed (printed) | none | -8.63 to 2.38 mV | | printed |
-| core_kick (the project's own row) | within 2 mV | -1.90 to 0.13 mV | ff_1v32_m40 | met |
-| model_sndr (4 corners, 4 samples each, from the model) | at least 23 dB | 24.87 to 25.40 dB | ss_1v08_m40 sample 3 | met |
-| model_sndr_stretch | at least 24.5 dB | 24.87 dB | ss_1v08_m40 sample 3 | met (stretch) |
-| model_dnl (stretch, from the model) | at most 0.25 LSB | 0.180 LSB | ss_1v08_125 sample 3 | met (stretch) |
+| offset_trimmed (30 samples, three corners, taps 1, 8 and 15) | within 4 mV | -2.88 to 3.13 mV | ff_1v32_m40 sample 9 | met |
+| offset_held_cold | within 8 mV | -2.63 to 2.88 mV | ss_1v08_125 sample 10 | met |
+| offset_held_hot | within 8 mV | -3.13 to 5.38 mV | ff_1v32_m40 sample 9 | met |
+| offset_untrimmed (printed) | none | -8.75 to 3.25 mV | | printed |
+| core_kick (the project's own row) | within 2 mV | -1.81 to 0.56 mV | tt_1v20_27 and ff_1v32_m40 | met |
+| model_sndr (4 corners, 4 samples each, from the model) | at least 23 dB | 24.97 to 25.38 dB | ss_1v08_m40 sample 1 | met |
+| model_sndr_stretch | at least 24.5 dB | 24.97 dB | ss_1v08_m40 sample 1 | met (stretch) |
+| model_dnl (stretch, from the model) | at most 0.25 LSB | 0.134 LSB | ss_1v08_125 sample 4 | met (stretch) |
+| model_sndr_nominal (the project's own row, without mismatch) | at least 23 dB | 25.35 dB | tt_1v20_27 | met |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown bits | | met |
 | flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations, 0.375 ns (slow), 0.176 ns (fast) | | met |
 
-The sine bench of the same run also prints a transistor-level SNDR of 25.18 dB at tt_1v20_27 for a 96.9 MHz full-scale sine (64 samples), and the model's codes for the same record, 25.28 dB with 25 of 64 codes one code apart, which have no row. The drawn comparator is 10199 um2 with 867 fF of extracted wiring, zero DRC errors and an LVS match (signoff/comparator.toml in the same run), and the rule script finds the farthest N+ point 6.85 um from a substrate tie and no wide-metal spacing below its rule.
+The faults check of the same run caught all three planted faults (strongarm_tail_length, logic_majority_four and ladder_dropped_decimal), and signoff/comparator.toml caught its layout fault. The sine bench also prints a transistor-level SNDR of 25.18 dB at tt_1v20_27 for a 96.9 MHz full-scale sine (64 samples), and the model's codes for the same record, 25.51 dB with 26 of 64 codes one code apart, which have no row. The drawn comparator is 10199 um2 with 867 fF of extracted wiring, zero DRC errors and an LVS match (86 devices), and the rule script finds the farthest N+ point 6.85 um from a substrate tie and no wide-metal spacing below its rule.
 
-The offset budget (make budget) meets every sizing target except the difference of the two main gates' dips, which stands in signoff/pending with its three attempts.
+model_agreement rose from 2.38 mV in the CI run of c4089cf to 4.125 mV, because the model's trim now decides on the offset in conversion at code 0, which holds the drawn comparator's systematic offset of about -1.8 mV, so without mismatch the model ends one code from the transistors' code 0 (design notes, Model codes one step from the transistors').
+
+The seven-tap trim bench (make trim-seven, 2026-12-26, the same extraction, taps 1, 3, 5, 8, 11, 13 and 15, 30 samples at each trim corner, 218 CPU minutes) ran all 90 samples on their first attempt, with 5595 to 6434 time points a run:
+
+| Corner | Offset before the trim | offset_trimmed (within 4 mV) | offset_held_cold (within 8 mV) | offset_held_hot (within 8 mV) |
+| --- | --- | --- | --- | --- |
+| tt_1v20_27 | -8.25 to 4.75 mV | -2.38 to 2.88 mV | -2.13 to 2.63 mV | -3.63 to 4.63 mV |
+| ss_1v08_125 | -8.25 to 4.75 mV | -2.13 to 2.63 mV | -1.88 to 2.88 mV | -2.38 to 4.13 mV |
+| ff_1v32_m40 | -8.75 to 4.75 mV | -2.63 to 3.13 mV | -2.88 to 2.38 mV | -3.63 to 5.38 mV |
+
+Without mismatch the same bench gives -1.75 mV before the trim at every tap at tt_1v20_27 and ss_1v08_125 and -2.25 mV at ff_1v32_m40, the drawn comparator's own offset in conversion.
+
+The error budget (make -j8 budget, 2026-12-26, with the seven-tap runs above) finds each comparator's threshold error in the core within 5.56 mV at 27 C against a quarter LSB (6.25 mV) and within 7.78 mV from -40 to 125 C against half an LSB (12.5 mV), both at ff_1v32_m40 tap 5 sample 9, the residual, ladder, kick and metastability parts added with their signs. The offset budget meets every sizing target except the difference of the two main gates' dips, which stands in signoff/pending with its three attempts (budget/README.md).
 
 ## Use
 
@@ -57,7 +70,9 @@ The offset budget (make budget) meets every sizing target except the difference 
 
 `make flow` takes akacat_logic through the kit's stock OpenROAD flow (flow/run.py) at the slow and fast corners with a 5 % derate and prints its route violations and its worst setup and hold slack; its work lands in build/flow. `python3 tb/run.py logic` and `python3 tb/run.py reset` run the logic's own testbench and its reset test in Icarus Verilog.
 
-`make cal CORNER=ss_1v08_125` runs the start-up trim on transistors with the logic co-simulated, and prints each comparator's code and the distance of its transition from its tap. `make budget` prints the offset budget and the slice study (see the budget's own README). `make netlist`, `make cosim`, `make layout` and `make extraction` build the netlists from the schematics, the d_cosim library, the GDS of the drawn cells and the merged extraction. `make layout-rules` prints the rule script's figures for every drawn cell.
+`make cal CORNER=ss_1v08_125` runs the start-up trim on transistors with the logic co-simulated, and prints each comparator's code and the distance of its transition from its tap. `make budget` prints the error budget's four shares, the offset budget and the slice study (see the budget's own README). `make typ`, `make cal` and `make budget` print a line once a minute while they run, with the time elapsed and the phase and simulated time that the run has reached. On the machine of the run-time table below, shared with other runs, `make typ` took 18 minutes and `make cal` 24, and `make -j8 budget` 13 minutes (96 CPU minutes).
+
+`make trim-seven` runs the trim bench at seven taps (1, 3, 5, 8, 11, 13 and 15) over the 30 mismatch samples at each of the three trim corners, outside CI, and leaves the runs in build/runs/trim_seven_CORNER, from which the offset budget takes its spread. The spec check's trim bench holds taps 1, 8 and 15, since the trim rows are read at the lowest and highest taps. `make netlist`, `make cosim`, `make layout` and `make extraction` build the netlists from the schematics, the d_cosim library, the GDS of the drawn cells and the merged extraction. `make layout-rules` prints the rule script's figures for every drawn cell.
 
 ## Sign-off
 
@@ -65,27 +80,30 @@ The project is judged by `signoff`, a sign-off command that must be installed on
 
 | Configuration | Kind | Contents |
 | --- | --- | --- |
-| signoff/akacat.toml | models | every row of the specification, every bench at every corner, the logic testbench, the reset test and the OpenROAD flow, the clock driver and logic faults |
+| signoff/akacat.toml | models | every row of the specification, every bench at every corner, the logic testbench, the reset test and the OpenROAD flow, the StrongARM, logic and ladder faults |
 | signoff/comparator.toml | analog | DRC, LVS and extraction of the drawn comparator and clock driver, their decision time at every corner, the layout fault |
 
-CI (.ci/run) builds everything from source, runs `make test` and `make layout-rules`, then `signoff run` on every configuration in signoff/, fails if any of them fails, and prints signoff/pending.
+CI (.ci/run) builds everything from source, runs `make test` and `make layout-rules`, times one decision run at tt_1v20_27 alone as the machine's speed, then runs `signoff run` on every configuration in signoff/ and prints the CPU time of each. It fails if any configuration fails, and prints signoff/pending.
+
+Every bench simulates every figure that it prints in its own run folder and reads nothing that another bench, another sample or an earlier run wrote. The planted faults are aimed at their rows' limits: a StrongARM tail drawn 1 um long slows the comparator past decision_time_high at ss_1v08_125, a ladder segment ten times too long takes the model's SNDR without mismatch (the project's own row model_sndr_nominal) far below 23 dB, and a logic slip fails the logic testbench.
 
 Other tools needed: ngspice 45, xschem, Magic, Verilator (through ngspice's vlnggen), Icarus Verilog, Yosys, OpenROAD and KLayout with the OpenROAD flow scripts under $FLOW_HOME, GNU make, and Python 3 with numpy, pytest and matplotlib. The klayout Python module must be in $PYTHON_EXE. The IHP SG13G2 kit must be under $PDK_ROOT.
 
 ## Run time
 
-Wall times of single runs in the CI run of c4089cf (2026-12-26, .ci/run on a fresh clone with an empty HOME, 8 cores), ngspice on one thread a run, every core busy, read from the times of each run's files:
+The machine of the CI run of a93cf22 (2026-12-26, .ci/run on a fresh clone with an empty HOME, 8 cores) ran one decision run at tt_1v20_27 alone in 59.8 s, which .ci/run measures and prints before the sign-off. The CPU budget of the whole CI run is 580 such runs, 578 CPU minutes on that machine, and the run used 376 CPU minutes (372 of user time and 3.4 of system time), 65 % of the budget. The aim of half the budget is not reached. The same command took 55.6 s on the same machine when idle earlier that day, and 62 s on the review's machine, whose CI run of d9c4a34 had taken 925 CPU minutes and 153 minutes of wall time.
 
-| Run | Time |
-| --- | --- |
-| one converter run, transistor part (trim and 128-sample ramp, merged extraction) | 736 to 894 s |
-| the converter's block runs for the model at one corner (no mismatch; shared with the model's runs) | 381 to 424 s |
-| the sine run, transistor part | 591 s |
-| one trim run (seven comparators, one transient a temperature, mismatch, merged extraction) | 126 s on average over 90 runs (median 110 s); 1534 s for ss_1v08_125 sample 7, whose transient missed a read time twice and was run a second and a third time (design notes, Transients stopped as the latches fire) |
-| one model run (fifteen-comparator trim deck with mismatch, the other block runs read from the kept runs, the model) | 159 to 207 s, of which the trim deck takes 152 to 203 s |
-| one decision run / ladder run | 30 to 38 s / 82 to 96 s |
-| the core kick row (reads the kick deck that the converter's block runs left) | under 2 s |
-| the OpenROAD flow of the logic (two threads) | 110 s |
-| the whole CI run | 3565 s of wall time (59.4 minutes), 370 CPU minutes |
+| Part | Runs | Minutes | Each run |
+| --- | --- | --- | --- |
+| converter (trim and 128-sample ramp, then the model's block runs at its corner) | 6 | 140 | 979 to 1158 s of transistors, 304 to 355 s of model |
+| sine (64 samples, then the model's block runs) | 1 | 18 | 780 s of transistors, 325 s of model |
+| trim (taps 1, 8 and 15, three temperatures) | 90 | 85 | 44 to 71 s |
+| model (fifteen-comparator trim deck with its coded residual, kick, decision, sampling, the model) | 17 | 94 | 304 to 365 s |
+| kick / ladder / decision | 4 each | 8 / 8 / 4 | 111 to 133 s / 113 to 138 s / 53 to 60 s |
+| OpenROAD flow of the logic (two threads), logic testbench, reset test | 1 each | about 5 | 140 s of wall time |
+| faults check (one model run, four decision runs, the logic testbench) | | about 8 | 334 s of wall time |
+| signoff/comparator.toml | | 11 | 174 s of wall time |
+| build, tests, rule script, speed run | | about 5 | |
+| the whole CI run | | 376 | 3532 s of wall time (58.9 minutes) |
 
-Of the whole CI run, the build and tests took under a minute, the spec check of signoff/akacat.toml 2859 s, its faults check 563 s and signoff/comparator.toml about 1.5 minutes. The CI run stays under the hour by about half a minute and misses the aim of 30 minutes. Most of the faults check is the ladder fault's rerun of the model on its share of 2 cores, whose four samples of a corner wait for one kick deck, so the four corners' kick decks run one after another. The converter decks keep ngspice's default trtol of 7 (`set xtrtol=7`; with an XSPICE device ngspice lowers it to 1), every deck solves with KLU, and every block run of the model is kept under a hash of what it reads, so that samples, the converter, the core kick row and a planted fault share what they can (design notes, A CI run over its hour).
+Each part's minutes are the spans of its runs' files, one thread a run with every core busy, and the converter's and sine's split is the CPU time that the bench prints. The spans hold a little time off the CPU, so they add up to about 386 minutes against the 376 CPU minutes that .ci/run measured. Of the wall time, the spec check of signoff/akacat.toml took 2861 s, its faults check 334 s and signoff/comparator.toml 174 s. The six converter runs and the sine start first and set the spec check's length. Every bench simulates every figure that it prints, and the cost was cut in the benches alone (design notes, A CI run that a slower machine could not land).

@@ -4,7 +4,7 @@ The error budget holds the converter's threshold error after the trim to a quart
 
 The offset budget behind the residual follows the comparator's offset from its sources to the trim rows. The untrimmed offset, the trim step and the slices' own mismatch set the residual after the start-up search at 27 C (offset_trimmed, 4 mV) and, with the code held, at -40 and 125 C (offset_held_cold and offset_held_hot, 8 mV). Every figure of this study is taken at the bench taps 1, 3, 5, 8, 11, 13 and 15 at the three trim corners tt_1v20_27, ss_1v08_125 and ff_1v32_m40. The study is run from the repository root:
 
-    make -j2 budget
+    make -j8 budget
 
 The top Makefile includes budget/budget.mk. The decks run in build/budget/DECK/CORNER/RUN/, each with the kit's .spiceinit and a setup.sp that holds the corner's library sections, the supply and the run's own parameters. study.py then prints its tables as Markdown, the error budget first. Of the step and sense runs the error budget reads only the three step runs at code 0, for the drift of z with temperature, so it is printed even when another of them has failed. The study exits with 1 when the threshold error misses either limit and when either part fails.
 
@@ -40,54 +40,43 @@ The decision runs use the decision bench as it stands, with its overdrive line s
 
 ### Results
 
-The study was run alone on 2026-12-26 on the runs below, with the budget target's own command, and it reads logs only:
-
-    python3 budget/study.py --build build/budget --mismatch budget/mismatch.csv --kick budget/kick.csv --netlist build/netlist
-
-The residual comes from the runs that mismatch.csv names (build/runs/ci_c4089cf_tt, _ss125 and _ff, the CI trim runs finished 2026-12-26 04:18 UTC). The kick runs are the four `signoff sim` runs above of 2026-12-26 (09:11 to 09:17 UTC, extracted comparator). The step, ladder and decision runs are those of `make -j2 budget` of 2026-12-26. No run was made again for this study. The judged threshold error is:
+`make -j8 budget` of 2026-12-26 ran every deck again on the seven-tap trim runs of `make trim-seven` of the same day (build/runs/trim_seven_CORNER and trim_seven_nominal_CORNER, finished 11:34 to 12:03 UTC) and on the kick runs of the present kick bench (build/runs/kick_tt, kick_ss125, kick_ssm40 and kick_ff, finished 12:01 UTC). It took 13 minutes of wall time and 96 CPU minutes, and exited with 0. The judged threshold error is:
 
 | Range | e (mV) | Corner | Tap | Sample | T (C) | r (mV) | z (mV) | c (mV) | l (mV) | b (mV) | Limit (mV) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 27 C | -4.64 | ff_1v32_m40 | 15 | 21 | 27 | -1.938 | -0.438 | -1.352 | -1.790 | -1.1e-18 | 6.25 | met |
-| -40 to 125 C | +6.03 | ff_1v32_m40 | 5 | 9 | 125 | +5.438 | -0.562 | -0.741 | +0.768 | +1.1e-18 | 12.5 | met |
+| 27 C | +5.56 | ff_1v32_m40 | 5 | 9 | 27 | +3.125 | -2.250 | -0.741 | +0.928 | +1.1e-18 | 6.25 | met |
+| -40 to 125 C | +7.78 | ff_1v32_m40 | 5 | 9 | 125 | +5.375 | -2.375 | -0.741 | +0.768 | +1.1e-18 | 12.5 | met |
 
-The worst of each trim corner, from the study's table by tap, is:
-
-| Corner | e at 27 C (mV) | Where | e, -40 to 125 C (mV) | Where |
-|---|---|---|---|---|
-| tt_1v20_27 | -4.43 | tap 15, sample 21 | -5.20 | tap 13, sample 18, 125 C |
-| ss_1v08_125 | -3.98 | tap 15, sample 21 | -4.49 | tap 15, sample 6, -40 C |
-| ff_1v32_m40 | -4.64 | tap 15, sample 21 | +6.03 | tap 5, sample 9, 125 C |
-
-The threshold error meets both limits, by 1.61 mV at 27 C and by 6.47 mV from -40 to 125 C. At 27 C the worst lies at tap 15 at every corner, where the core kick and the ladder's systematic error are both negative. z is small. At 27 C it lies between -0.44 and +0.06 mV, and over all three temperatures between -0.81 and +0.25 mV. The mean residual of the trim runs (-0.27, -0.07 and -0.42 mV at tt_1v20_27, ss_1v08_125 and ff_1v32_m40, each over 210 comparators) lies within 0.15 mV of the mean of z over the seven taps, as it should, because the truncating search leaves a residual of either sign about z. The offset before the trim of the same runs averages -1.7 to -2.2 mV, which is read earlier and in a wider window, and it is not used for z.
+z on the drawn comparator is -1.75 mV at every tap at tt_1v20_27 and ss_1v08_125 and -2.25 mV at ff_1v32_m40, while the schematic's step runs give -0.06 to -0.19 mV. The search in calibration leaves the part of the drawn comparator's offset that calibration does not see, so the mean residual of the trim runs lies near zero and a comparator in the core sits about 1.8 mV above its residual at the middle taps, where the core kick is small. The worst comparator is therefore at tap 5, not at the end taps.
 
 The four shares, an upper bound that is not judged:
 
 | Share | 27 C (mV) | Where | -40 to 125 C (mV) | Where |
 |---|---|---|---|---|
-| Residual offset after the trim | 3.19 | offset_trimmed, ff_1v32_m40, tap 5, sample 9 | 5.44 | offset_held_hot, ff_1v32_m40, tap 5, sample 9 |
+| Residual offset after the trim | 3.12 | offset_trimmed, ff_1v32_m40, tap 5, sample 9 | 5.38 | offset_held_hot, ff_1v32_m40, tap 5, sample 9 |
 | Ladder | 1.79 | ff_1v32_m40 at 27 C, tap 15, sample 15 | 2.20 | ff_1v32_m40 at -40 C, tap 15, sample 15 |
-| Kickback | 1.77 | tt_1v20_27, comparator 1 | 1.90 | ff_1v32_m40, comparator 1 |
+| Kickback | 1.81 | tt_1v20_27, comparator 1 | 1.81 | tt_1v20_27, comparator 1 |
 | Metastability | 1.2e-09 | tt_1v20_27, tap 15, falling | 1.8e-03 | ss_1v08_125, tap 15, falling |
-| Worst-case sum, upper bound, not judged | 6.75 | above the 6.25 mV limit | 9.54 | within the 12.5 mV limit |
-| Root-sum-square, for comparison | 4.06 | | 6.17 | |
+| Worst-case sum, upper bound, not judged | 6.73 | above the 6.25 mV limit | 9.39 | within the 12.5 mV limit |
+| Root-sum-square, for comparison | 4.03 | | 6.08 | |
 
-The worst-case sum at 27 C lies 0.50 mV above the quarter LSB, but its residual (tap 5, sample 9) and its kick and ladder figures (taps 1 and 15) never meet in one comparator. The ladder share is mostly systematic. Its mismatch sigma is 0.074 mV at tap 15, while the 10 ohm sources alone move tap 15 by 1.0 to 2.0 mV. Metastability is negligible at every corner. The slowest corner, ss_1v08_125, decides in 1.46 ns at 5 mV with tau of 128 ps, which leaves 7.9 tau of its 2.48 ns window.
+The ladder share is mostly systematic. Its mismatch sigma is 0.074 mV at tap 15, while the 10 ohm sources alone move tap 15 by 1.0 to 2.0 mV. Metastability is negligible at every corner. The slowest corner, ss_1v08_125, decides in 1.46 ns at 5 mV with tau of 128 ps, which leaves 7.9 tau of its 2.48 ns window. The offset study meets every target but the difference of the two main gates' dips, 1.80 to 6.12 mV against under 1 mV, which stands in signoff/pending.
 
-The `make -j2 budget` of 2026-12-26 exited with 1. The step run at ff_1v32_m40, code -2, stopped at 20.7 ns in its 125 C transient with 'timestep too small' at the first node of the clock driver (xdrv.c1), so it printed no figure and the offset study printed none of its tables. The same run with gear integration at reltol 1e-4 in place of the bench's .options line finished in one attempt (5136 time points, 2.1 CPU minutes), and both decks now integrate with gear at reltol 1e-4. That step run has not been made again, so the study above also exited with 1 on it. The error budget reads only the step runs at code 0, and it printed in full.
+The earlier `make -j2 budget` of the same day, on the trim bench's decks with trapezoidal integration at 5e-4, stopped its step run at ff_1v32_m40, code -2, at 20.7 ns of its 125 C transient with 'timestep too small' at the first node of the clock driver (xdrv.c1). The decks now integrate with gear at reltol 1e-4, and every run of the later budget finished on its first attempt.
 
 ## Runs
 
 | Deck | Runs at each corner | Figures |
 |---|---|---|
-| step.sp | 9, one for each code: 0, -1 to -7 and +7 | threshold at the seven bench taps at 27, -40 and 125 C (z of the error budget at code 0), and the gate kicks at 27 C |
+| step.sp | 9, one for each code: 0, -1 to -7 and +7 | threshold at the seven bench taps at 27, -40 and 125 C (the drift of z with temperature at code 0), and the gate kicks at 27 C |
 | sense.sp | 18, groups 1 to 9 at taps 1 and 15 | threshold with one device's threshold moved, and I_D/g_m of the biased preamplifier devices |
 | ladder.sp | 1, at the three trim corners | tap voltage less vrefn + k LSB of 30 mismatch samples at 27, -40 and 125 C |
 | decision deck | 2, at 5 and 1 mV, at the four signoff corners | decision times at taps 1 and 15 and the high time of clk_cmp |
 | mismatch.csv | one file for the three trim corners | per-tap figures of the 30-sample trim runs, written by mismatch.py |
+| nominal.csv | one file for the three trim corners | per-tap figures of the trim runs without mismatch, written by mismatch.py |
 | kick.csv | one file for the four signoff corners | core kick of comparators 1, 8 and 15, written by kick.py |
 
-Each ngspice run uses one thread, and make runs two at a time. The `make -j2 budget` of 2026-12-26 took 56 CPU minutes and 28 minutes of wall time on a shared 8-core machine under load from other work: about 66 s for a step run, 23 s for a sense run, 55 s for a decision run and under 1 s for a ladder run. The four kick runs took 7.3 CPU minutes together, and the study itself takes a few seconds.
+Each ngspice run uses one thread, and make runs as many at a time as its -j allows. `make -j8 budget` of 2026-12-26 took 13 minutes of wall time and 96 CPU minutes on an 8-core machine. The study itself takes a few seconds. While the runs go on, the budget target prints a line once a minute with the time elapsed, the runs done and the simulated time that the newest run has reached.
 
 ## Trial
 
