@@ -7,7 +7,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from study import KICK_COLUMNS, KICK_COMPARATORS, KICK_CORNERS, KICK_HEADER
+from study import KICK_COLUMNS, KICK_COMPARATORS, KICK_CORNERS, KICK_HEADER, StudyError, run_folders
 
 EXTRACTED = "* comparator, extracted by the project"
 
@@ -102,16 +102,10 @@ def main(argv=None):
                         help="a run folder of signoff sim for each corner, e.g. tt_1v20_27=build/runs/kick_tt")
     parser.add_argument("--output", required=True, help="CSV to write")
     args = parser.parse_args(argv)
-    sources = {}
-    for item in args.runs:
-        corner, _, folder = item.partition("=")
-        if corner not in KICK_CORNERS or not folder or corner in sources:
-            print(f"kick.py: error: {item!r} is not CORNER=FOLDER with a new corner of {', '.join(KICK_CORNERS)}",
-                  file=sys.stderr)
-            return 1
-        sources[corner] = folder.rstrip("/")
-    if sorted(sources) != sorted(KICK_CORNERS):
-        print(f"kick.py: error: needs a run for each of {', '.join(KICK_CORNERS)}", file=sys.stderr)
+    try:
+        sources = run_folders(args.runs, KICK_CORNERS)
+    except StudyError as error:
+        print(f"kick.py: error: {error}", file=sys.stderr)
         return 1
     try:
         runs = {corner: read_run(sources[corner], corner) for corner in KICK_CORNERS}

@@ -7,7 +7,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from study import CODE_MAX, CORNERS, MISMATCH_COLUMNS, MISMATCH_HEADER, SAMPLES, TAPS
+from study import CODE_MAX, CORNERS, MISMATCH_COLUMNS, MISMATCH_HEADER, SAMPLES, TAPS, StudyError, run_folders
 
 FIGURES = ("trim_code", "offset_before", "offset_after", "offset_cold", "offset_hot")
 SPEC_ROWS = {"offset_untrimmed": "offset_before", "offset_trimmed": "offset_after",
@@ -160,16 +160,10 @@ def main(argv=None):
     parser.add_argument("--output", required=True, help="CSV to write")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="samples a corner, 0 for runs without mismatch")
     args = parser.parse_args(argv)
-    sources = {}
-    for item in args.runs:
-        corner, _, folder = item.partition("=")
-        if corner not in CORNERS or not folder:
-            print(f"mismatch.py: error: {item!r} is not CORNER=FOLDER with a corner of {', '.join(CORNERS)}",
-                  file=sys.stderr)
-            return 1
-        sources[corner] = folder.rstrip("/")
-    if sorted(sources) != sorted(CORNERS):
-        print(f"mismatch.py: error: needs a run for each of {', '.join(CORNERS)}", file=sys.stderr)
+    try:
+        sources = run_folders(args.runs, CORNERS)
+    except StudyError as error:
+        print(f"mismatch.py: error: {error}", file=sys.stderr)
         return 1
     try:
         runs = {corner: read_run(sources[corner], corner, args.samples) for corner in CORNERS}

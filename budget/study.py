@@ -97,6 +97,19 @@ class StudyError(ValueError):
     pass
 
 
+def run_folders(items, corners):
+    """{corner: folder} from CORNER=FOLDER arguments, exactly one for each corner."""
+    sources = {}
+    for item in items:
+        corner, _, folder = item.partition("=")
+        if corner not in corners or not folder or corner in sources:
+            raise StudyError(f"{item!r} is not CORNER=FOLDER with a new corner of {', '.join(corners)}")
+        sources[corner] = folder.rstrip("/")
+    if sorted(sources) != sorted(corners):
+        raise StudyError(f"needs a run for each of {', '.join(corners)}")
+    return sources
+
+
 @dataclass(frozen=True)
 class Device:
     kind: str

@@ -1487,3 +1487,14 @@ def test_kit_passives_have_mismatch_sections():
             assert re.search(rf"^\.LIB {prefix}_{corner}_mismatch$", text, re.M | re.I)
     rsil = (models / "resistors_mod_mismatch.lib").read_text().split(".subckt rsil", 1)[1].split(".ends", 1)[0]
     assert "sw_mman=1" in rsil and re.search(r"smm_rsh=\S+", rsil)
+
+
+def test_run_folders_take_one_run_for_each_corner():
+    items = [f"{corner}=runs/{corner}/" for corner in study.CORNERS]
+    assert study.run_folders(items, study.CORNERS) == {corner: f"runs/{corner}" for corner in study.CORNERS}
+    with pytest.raises(study.StudyError, match="new corner"):
+        study.run_folders(items + items[:1], study.CORNERS)
+    with pytest.raises(study.StudyError, match="needs a run for each"):
+        study.run_folders(items[1:], study.CORNERS)
+    with pytest.raises(study.StudyError, match="CORNER=FOLDER"):
+        study.run_folders(items[1:] + ["tt_1v20_27"], study.CORNERS)
