@@ -155,8 +155,8 @@ The first build's results were read again against its waveforms and against a pr
    * - R26
      - Once the comparator is drawn its benches simulate the extraction, so a circuit fault in its schematic moves no figure.
      - medium
-     - The circuit fault sits in the clock driver, which stays schematic.
-     - the clock driver fault
+     - The circuit fault first sat in the clock driver, which stays schematic. It now lengthens the StrongARM's tail in the comparator's schematic, and its build draws and extracts the comparator again from that schematic, so the extraction carries the slip (R55).
+     - the strongarm_tail_length fault
    * - R27
      - The plan's run time reached about 450 CPU minutes before extraction.
      - medium
