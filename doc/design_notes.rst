@@ -381,3 +381,8 @@ An error budget on two views
 ----------------------------
 
 The error budget first added the largest magnitude of each share, 3.19 mV of residual, 1.79 mV of ladder error, 1.77 mV of kick and a negligible metastability band, and the 6.75 mV missed the quarter LSB at 27 C (make budget, 2026-12-26). Those four worst cases come from different taps, corners and samples, and the residual of the trim bench, read in conversion on the comparator's own vin network, already holds the single comparator's nominal offset at code 0, which core_kick holds too. The study now forms each comparator's threshold error in the core with its signs, e = r - z + c + l + b, for every trim corner, bench tap and sample, and judges the largest. Its first version took z from the budget's step deck, which holds the schematic, at -0.06 to -0.19 mV at tt_1v20_27, while r and c come from the drawn comparator, whose nominal offset in conversion is about -1.9 mV. z now comes from the seven-tap trim bench without mismatch on the extraction, and only its drift with temperature from the step deck. With the seven-tap trim runs of make trim-seven and z of -1.75 mV (tt_1v20_27, ss_1v08_125) and -2.25 mV (ff_1v32_m40), the worst threshold error is 5.56 mV at 27 C and 7.78 mV from -40 to 125 C, both at ff_1v32_m40 tap 5 sample 9, against 6.25 and 12.5 mV (make -j8 budget, 2026-12-26). The worst lies at a middle tap, where the core kick is small and the drawn comparator's offset in conversion, which the search in calibration does not see, stays in the core's threshold.
+
+A budget step run stopped by its integration
+--------------------------------------------
+
+Once the budget's decks lost their second attempt, the first `make -j2 budget` of 2026-12-26 lost its step run at ff_1v32_m40, code -2: trapezoidal integration at reltol 5e-4, the trim bench's setting, stopped at 20.7 ns of the 125 C transient with 'timestep too small' at the clock driver's first node (xdrv.c1), where seven latches fire together. The same run with gear at reltol 1e-4 finished in one attempt with 5136 time points, so both budget decks now integrate that way, and every run of the later `make -j8 budget` finished on its first attempt. The trim bench of the spec check, with three latches, keeps trapezoidal integration, and all 90 of its runs in the CI run of a93cf22 and all 90 of make trim-seven finished on their first attempt.

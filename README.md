@@ -70,7 +70,7 @@ The error budget (make -j8 budget, 2026-12-26, with the seven-tap runs above) fi
 
 `make flow` takes akacat_logic through the kit's stock OpenROAD flow (flow/run.py) at the slow and fast corners with a 5 % derate and prints its route violations and its worst setup and hold slack; its work lands in build/flow. `python3 tb/run.py logic` and `python3 tb/run.py reset` run the logic's own testbench and its reset test in Icarus Verilog.
 
-`make cal CORNER=ss_1v08_125` runs the start-up trim on transistors with the logic co-simulated, and prints each comparator's code and the distance of its transition from its tap. `make budget` prints the error budget's four shares, the offset budget and the slice study (see the budget's own README). `make typ`, `make cal` and `make budget` print a line once a minute while they run, with the time elapsed and the phase and simulated time that the run has reached. On the machine of the run-time table below, shared with other runs, `make typ` took 18 minutes and `make cal` 24, and `make -j8 budget` 13 minutes (96 CPU minutes).
+`make cal CORNER=ss_1v08_125` runs the start-up trim on transistors with the logic co-simulated, and prints each comparator's code and the distance of its transition from its tap. `make budget` prints the error budget's four shares, the offset budget and the slice study (see the budget's own README). `make typ`, `make cal` and `make budget` print a line once a minute while they run, with the time elapsed and the phase and simulated time that the run has reached. On the machine of the run-time table below, shared with other runs on 2026-12-26, `make typ` took 18 minutes and the converter bench behind `make cal` 24 minutes at tt_1v20_27 (signoff sim, sine and converter), and `make -j8 budget` 13 minutes and 96 CPU minutes.
 
 `make trim-seven` runs the trim bench at seven taps (1, 3, 5, 8, 11, 13 and 15) over the 30 mismatch samples at each of the three trim corners, outside CI, and leaves the runs in build/runs/trim_seven_CORNER, from which the offset budget takes its spread. The spec check's trim bench holds taps 1, 8 and 15, since the trim rows are read at the lowest and highest taps. `make netlist`, `make cosim`, `make layout` and `make extraction` build the netlists from the schematics, the d_cosim library, the GDS of the drawn cells and the merged extraction. `make layout-rules` prints the rule script's figures for every drawn cell.
 
