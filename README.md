@@ -91,7 +91,7 @@ Other tools needed: ngspice 45, xschem, Magic, Verilator (through ngspice's vlng
 
 ## Run time
 
-The machine of the CI run of a93cf22 (2026-12-26, .ci/run on a fresh clone with an empty HOME, 8 cores) ran one decision run at tt_1v20_27 alone in 59.8 s, which .ci/run measures and prints before the sign-off. The CPU budget of the whole CI run is 580 such runs, 578 CPU minutes on that machine, and the run used 376 CPU minutes (372 of user time and 3.4 of system time), 65 % of the budget. The aim of half the budget is not reached. The same command took 55.6 s on the same machine when idle earlier that day, and 62 s on the review's machine, whose CI run of d9c4a34 had taken 925 CPU minutes and 153 minutes of wall time.
+The machine of the CI run of a93cf22 (2026-12-26, .ci/run on a fresh clone with an empty HOME, 8 cores) ran one decision run at tt_1v20_27 alone in 59.8 s, which .ci/run measures and prints before the sign-off. The CPU budget of the whole CI run is 580 such runs, 578 CPU minutes on that machine, and the run used 376 CPU minutes (372 of user time and 3.4 of system time), 65 % of the budget. The aim of half the budget is not reached. The same command took 55.6 s on the same machine when idle earlier that day, and 62 s on the review's machine, whose CI run of d9c4a34 had taken 925 CPU minutes and 153 minutes of wall time. The CI run of c451c1d on the same machine later that day, whose benches and decks are those of a93cf22, gave the same figures in every row and took 3189 s of wall time and 342 CPU minutes, with its speed run at 50.6 s, so 70 % of that run's budget of 489 CPU minutes.
 
 | Part | Runs | Minutes | Each run |
 | --- | --- | --- | --- |
