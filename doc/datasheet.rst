@@ -160,9 +160,9 @@ The search takes 56 cycles, 280 ns at 200 MHz. The codes cancel the offsets at t
 Reference settling
 ------------------
 
-The taps must have settled when rst_n is released, because the search compares every comparator with its own tap from edge 3 on. Each tap carries a 70 by 70 um cap_cmim, about 7.35 pF at 1.5 fF/um2, and each ladder segment is 21.3 squares of rsil, about 149 ohm at 7 ohm/sq. The ladder then acts as an RC line of sixteen segments that is driven from both ends, and its slowest time constant is about 26 RC, or 28 ns. This figure is an estimate from those typical values and was not simulated, because every testbench starts from the operating point with the references already applied. The kit's wcs models (7.98 ohm/sq and 1.1 times the capacitance) lengthen it to about 36 ns.
+The taps must have settled when rst_n is released, because the search compares every comparator with its own tap from edge 3 on. Each tap carries a 70 by 70 um cap_cmim, about 7.35 pF at 1.5 fF/um2, and each ladder segment is 21.3 squares of rsil, about 149 ohm at 7 ohm/sq. The ladder then acts as an RC line of sixteen segments that is driven from both ends, and its slowest time constant is about 26 RC, or 28 ns. The slowest corner has the kit's wcs models (7.98 ohm/sq and 1.1 times the capacitance) at 125 C, where rsil's temperature coefficient (tc1 = 3100 ppm/K, tc2 = 0.3 ppm/K2) raises its resistance 1.31 times over that at 27 C. A segment is then about 222 ohm and a tap about 8.1 pF, and the slowest time constant is about 47 ns. Each segment's two rsil heads, 4.5 ohm apiece at 27 C with the same temperature coefficient, which these figures leave out, lengthen both by 5 %, to about 30 ns typical and 49 ns at the slow corner. These figures are hand estimates from the kit's model parameters and were not simulated, because every testbench starts from the operating point with the references already applied.
 
-The references must be applied at least 0.4 us before rst_n is released. This is ten of these time constants at the slow corners, which leaves less than 0.05 mV of a 1 V start on any tap.
+The references must be applied at least 0.6 us before rst_n is released. This is twelve of the 49 ns time constants, which leaves less than 0.01 mV of a 1 V start on any tap.
 
 Reset
 -----
